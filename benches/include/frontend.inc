@@ -1,0 +1,48 @@
+* The deck gives the sources en_src, range_src and vx, and may change cpe, cpcom and voc.
+.param cpe=8p cpcom=8p voc=1.4
+.include ../../spice/integrator.spice
+.include ../../spice/diffamp.spice
+.include ../../spice/dogbone.spice
+.include sequencer.inc
+.include sensor.inc
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+
+* REFERENCES
+* each reference reaches the macro through 1 kOhm with 20 pF, as its buffer would present it
+Vg_src vg_src 0 2.0
+Rg vg_src vg 1k
+Cg vg 0 20p
+Vor_src vor_src 0 1.4
+Ror vor_src vor 1k
+Cor vor 0 20p
+Voc_src voc_src 0 {voc}
+Roc voc_src voc 1k
+Coc voc 0 20p
+
+* CLOCK, RESET, ENABLE, RANGE
+* 2 MHz with 5 ns edges through 1 kOhm into a gate load
+Vclk clk_src 0 pulse(0 {vddl} 0 5n 5n 245n 500n)
+Rclk clk_src clk 1k
+Cclk clk 0 20f
+Vrstn rstn_src 0 pwl(0 0 0.8u 0 0.805u {vddl})
+Rrstn rstn_src rst_n 1k
+Crstn rst_n 0 20f
+Ren en_src en 1k
+Cen en 0 20f
+Rrange range_src range 1k
+Crange range 0 20f
+
+* SEQUENCER
+Xseq vddl 0 clk rst_n en range pd_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l valid busy sequencer_io
+Cvalid valid 0 20f
+Cbusy busy 0 20f
+
+* ANALOG TOP
+Xdut vdda vddl 0 e1 e2 ecom vg vor voc vd pd_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l dogbone
+
+* SENSOR AND NEXT STAGE
+Xsensor e1 e2 ecom vx sensor cpe={cpe} cpcom={cpcom}
+Cload vd 0 5p

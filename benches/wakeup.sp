@@ -1,0 +1,15 @@
+dogbone-cv wakeup: enable to the first output within 0.2% of full scale of its settled value, at 90% of d0
+.include include/frontend.inc
+.option method=gear reltol=1e-4 chgtol=1e-16
+
+* STIMULUS
+Ven en_src 0 pwl(0 0 2.1u 0 2.105u {vddl})
+Vrange range_src 0 0
+Vx vx 0 0.9
+
+.save v(vd) v(valid) v(vx) v(en)
+.control
+tran 10n 60u
+write wakeup.raw v(vd) v(valid) v(vx) v(en)
+.endc
+.end

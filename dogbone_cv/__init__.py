@@ -1,0 +1,1 @@
+"""Measurements of the dogbone-cv front end from ngspice raw files."""

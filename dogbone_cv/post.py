@@ -1,0 +1,102 @@
+"""Figures of a whole-circuit bench from the raw files that its deck wrote in SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+LOGIC_HIGH = {"tt": 1.2, "slow": 1.14, "fast": 1.32}
+
+
+def logic_high():
+    value = os.environ.get("SIGNOFF_VDDL")
+    if value:
+        return float(value)
+    return LOGIC_HIGH.get(os.environ.get("SIGNOFF_CORNER", "tt"), 1.2)
+
+
+def conversions(record, high):
+    """Read instants, outputs and displacements of every finished conversion."""
+    time = record["time"].real
+    instants = measure.read_instants(time, record["v(valid)"].real, high)
+    output = measure.value_at(time, record["v(vd)"].real, instants)
+    displacement = measure.value_at(time, record["v(vx)"].real, instants)
+    return time, instants, output, displacement
+
+
+def transfer(folder, high):
+    record = raw.last(folder / "transfer.raw")
+    time, instants, output, displacement = conversions(record, high)
+    if len(instants) < 11:
+        raise measure.MeasureError(f"transfer finished {len(instants)} conversions, not 11")
+    instants, output, displacement = instants[-11:], output[-11:], displacement[-11:]
+    drift = measure.value_at(time, record["v(vd)"].real, instants) - measure.value_at(time, record["v(vd)"].real, instants - 1e-6)
+    start = measure.crossings(time, record["v(en)"].real, high / 2, rising=True)
+    return {
+        "full_scale_v": measure.full_scale(displacement, output),
+        "nonlinearity_pct": measure.nonlinearity_pct(displacement, output),
+        "vd_hold_drift_mv": 1e3 * abs(measure.worst_magnitude(drift)),
+        "first_read_us": 1e6 * (instants[0] - start[0]),
+    }
+
+
+def ranges(folder, high):
+    record = raw.last(folder / "ranges.raw")
+    time, instants, output, displacement = conversions(record, high)
+    narrow = measure.value_at(time, record["v(range)"].real, instants) > high / 2
+    if narrow.sum() < 3 or (~narrow).sum() < 3:
+        raise measure.MeasureError("ranges needs three conversions in each range")
+    return {"sensitivity_ratio": measure.sensitivity_ratio(displacement[narrow], output[narrow],
+                                                           displacement[~narrow], output[~narrow])}
+
+
+def wakeup(folder, high):
+    record = raw.last(folder / "wakeup.raw")
+    time, instants, output, _ = conversions(record, high)
+    start = measure.crossings(time, record["v(en)"].real, high / 2, rising=True)
+    if len(start) == 0:
+        raise measure.MeasureError("en never rises")
+    return {"wakeup_us": 1e6 * measure.wakeup_time(start[0], instants, output)}
+
+
+def offset(folder, high):
+    record = raw.last(folder / "offset.raw")
+    time, instants, output, _ = conversions(record, high)
+    reference = measure.value_at(time, record["v(vor)"].real, instants[-1:])[0]
+    return {"offset_mv": 1e3 * (output[-1] - reference)}
+
+
+def parasitic(folder, high):
+    reads = []
+    for name in ("parasitic_0p.raw", "parasitic_16p.raw"):
+        _, _, output, _ = conversions(raw.last(folder / name), high)
+        reads.append(output[-1])
+    return {"shift_mv": 1e3 * abs(reads[1] - reads[0])}
+
+
+BENCHES = {"transfer": transfer, "ranges": ranges, "wakeup": wakeup, "offset": offset, "parasitic": parasitic}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m dogbone_cv.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder, logic_high())
+    except (raw.RawError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"error: {argv[0]}: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

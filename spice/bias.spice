@@ -1,0 +1,43 @@
+.subckt bias vdda vss pd ibn1 ibn2
+
+* POWER-DOWN INVERTER
+XMpdbp pdb pd vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+XMpdbn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.6u
+
+* BETA MULTIPLIER CORE
+XMn1 vn vn vss vss sg13_hv_nmos w=4u l=2u
+XMn2 vp vn nr vss sg13_hv_nmos w=16u l=2u ng=4 ; four times Mn1
+XR1 nr vss vss rppd w=1u l=28u b=3
+XMp1 vn vp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
+XMp2 vp vp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
+
+* OUTPUT MIRRORS
+XMo1 ibn1 vp vdda vdda sg13_hv_pmos w=10u l=4u ng=10 ; 2x core
+XMo2 ibn2 vp vdda vdda sg13_hv_pmos w=6u l=4u ng=6 ; 1.2x core
+
+* START-UP
+* A zero-current latch: x is high while the core is dead and pulls vp down
+* through Ms, then the core current through Mnx and Mpy flips it for good.
+* Mux and Mny must stay weaker than Mnx and Mpy at their running current.
+XMs vp x sd vss sg13_hv_nmos w=1u l=1u
+XMsw sd pdb vss vss sg13_hv_nmos w=1u l=0.6u
+XMnx x vn vss vss sg13_hv_nmos w=4u l=2u
+XMux x y vdda vdda sg13_hv_pmos w=0.3u l=20u
+XMpy y vp vdda vdda sg13_hv_pmos w=1u l=4u
+XMny y x vss vss sg13_hv_nmos w=0.3u l=10u
+
+* POWER DOWN
+* y is pulled low so that the latch is armed when pd falls.
+XMpdp vp pdb vdda vdda sg13_hv_pmos w=1u l=0.5u
+XMpdn vn pd vss vss sg13_hv_nmos w=1u l=0.6u
+XMpdy y pd vss vss sg13_hv_nmos w=1u l=0.6u
+
+* WIRING
+Xw_vp vp vss cparasitic c=10f
+Xw_vn vn vss cparasitic c=8f
+Xw_nr nr vss cparasitic c=5f
+Xw_x x vss cparasitic c=5f
+Xw_y y vss cparasitic c=5f
+Xw_sd sd vss cparasitic c=5f
+Xw_pdb pdb vss cparasitic c=5f
+.ends bias

@@ -1,0 +1,47 @@
+.subckt dogbone vdda vddl vss e1 e2 ecom vg vor voc vd pd_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l
+
+* LEVEL SHIFTERS
+* pd copy falls to power down while vddl is absent
+Xlpd vdda vddl vss pd_l pd pdb lshift_pd
+Xlrst vdda vddl vss rst_l rst rstb lshift
+Xlsel1 vdda vddl vss sel1_l sel1 sel1b lshift
+Xlsel2 vdda vddl vss sel2_l sel2 sel2b lshift
+Xlcba vdda vddl vss cba_l cba cbab lshift
+Xlcbb vdda vddl vss cbb_l cbb cbbb lshift
+Xlrstf vdda vddl vss rstf_l rstf rstfb lshift
+Xlsmp vdda vddl vss smp_l smp smpb lshift
+Xltrim vdda vddl vss trim_l trim trimb lshift
+
+* BIAS
+Xbias vdda vss pd ibn1 ibn2 bias
+
+* INTEGRATOR
+Xint vdda vss e1 e2 ecom vg ibn1 pd rst rstb sel1 sel1b sel2 sel2b cba cbab cbb cbbb integrator
+
+* DIFFERENCE AMPLIFIER
+Xdiff vdda vss ecom vor voc vd smp smpb rstf rstfb trim trimb pd ibn2 diffamp
+
+* WIRING
+* phase lines run the length of the core
+Xw_pd pd vss cparasitic c=40f
+Xw_pdb pdb vss cparasitic c=20f
+Xw_rst rst vss cparasitic c=20f
+Xw_rstb rstb vss cparasitic c=20f
+Xw_sel1 sel1 vss cparasitic c=20f
+Xw_sel1b sel1b vss cparasitic c=20f
+Xw_sel2 sel2 vss cparasitic c=20f
+Xw_sel2b sel2b vss cparasitic c=20f
+Xw_cba cba vss cparasitic c=20f
+Xw_cbab cbab vss cparasitic c=20f
+Xw_cbb cbb vss cparasitic c=20f
+Xw_cbbb cbbb vss cparasitic c=20f
+Xw_rstf rstf vss cparasitic c=20f
+Xw_rstfb rstfb vss cparasitic c=20f
+Xw_smp smp vss cparasitic c=20f
+Xw_smpb smpb vss cparasitic c=20f
+Xw_trim trim vss cparasitic c=20f
+Xw_trimb trimb vss cparasitic c=20f
+Xw_ibn1 ibn1 vss cparasitic c=30f
+Xw_ibn2 ibn2 vss cparasitic c=60f
+Xw_ecom ecom vss cparasitic c=40f
+.ends dogbone
