@@ -11,11 +11,14 @@ Vdda4 vdda4 0 {vdd}
 Vddl4 vddl4 0 {vddl}
 Vddl3 vddl3 0 pwl(0 {vddl} 3u {vddl} 3.1u 0)
 
-* INPUT
+* INPUT BUFFERS
 Vin src 0 pwl(0 0 100n 0 101n {vddl} 1.5u {vddl} 1.501u 0)
-Rin1 src in1 1k
-Rin2 src in2 1k
-Rin3 0 in3 1k
+Xbuf1 in1 src vddl1 0 sg13g2_buf_1
+Xbuf2 in2 src vddl2 0 sg13g2_buf_1
+Xbuf3 in3 0 vddl3 0 sg13g2_buf_1
+Xw_in1 in1 0 cparasitic c=5f
+Xw_in2 in2 0 cparasitic c=5f
+Xw_in3 in3 0 cparasitic c=5f
 
 * SHIFTERS UNDER TEST
 X1 vdda1 vddl1 0 in1 out1 outb1 lshift
@@ -32,7 +35,7 @@ Coutb3 outb3 0 50f
 * Each latch side is held at vdd/2 against its fully-on PMOS, and the forcing
 * source current is read with the pull-down off and then on.
 Vmin msrc 0 pwl(0 0 50n 0 51n {vddl})
-Rmin msrc min 1k
+Xbufm min msrc vddl4 0 sg13g2_buf_1
 XMa vdda4 vddl4 0 min 0 mob lshift
 Vmob mob 0 {vdd/2}
 XMb vdda4 vddl4 0 min mo 0 lshift
@@ -85,6 +88,7 @@ Vmopd mopd 0 {vdd/2}
 .meas tran pd_idd_low_na param='abs(pa_low)*1e9'
 .meas tran pd_iddl_high_na param='abs(pl_high)*1e9'
 .meas tran pd_iddl_low_na param='abs(pl_low)*1e9'
+.meas tran idd_static_na param='max(max(idd_high_na,idd_low_na),pd_idd_high_na)'
 
 * MARGIN FIGURES
 .meas tran ma_off find i(Vmob) at=45n
@@ -99,10 +103,19 @@ Vmopd mopd 0 {vdd/2}
 .meas tran margin_out param='(mb_off-mb_on)/mb_off'
 .meas tran pd_margin_outb param='(mc_off-mc_on)/mc_off'
 .meas tran pd_margin_out param='(md_off-md_on)/md_off'
+.meas tran margin_min param='min(min(margin_outb,margin_out),min(pd_margin_outb,pd_margin_out))'
 
 * VDDL LOSS
 .meas tran pd_lost_out_v find v(out3) at=6u
 .meas tran pd_lost_outb_v find v(outb3) at=6u
 .meas tran t_pd_lost trig v(vddl3) val={vddl/2} fall=1 targ v(out3) val={vdd/2} rise=1
 .meas tran pd_lost_us param='t_pd_lost*1e6'
+
+* VERDICT
+* The pd copy's vddl pull draws current with out low, so pd_idd_low_na is left
+* out of the static check; with pd asserted it draws nothing.
+.meas tran failures param='(delay_ns > 25 ? 1 : 0) + (margin_min < 2 ? 1 : 0) + (idd_static_na > 5 ? 1 : 0)
++ + (out_high_v < 0.9*vdd ? 1 : 0) + (out_low_v > 0.1*vdd ? 1 : 0)
++ + (pd_out_high_v < 0.9*vdd ? 1 : 0) + (pd_out_low_v > 0.1*vdd ? 1 : 0)
++ + (pd_lost_out_v < 0.9*vdd ? 1 : 0)'
 .end

@@ -46,7 +46,11 @@ def transfer(folder, high):
 def ranges(folder, high):
     record = raw.last(folder / "ranges.raw")
     time, instants, output, displacement = conversions(record, high)
-    narrow = measure.value_at(time, record["v(range)"].real, instants) > high / 2
+    # A conversion is narrow when its second C_B unit switched at any time since the read before
+    cbb = record["v(cbb_l)"].real
+    starts = np.concatenate(([time[0]], instants[:-1]))
+    narrow = np.array([cbb[(time > start) & (time <= end)].max(initial=0.0) > high / 2
+                       for start, end in zip(starts, instants)])
     if narrow.sum() < 3 or (~narrow).sum() < 3:
         raise measure.MeasureError("ranges needs three conversions in each range")
     return {"sensitivity_ratio": measure.sensitivity_ratio(displacement[narrow], output[narrow],

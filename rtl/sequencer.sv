@@ -1,5 +1,5 @@
 // Phase sequencer of the capacitance-to-voltage front end.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module sequencer (
     input  logic clk,

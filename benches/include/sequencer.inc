@@ -13,7 +13,7 @@ acore [clk_d rst_n_d en_d range_d]
 * OUTPUT BRIDGES
 aoutputs [pd_d rst_d sel1_d sel2_d cba_d cbb_d rstf_d smp_d trim_d valid_d busy_d]
 + [pd_a rst_a sel1_a sel2_a cba_a cbb_a rstf_a smp_a trim_a valid_a busy_a] sequencer_out
-.model sequencer_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n)
+.model sequencer_out dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n)
 
 * OUTPUT BUFFERS
 xpd pd pd_a vddl vss sg13g2_buf_1
