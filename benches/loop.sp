@@ -134,6 +134,6 @@ let fc_reset_mhz = fc1*1e-6
 let fc_integrate_mhz = max(max(fc2, fc3), max(fc4, fc5))*1e-6
 let fc_diff_mhz = fc6*1e-6
 print phase_margin_deg pm_reset_deg pm_integrate_deg pm_diff_deg gbw_mhz idd_ua
-print pm2 pm3 pm4 pm5 fc_reset_mhz fc_integrate_mhz fc_diff_mhz
+print fc_reset_mhz fc_integrate_mhz fc_diff_mhz
 .endc
 .end

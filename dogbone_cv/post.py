@@ -74,11 +74,13 @@ def offset(folder, high):
 
 
 def parasitic(folder, high):
-    reads = []
-    for name in ("parasitic_0p.raw", "parasitic_16p.raw"):
-        _, _, output, _ = conversions(raw.last(folder / name), high)
-        reads.append(output[-1])
-    return {"shift_mv": 1e3 * abs(reads[1] - reads[0])}
+    record = raw.last(folder / "parasitic.raw")
+    time, instants, output, _ = conversions(record, high)
+    joined = measure.value_at(time, record["v(step)"].real, instants) > 1.5
+    if len(instants) < 3 or joined.sum() < 1 or (~joined).sum() < 2:
+        raise measure.MeasureError("parasitic needs two reads before the 16 pF joins and one after")
+    before, after = output[~joined][-1], output[joined][0]
+    return {"shift_mv": 1e3 * abs(after - before)}
 
 
 BENCHES = {"transfer": transfer, "ranges": ranges, "wakeup": wakeup, "offset": offset, "parasitic": parasitic}
