@@ -70,4 +70,4 @@ make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven convers
 
 ## Run times
 
-Single bench at tt, one thread each: transfer 4 min 26 s, ranges and wakeup about 3 min, current and parasitic about 2 min, offset 30 samples of about 40 s, loop, startup and noise a few seconds each. The whole CI run has not been timed yet.
+The transfer bench took 4 min 26 s of wall time at tt on one thread (an earlier OTA draft, same circuit otherwise). The other benches have not been timed one by one yet, and the whole CI run has not been timed yet.
