@@ -16,24 +16,24 @@ dogbone-cv is a switched-capacitor capacitance-to-voltage front end on IHP SG13G
 
 ## Results
 
-Every figure comes from `signoff sim signoff/dogbone.toml BENCH --corner tt` on the schematic netlists in spice/, run on 2026-12-22 in this checkout. The slow and fast corners of the whole-circuit benches have not been run yet; the whole sign-off in CI runs them.
+The tt figures come from `signoff sim signoff/dogbone.toml BENCH --corner tt` on the schematic netlists in spice/, run on 2026-12-22. The worst figure over tt, slow and fast comes from the whole `signoff run signoff/dogbone.toml` of `.ci/run` on a clean clone the same day, also on the schematics.
 
-| Row | Limit | Figure | Corner | Netlist | Run |
-|---|---|---|---|---|---|
-| full_scale_typ | 0.98 to 1.02 V | 1.0048 V | tt | dogbone (schematic) | transfer |
-| full_scale | 0.85 to 1.15 V | 1.0048 V | tt | dogbone | transfer |
-| nonlinearity | 0.3 %FS | 0.0059 %FS | tt | dogbone | transfer |
-| sensitivity_ratio | 1.98 to 2.02 | 1.9959 | tt | dogbone | ranges |
-| wakeup | 30 us | 19.88 us | tt | dogbone | wakeup |
-| active_current | 500 uA | 388.7 uA | tt | dogbone | current |
-| sleep_current | 500 nA | 1.14 nA (row judged at fast) | tt | dogbone | current |
-| offset | ±15 mV, 3 sigma | 5.69 mV (sigma 1.58 mV, 30 samples) | tt | dogbone | offset |
-| parasitic_shift | 10 mV | 0.44 mV | tt | dogbone | parasitic |
-| noise (stretch) | 300 uV | 391.5 uV, unmet | tt | ota | noise |
-| phase_margin | 60 deg | 77.1 / 82.0 / 70.0 deg | tt / slow / fast | ota | loop |
-| bias_startup | 5 us | 0.18 / 0.77 / 0.23 us | tt / slow / fast | bias, lshift_pd | startup |
-| sequencer_bench | 0 | 0 failures | Icarus | rtl/sequencer.sv | sequencer |
-| model_agreement, flow rows | | not built yet | | | |
+| Row | Limit | Figure | Corner | Worst, CI | Netlist | Run |
+|---|---|---|---|---|---|---|
+| full_scale_typ | 0.98 to 1.02 V | 1.0048 V | tt | 1.0048 V (tt only) | dogbone (schematic) | transfer |
+| full_scale | 0.85 to 1.15 V | 1.0048 V | tt | 1.1055 V | dogbone | transfer |
+| nonlinearity | 0.3 %FS | 0.0059 %FS | tt | 0.022 %FS | dogbone | transfer |
+| sensitivity_ratio | 1.98 to 2.02 | 1.9959 | tt | 1.9951 | dogbone | ranges |
+| wakeup | 30 us | 19.88 us | tt | 19.88 us | dogbone | wakeup |
+| active_current | 500 uA | 388.7 uA | tt | 388.7 uA (tt only) | dogbone | current |
+| sleep_current | 500 nA | 1.14 nA (row judged at fast) | tt | 23.3 nA (fast only) | dogbone | current |
+| offset | ±15 mV, 3 sigma | 5.69 mV (sigma 1.58 mV, 30 samples) | tt | 5.69 mV | dogbone | offset |
+| parasitic_shift | 10 mV | 0.44 mV | tt | 0.69 mV | dogbone | parasitic |
+| noise (stretch) | 300 uV | 391.5 uV, unmet | tt | 440.9 uV at fast, unmet | ota | noise |
+| phase_margin | 60 deg | 77.1 / 82.0 / 70.0 deg | tt / slow / fast | 70.0 deg | ota | loop |
+| bias_startup | 5 us | 0.18 / 0.77 / 0.23 us | tt / slow / fast | 0.77 us | bias, lshift_pd | startup |
+| sequencer_bench | 0 | 0 failures | Icarus | 0 | rtl/sequencer.sv | sequencer |
+| model_agreement, flow rows | | not built yet | |  | | |
 
 Rows not met and parts not built are listed in signoff/pending, which CI prints.
 
@@ -70,4 +70,4 @@ make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven convers
 
 ## Run times
 
-The transfer bench took 4 min 26 s of wall time at tt on one thread (an earlier OTA draft, same circuit otherwise). The other benches have not been timed one by one yet, and the whole CI run has not been timed yet.
+The transfer bench took 4 min 26 s of wall time at tt on one thread (an earlier OTA draft, same circuit otherwise). The other benches have not been timed one by one yet. The whole `.ci/run` on a clean clone took 7 min 37 s of wall time and 54 CPU minutes on 8 cores.
