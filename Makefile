@@ -38,7 +38,7 @@ pytest:
 signoff: rtl
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || status=1; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
 
 test: pytest signoff
