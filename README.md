@@ -70,4 +70,4 @@ make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven convers
 
 ## Run times
 
-The transfer bench took 4 min 26 s of wall time at tt on one thread (an earlier OTA draft, same circuit otherwise). The other benches have not been timed one by one yet. The whole `.ci/run` on a clean clone took 7 min 37 s of wall time and 54 CPU minutes on 8 cores.
+The transfer bench took 4 min 26 s of wall time at tt on one thread (an earlier OTA draft, same circuit otherwise). The other benches have not been timed one by one yet. The whole `.ci/run` on a clean clone took 435 s of wall time and 51 CPU minutes on 8 cores, ending SIGNOFF OPEN.
