@@ -13,6 +13,10 @@ Vx vx 0 0.45
 .meas tran active_ua avg par('-1e6*i(vdda)') from=9.5u to=47u
 .meas tran sleep_na avg par('-1e9*i(vdda)') from=60u to=70u
 .meas tran sleep_logic_ua avg par('-1e6*i(vddl)') from=60u to=70u
-.save i(vdda) i(vddl)
+.meas tran t_last_valid when v(valid)={vddl/2} fall=last
+.meas tran vd_last_valid find v(vd) at={t_last_valid - 10n}
+.meas tran vd_after_valid find v(vd) at={t_last_valid + 20n}
+.meas tran vd_last_hold_change_mv param='abs(vd_after_valid - vd_last_valid)*1e3'
+.save i(vdda) i(vddl) v(valid) v(vd)
 .tran 10n 70u
 .end

@@ -1,139 +1,133 @@
-ota loop gain in reset, integrate and difference-amplifier feedback
-* Each loop is broken at the OTA's inn gate: 1 GH closes the loop at DC and 1 F injects the test signal.
-* Integrate and difference-amplifier loops get 10 GOhm across the feedback capacitor for the operating point.
+ota loop gain in each feedback configuration, through the real switches and the bias block
+* Each loop is broken at the OTA's inn gate: 1 GH closes it at DC and 1 F injects the test signal,
+* so the loop gain is -v(sum)/v(inn). Capacitive loops get 1 GOhm across them (a pole near 10 Hz) for the operating point.
+.include ../spice/intsw.spice
+.include ../spice/cbarray.spice
+.include include/sensor.inc
+
+* OTA 1 WITH THE INTEGRATOR SWITCHES
+* Switch gates are held at their on or off levels. In reset M3 is closed and both C_B bottoms sit at
+* vss. In integrate M3 is open and C_B bottoms sit at vg, unit B only in the narrow range. C1 is the
+* active capacitor, and C2 is shorted to ecom. C_V of the difference amplifier tracks ecom.
+.subckt ota1loop vdda vg inj x=0 reset=1 narrow=0 cpcom=16p
+Xbias vdda 0 0 ibn1 ibn2 bias
+XMd2 ibn2 ibn2 0 0 sg13_hv_nmos w=4u l=2u ; OTA 2's mirror diode
+Xota vdda 0 vg inn vs ibn1 0 ota
+Xsw vdda 0 e1 e2 sum vs rst rstb sel1 sel1b sel2 sel2b intsw
+Xcb vdda 0 sum vg cba cbab cbb cbbb cbarray
+Xsensor e1 e2 vs vx sensor cpe=8p cpcom={cpcom}
+Vx vx 0 {x}
+XCv1 vs sumd cap_cmim w=18.2u l=18.2u
+XCv2 vs sumd cap_cmim w=18.2u l=18.2u
+XCv3 vs sumd cap_cmim w=18.2u l=18.2u
+XCv4 vs sumd cap_cmim w=18.2u l=18.2u
+XCv5 vs sumd cap_cmim w=18.2u l=18.2u
+XCv6 vs sumd cap_cmim w=18.2u l=18.2u
+Vsumd sumd 0 1.4
+Vrst rst 0 {reset*vdd}
+Vrstb rstb 0 {(1 - reset)*vdd}
+Vsel1 sel1 0 {vdd}
+Vsel1b sel1b 0 0
+Vsel2 sel2 0 0
+Vsel2b sel2b 0 {vdd}
+Vcba cba 0 {(1 - reset)*vdd}
+Vcbab cbab 0 {reset*vdd}
+Vcbb cbb 0 {(1 - reset)*narrow*vdd}
+Vcbbb cbbb 0 {(1 - (1 - reset)*narrow)*vdd}
+Rdc vs sum 1G
+Lbreak sum inn 1G
+Cinject inj inn 1
+.ends ota1loop
+
+* OTA 2 IN THE DIFFERENCE AMPLIFIER
+* C_F feeds back from vd, C_V and C_T load the summing node, and rstf shorts C_F in reset.
+.subckt ota2loop vdda vor inj reset=0
+Xbias vdda 0 0 ibn1 ibn2 bias
+XMd1 ibn1 ibn1 0 0 sg13_hv_nmos w=4u l=2u ; OTA 1's mirror diode
+Xota vdda 0 vor inn vd ibn2 0 ota
+XCf1 sum vd cap_cmim w=18.2u l=18.2u
+XCf2 sum vd cap_cmim w=18.2u l=18.2u
+XCf3 sum vd cap_cmim w=18.2u l=18.2u
+XCf4 sum vd cap_cmim w=18.2u l=18.2u
+XCv1 sum 0 cap_cmim w=18.2u l=18.2u
+XCv2 sum 0 cap_cmim w=18.2u l=18.2u
+XCv3 sum 0 cap_cmim w=18.2u l=18.2u
+XCv4 sum 0 cap_cmim w=18.2u l=18.2u
+XCv5 sum 0 cap_cmim w=18.2u l=18.2u
+XCv6 sum 0 cap_cmim w=18.2u l=18.2u
+XCt1 sum 0 cap_cmim w=18.2u l=18.2u
+XCt2 sum 0 cap_cmim w=18.2u l=18.2u
+XMnf sum rstf vd 0 sg13_hv_nmos w=1u l=0.6u
+XMpf sum rstfb vd vdda sg13_hv_pmos w=1u l=0.5u
+Vrstf rstf 0 {reset*vdd}
+Vrstfb rstfb 0 {(1 - reset)*vdd}
+Cload vd 0 5p
+Rdc vd sum 1G
+Lbreak sum inn 1G
+Cinject inj inn 1
+.ends ota2loop
 
 Vdd vdda 0 {vdd}
 Vg vg 0 2.0
 Vor vor 0 1.4
+Va inj 0 dc 0 ac 1
 
-* RESET
-Vdd1 vdda1 0 {vdd}
-Ib1 vdda ib1 5u
-X1 vdda1 0 vg inn1 out1 ib1 0 ota
-Rsw1 out1 fb1 2k
-Cfb1 fb1 0 17.48p
-Cl1 out1 0 19p
-L1 fb1 inn1 1G
-Ci1 inj1 inn1 1
-Va1 inj1 0 dc 0 ac 1
-
-* INTEGRATE, SMALL CF, LARGE INN LOAD
-Ib2 vdda ib2 5u
-X2 vdda 0 vg inn2 out2 ib2 0 ota
-Cf2 out2 fb2 2.1p
-Rf2 out2 fb2 10G
-Cfb2 fb2 0 17.48p
-Cl2 out2 0 19p
-L2 fb2 inn2 1G
-Ci2 inj2 inn2 1
-Va2 inj2 0 dc 0 ac 1
-
-* INTEGRATE, SMALL CF, SMALL INN LOAD
-Ib3 vdda ib3 5u
-X3 vdda 0 vg inn3 out3 ib3 0 ota
-Cf3 out3 fb3 2.1p
-Rf3 out3 fb3 10G
-Cfb3 fb3 0 8.74p
-Cl3 out3 0 19p
-L3 fb3 inn3 1G
-Ci3 inj3 inn3 1
-Va3 inj3 0 dc 0 ac 1
-
-* INTEGRATE, LARGE CF, LARGE INN LOAD
-Ib4 vdda ib4 5u
-X4 vdda 0 vg inn4 out4 ib4 0 ota
-Cf4 out4 fb4 40p
-Rf4 out4 fb4 10G
-Cfb4 fb4 0 17.48p
-Cl4 out4 0 19p
-L4 fb4 inn4 1G
-Ci4 inj4 inn4 1
-Va4 inj4 0 dc 0 ac 1
-
-* INTEGRATE, LARGE CF, SMALL INN LOAD
-Ib5 vdda ib5 5u
-X5 vdda 0 vg inn5 out5 ib5 0 ota
-Cf5 out5 fb5 40p
-Rf5 out5 fb5 10G
-Cfb5 fb5 0 8.74p
-Cl5 out5 0 19p
-L5 fb5 inn5 1G
-Ci5 inj5 inn5 1
-Va5 inj5 0 dc 0 ac 1
-
-* DIFFERENCE AMPLIFIER
-Ib6 vdda ib6 3u
-X6 vdda 0 vor inn6 out6 ib6 0 ota
-Cf6 out6 fb6 2p
-Rf6 out6 fb6 10G
-Cv6 fb6 0 4p
-Cl6 out6 0 5p
-L6 fb6 inn6 1G
-Ci6 inj6 inn6 1
-Va6 inj6 0 dc 0 ac 1
-
-* OPEN LOOP FOR GBW
-Ib7 vdda ib7 5u
-X7 vdda 0 vg inn7 out7 ib7 0 ota
-Cl7 out7 0 19p
-L7 out7 inn7 1G
-Ci7 inj7 inn7 1
-Va7 inj7 0 dc 0 ac 1
+* LOOPS
+* One OTA 1 loop and one OTA 2 loop at a time, set by alterparam, because the operating point of
+* all nine together does not converge.
+.param x=0 reset=1 narrow=0 cpcom=16p reset2=0
+X1 vdda vg inj ota1loop x={x} reset={reset} narrow={narrow} cpcom={cpcom}
+X2 vdda vor inj ota2loop reset={reset2}
 
 .control
-save i(Vdd1) out1 out2 out3 out4 out5 out6 out7 fb1 fb2 fb3 fb4 fb5 fb6 inn1 inn2 inn3 inn4 inn5 inn6 inn7
-op
-let idd = -i(Vdd1)*1e6
-set idd_op = "$&idd"
-ac dec 20 1 1g
+save x1.sum x1.inn x2.sum x2.inn
+set worst = 1000
 
-* PHASE MARGINS
-let t1 = -v(fb1)/v(inn1)
-let t2 = -v(fb2)/v(inn2)
-let t3 = -v(fb3)/v(inn3)
-let t4 = -v(fb4)/v(inn4)
-let t5 = -v(fb5)/v(inn5)
-let t6 = -v(fb6)/v(inn6)
-let m1 = db(t1)
-let m2 = db(t2)
-let m3 = db(t3)
-let m4 = db(t4)
-let m5 = db(t5)
-let m6 = db(t6)
-let p1 = 180 + cph(t1)*180/pi
-let p2 = 180 + cph(t2)*180/pi
-let p3 = 180 + cph(t3)*180/pi
-let p4 = 180 + cph(t4)*180/pi
-let p5 = 180 + cph(t5)*180/pi
-let p6 = 180 + cph(t6)*180/pi
-meas ac fc1 when m1=0 fall=last
-meas ac fc2 when m2=0 fall=last
-meas ac fc3 when m3=0 fall=last
-meas ac fc4 when m4=0 fall=last
-meas ac fc5 when m5=0 fall=last
-meas ac fc6 when m6=0 fall=last
-meas ac pm1 find p1 at=fc1
-meas ac pm2 find p2 at=fc2
-meas ac pm3 find p3 at=fc3
-meas ac pm4 find p4 at=fc4
-meas ac pm5 find p5 at=fc5
-meas ac pm6 find p6 at=fc6
+* CONFIGURATIONS
+* OTA 2 is in its reset loop in the second run and in the difference loop in the others.
+set names = ( reset_x0 reset_x09 reset_light integrate_x0 integrate_x09 integrate_narrow_x0 integrate_narrow_x09 )
+set xs = ( 0 0.9 0 0 0.9 0 0.9 )
+set resets = ( 1 1 1 0 0 0 0 )
+set narrows = ( 0 0 0 0 0 1 1 )
+set cpcoms = ( 16p 16p 0 16p 16p 16p 16p )
+set resets2 = ( 0 1 0 0 0 0 0 )
+set names2 = ( diff diff_reset diff diff diff diff diff )
 
-* GBW
-let a7 = mag(v(out7)/v(inn7))
-meas ac a100k find a7 at=100k
-let gbw_mhz = a100k*0.1
+let run = 1
+while run <= 7
+  set index = "$&run"
+  alterparam x = $xs[$index]
+  alterparam reset = $resets[$index]
+  alterparam narrow = $narrows[$index]
+  alterparam cpcom = $cpcoms[$index]
+  alterparam reset2 = $resets2[$index]
+  reset
+  op
+  ac dec 20 1 1g
+  let t1 = -v(x1.sum)/v(x1.inn)
+  let t2 = -v(x2.sum)/v(x2.inn)
+  foreach loop 1 2
+    if $loop = 1
+      set name = $names[$index]
+    else
+      set name = $names2[$index]
+    end
+    let gain = t$loop
+    let magnitude = db(gain)
+    let phase = 180 + cph(gain)*180/pi
+    meas ac fc when magnitude=0 fall=last
+    meas ac pm find phase at=fc
+    let fc_mhz = fc*1e-6
+    echo "pm_$name = $&pm"
+    echo "crossover_mhz_$name = $&fc_mhz"
+    let low = min(pm, $worst)
+    set worst = "$&low"
+  end
+  let run = run + 1
+end
 
 * FIGURES
-let idd_ua = $idd_op
-let pm_reset_deg = pm1
-let pm_integrate_deg = min(min(pm2, pm3), min(pm4, pm5))
-let pm_diff_deg = pm6
-let phase_margin_deg = min(min(pm_reset_deg, pm_integrate_deg), pm_diff_deg)
-let fc_reset_mhz = fc1*1e-6
-let fc_integrate_mhz = max(max(fc2, fc3), max(fc4, fc5))*1e-6
-let fc_diff_mhz = fc6*1e-6
-print phase_margin_deg pm_reset_deg pm_integrate_deg pm_diff_deg gbw_mhz idd_ua
-print fc_reset_mhz fc_integrate_mhz fc_diff_mhz
+let phase_margin_deg = $worst
+print phase_margin_deg
 .endc
 .end

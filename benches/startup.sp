@@ -1,6 +1,18 @@
 bias start-up from power-down release and from a supply ramp with vddl late
 .option method=gear reltol=1e-4 chgtol=1e-16
 
+* OTA LOADS
+* Each output feeds the whole mirror of its OTA, in unity feedback at its reference. Start-up is
+* judged on the OTAs' supply current, because the bias outputs settle well before the mirror gates do.
+.subckt otaloads vdda pd ibn1 ibn2
+Vcm1 cm1 0 2.0
+Vcm2 cm2 0 1.4
+Xota1 vdda 0 cm1 out1 out1 ibn1 pd ota
+Cout1 out1 0 19p
+Xota2 vdda 0 cm2 out2 out2 ibn2 pd ota
+Cout2 out2 0 5p
+.ends otaloads
+
 * RELEASE FROM POWER DOWN
 Vdda1 vdda1 0 {vdd}
 Vls1 vls1 0 {vdd}
@@ -12,8 +24,8 @@ Xls1 vls1 vddl1 0 in1 pd1 pdb1 lshift_pd
 X1 vdda1 0 pd1 ibn1a ibn2a bias
 Vm1a ibn1a d1a 0
 Vm2a ibn2a d2a 0
-XD1a d1a d1a 0 0 sg13_hv_nmos w=4u l=2u
-XD2a d2a d2a 0 0 sg13_hv_nmos w=4u l=2u
+Vmoa vdda1 loada 0
+Xloada loada pd1 d1a d2a otaloads
 
 * SUPPLY RAMP WITH VDDL LATE
 Vdda2 vdda2 0 pwl(0 0 10u {vdd})
@@ -24,19 +36,19 @@ Xls2 vdda2 vddl2 0 in2 pd2 pdb2 lshift_pd
 X2 vdda2 0 pd2 ibn1b ibn2b bias
 Vm1b ibn1b d1b 0
 Vm2b ibn2b d2b 0
-XD1b d1b d1b 0 0 sg13_hv_nmos w=4u l=2u
-XD2b d2b d2b 0 0 sg13_hv_nmos w=4u l=2u
+Vmob vdda2 loadb 0
+Xloadb loadb pd2 d1b d2b otaloads
 
 * SUPPLY RAMP WITH PD LOW
 Vdda3 vdda3 0 pwl(0 0 10u {vdd})
 X3 vdda3 0 0 ibn1c ibn2c bias
 Vm1c ibn1c d1c 0
 Vm2c ibn2c d2c 0
-XD1c d1c d1c 0 0 sg13_hv_nmos w=4u l=2u
-XD2c d2c d2c 0 0 sg13_hv_nmos w=4u l=2u
+Vmoc vdda3 loadc 0
+Xloadc loadc 0 d1c d2c otaloads
 
 .control
-save v(vdda1) v(vdda3) v(pd1) v(pd2) i(Vm1a) i(Vm2a) i(Vm1b) i(Vm1c) i(Vdda1) i(Vdda2)
+save v(vdda1) v(vdda3) v(pd1) v(pd2) i(Vm1a) i(Vm2a) i(Vm1b) i(Vm1c) i(Vdda1) i(Vdda2) i(Vmoa) i(Vmob) i(Vmoc)
 tran 10n 60u
 let half = mean(v(vdda1))/2
 let top = half*1.8
@@ -52,7 +64,8 @@ meas tran i1 find i(Vm1a) at=59u
 meas tran i2 find i(Vm2a) at=59u
 meas tran ibias avg i(Vdda1) from=55u to=59u
 meas tran t_rel1 when v(pd1)=$&half fall=last
-let err1 = abs(i(Vm1a)/i1 - 1)
+meas tran io1 find i(Vmoa) at=59u
+let err1 = abs(i(Vmoa)/io1 - 1)
 meas tran t_set1 when err1=0.01 fall=last
 let start_pd_us = (t_set1 - t_rel1)*1e6
 
@@ -60,7 +73,8 @@ let start_pd_us = (t_set1 - t_rel1)*1e6
 meas tran iabs avg i(Vdda2) from=15u to=20u
 meas tran i1b find i(Vm1b) at=59u
 meas tran t_rel2 when v(pd2)=$&half fall=last
-let err2 = abs(i(Vm1b)/i1b - 1)
+meas tran io2 find i(Vmob) at=59u
+let err2 = abs(i(Vmob)/io2 - 1)
 meas tran t_set2 when err2=0.01 fall=last
 let start_vddl_us = (t_set2 - t_rel2)*1e6
 let idd_vddl_absent_ua = abs(iabs)*1e6
@@ -69,7 +83,8 @@ let idd_vddl_absent_ua = abs(iabs)*1e6
 * The supply case counts from vdda at 90%, where the ramp is all but over.
 meas tran i1c find i(Vm1c) at=59u
 meas tran t_top3 when v(vdda3)=$&top rise=1
-let err3 = abs(i(Vm1c)/i1c - 1)
+meas tran io3 find i(Vmoc) at=59u
+let err3 = abs(i(Vmoc)/io3 - 1)
 meas tran t_set3 when err3=0.01 fall=last
 let start_supply_us = max(t_set3 - t_top3, 0)*1e6
 

@@ -121,28 +121,35 @@ module sequencer (
 
     logic [SWITCHES:0] close_rise, close_fall;
     logic [SWITCHES-1:0] phase_switches;
+    logic pd_rise, pd_fall;
 
     assign phase_switches = switches(phase_next);
 
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             close_rise <= SWITCHES_OFF;
-            pd         <= 1'b1;
+            pd_rise    <= 1'b1;
             valid      <= 1'b0;
-            busy       <= 1'b0;
         end else begin
             close_rise <= {phase_switches[6:3], phase_switches[3] & narrow_next, phase_switches[2:0]};
-            pd         <= phase_next == POWER_DOWN;
+            pd_rise    <= phase_next == POWER_DOWN;
             valid      <= phase_next == HOLD;
-            busy       <= phase_next != POWER_DOWN;
         end
 
     // Closing edges are held back to the falling clock edge, while opening edges
-    // pass at once, so every make follows its break by T/2.
+    // pass at once, so every make follows its break by T/2. Power-down is held
+    // back the same way, so the output clamp follows valid's fall by T/2.
     always_ff @(negedge clk or negedge reset_sync_n)
-        if (!reset_sync_n) close_fall <= SWITCHES_OFF;
-        else               close_fall <= close_rise;
+        if (!reset_sync_n) begin
+            close_fall <= SWITCHES_OFF;
+            pd_fall    <= 1'b1;
+        end else begin
+            close_fall <= close_rise;
+            pd_fall    <= pd_rise;
+        end
 
     assign {rst, sel1, sel2, cba, cbb, rstf, smp, trim} = close_rise & close_fall;
+    assign pd   = pd_rise & pd_fall;
+    assign busy = ~pd;  // falls only once pd has risen, so the clock may stop then
 
 endmodule

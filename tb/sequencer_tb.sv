@@ -88,6 +88,20 @@ module sequencer_tb;
                            smp_gap, rstf_gap));
     end
 
+    // POWER-DOWN AFTER THE LAST HOLD
+    // V_D must hold as long after the last valid as after any other.
+    realtime valid_fall = -1.0e9;
+
+    always @(negedge valid) valid_fall = $realtime;
+
+    always @(posedge pd) begin
+        realtime pd_rise;
+        pd_rise = $realtime;
+        #(EDGE_TOLERANCE);  // valid may fall in the same time step, after this wakes
+        if (rst_n === 1'b1 && pd_rise - valid_fall < T / 2 - EDGE_TOLERANCE)
+            fail($sformatf("pd rose %0.1f ns after valid fell", pd_rise - valid_fall));
+    end
+
     always @(sel1 or sel2)
         if (sel1 === 1'b1 && sel2 === 1'b1) fail("sel1 and sel2 both closed");
 
