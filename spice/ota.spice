@@ -10,10 +10,15 @@ XMtail tail ibias vss vss sg13_hv_nmos w=28u l=2u ng=7 ; 7x reference, 35 uA at 
 XMsink out ibias vss vss sg13_hv_nmos w=288u l=4u ng=36 ; 190 uA at OTA 1, long for output resistance
 
 * INPUT STAGE
-XMinp o1 inp tail vss sg13_hv_nmos w=27u l=1.5u ng=3 ; 40 um2 for offset, L for first-stage gain
-XMinn d1 inn tail vss sg13_hv_nmos w=27u l=1.5u ng=3
-XMld1 d1 d1 vdda vdda sg13_hv_pmos w=14u l=1u ng=2 ; same L and finger as the driver
-XMld2 o1 d1 vdda vdda sg13_hv_pmos w=14u l=1u ng=2
+* Each side is two halves of 4.5 um fingers, drawn ABBA between dummies
+XMinp1 o1 inp tail vss sg13_hv_nmos w=13.5u l=1.5u ng=3 ; 40 um2 for offset, L for first-stage gain
+XMinn1 d1 inn tail vss sg13_hv_nmos w=13.5u l=1.5u ng=3
+XMinn2 d1 inn tail vss sg13_hv_nmos w=13.5u l=1.5u ng=3
+XMinp2 o1 inp tail vss sg13_hv_nmos w=13.5u l=1.5u ng=3
+XMld1a d1 d1 vdda vdda sg13_hv_pmos w=7u l=1u ; same L and finger as the driver
+XMld2a o1 d1 vdda vdda sg13_hv_pmos w=7u l=1u
+XMld2b o1 d1 vdda vdda sg13_hv_pmos w=7u l=1u
+XMld1b d1 d1 vdda vdda sg13_hv_pmos w=7u l=1u
 
 * OUTPUT STAGE
 XMdrv out o1 vdda vdda sg13_hv_pmos w=154u l=1u ng=22 ; 11x the load pair, matching the sink current
@@ -22,22 +27,13 @@ XMdrv out o1 vdda vdda sg13_hv_pmos w=154u l=1u ng=22 ; 11x the load pair, match
 * Rz is ten times 1/gm of the driver on purpose. Its left-half-plane zero near 3 MHz offsets the pole of the
 * 2 kOhm reset switch into 17.5 pF, which otherwise costs the reset loop 30 degrees.
 XRz o1 cz vss rppd w=2u l=50u ; about 6.6 kOhm
-XCc cz out cap_cmim w=82u l=82u ; 10 pF
+* Cc is two halves in parallel, because the cmim PCell stops at 8 pF
+XCc1 cz out cap_cmim w=76u l=44.2u ; 10 pF in all
+XCc2 cz out cap_cmim w=76u l=44.2u
 
 * POWER DOWN
 XMpdref ibias pd vss vss sg13_hv_nmos w=1u l=0.6u
 XMpdld d1 pdb vdda vdda sg13_hv_pmos w=1u l=0.5u
 XMpddrv o1 pdb vdda vdda sg13_hv_pmos w=1u l=0.5u
 
-* WIRING
-Xw_ibias ibias vss cparasitic c=20f
-Xw_tail tail vss cparasitic c=10f
-Xw_inp inp vss cparasitic c=10f
-Xw_inn inn vss cparasitic c=10f
-Xw_d1 d1 vss cparasitic c=10f
-Xw_o1 o1 vss cparasitic c=20f
-Xw_cz cz vss cparasitic c=10f
-Xw_out out vss cparasitic c=30f
-Xw_pd pd vss cparasitic c=10f
-Xw_pdb pdb vss cparasitic c=5f
 .ends ota
