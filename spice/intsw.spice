@@ -19,8 +19,4 @@ XMp2c e2 sel2 vs vdda sg13_hv_pmos w=12u l=0.5u
 XMn3 sum rst vs vss sg13_hv_nmos w=2u l=0.6u
 XMp3 sum rstb vs vdda sg13_hv_pmos w=6u l=0.5u
 
-* WIRING
-Xw_sum sum vss cparasitic c=10f
-Xw_e1 e1 vss cparasitic c=8f
-Xw_e2 e2 vss cparasitic c=8f
 .ends intsw
