@@ -1,6 +1,6 @@
 ota loop gain in each feedback configuration, through the real switches and the bias block
 * Each loop is broken at the OTA's inn gate: 1 GH closes it at DC and 1 F injects the test signal,
-* so the loop gain is -v(sum)/v(inn). Capacitive loops get 1 GOhm across them (a pole near 10 Hz) for the operating point.
+* so the loop gain is -v(sum)/v(inn). Capacitive loops get 100 MOhm across them (a pole near 40 Hz) for the operating point.
 .include ../spice/intsw.spice
 .include ../spice/cbarray.spice
 .include include/sensor.inc
@@ -34,7 +34,7 @@ Vcba cba 0 {(1 - reset)*vdd}
 Vcbab cbab 0 {reset*vdd}
 Vcbb cbb 0 {(1 - reset)*narrow*vdd}
 Vcbbb cbbb 0 {(1 - (1 - reset)*narrow)*vdd}
-Rdc vs sum 1G
+Rdc vs sum 100Meg
 Lbreak sum inn 1G
 Cinject inj inn 1
 .ends ota1loop
@@ -62,7 +62,7 @@ XMpf sum rstfb vd vdda sg13_hv_pmos w=1u l=0.5u
 Vrstf rstf 0 {reset*vdd}
 Vrstfb rstfb 0 {(1 - reset)*vdd}
 Cload vd 0 5p
-Rdc vd sum 1G
+Rdc vd sum 100Meg
 Lbreak sum inn 1G
 Cinject inj inn 1
 .ends ota2loop

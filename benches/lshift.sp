@@ -15,7 +15,7 @@ Vddl3 vddl3 0 pwl(0 {vddl} 3u {vddl} 3.1u 0)
 Vin src 0 pwl(0 0 100n 0 101n {vddl} 1.5u {vddl} 1.501u 0)
 Xbuf1 in1 src vddl1 0 sg13g2_buf_1
 Xbuf2 in2 src vddl2 0 sg13g2_buf_1
-Xbuf3 in3 0 vddl3 0 sg13g2_buf_1
+Xbuf3 in3 vddl3 vddl3 0 sg13g2_buf_1
 Xw_in1 in1 0 cparasitic c=5f
 Xw_in2 in2 0 cparasitic c=5f
 Xw_in3 in3 0 cparasitic c=5f
@@ -88,7 +88,7 @@ Vmopd mopd 0 {vdd/2}
 .meas tran pd_idd_low_na param='abs(pa_low)*1e9'
 .meas tran pd_iddl_high_na param='abs(pl_high)*1e9'
 .meas tran pd_iddl_low_na param='abs(pl_low)*1e9'
-.meas tran idd_static_na param='max(max(idd_high_na,idd_low_na),pd_idd_high_na)'
+.meas tran idd_static_na param='max(max(idd_high_na,idd_low_na),pd_idd_low_na)'
 
 * MARGIN FIGURES
 .meas tran ma_off find i(Vmob) at=45n
@@ -106,16 +106,17 @@ Vmopd mopd 0 {vdd/2}
 .meas tran margin_min param='min(min(margin_outb,margin_out),min(pd_margin_outb,pd_margin_out))'
 
 * VDDL LOSS
+* X3 is on (input high) when vddl goes, and its outb (pd) must rise.
 .meas tran pd_lost_out_v find v(out3) at=6u
 .meas tran pd_lost_outb_v find v(outb3) at=6u
-.meas tran t_pd_lost trig v(vddl3) val={vddl/2} fall=1 targ v(out3) val={vdd/2} rise=1
+.meas tran t_pd_lost trig v(vddl3) val={vddl/2} fall=1 targ v(outb3) val={vdd/2} rise=1
 .meas tran pd_lost_us param='t_pd_lost*1e6'
 
 * VERDICT
-* The pd copy's vddl pull draws current with out low, so pd_idd_low_na is left
-* out of the static check; with pd asserted it draws nothing.
+* The pd copy's vddl pull draws current with outb low, so pd_idd_high_na is left
+* out of the static check; with outb (pd) high it draws nothing.
 .meas tran failures param='(delay_ns > 25 ? 1 : 0) + (margin_min < 2 ? 1 : 0) + (idd_static_na > 5 ? 1 : 0)
 + + (out_high_v < 0.9*vdd ? 1 : 0) + (out_low_v > 0.1*vdd ? 1 : 0)
 + + (pd_out_high_v < 0.9*vdd ? 1 : 0) + (pd_out_low_v > 0.1*vdd ? 1 : 0)
-+ + (pd_lost_out_v < 0.9*vdd ? 1 : 0)'
++ + (pd_lost_outb_v < 0.9*vdd ? 1 : 0)'
 .end

@@ -17,10 +17,10 @@ Cout2 out2 0 5p
 Vdda1 vdda1 0 {vdd}
 Vls1 vls1 0 {vdd}
 Vddl1 vddl1 0 {vddl}
-Vin1 src1 0 pwl(0 {vddl} 5u {vddl} 5.005u 0)
+Vin1 src1 0 pwl(0 0 5u 0 5.005u {vddl})
 Xbuf1 in1 src1 vddl1 0 sg13g2_buf_1
 Xw_in1 in1 0 cparasitic c=5f
-Xls1 vls1 vddl1 0 in1 pd1 pdb1 lshift_pd
+Xls1 vls1 vddl1 0 in1 pdb1 pd1 lshift_pd
 X1 vdda1 0 pd1 ibn1a ibn2a bias
 Vm1a ibn1a d1a 0
 Vm2a ibn2a d2a 0
@@ -30,9 +30,9 @@ Xloada loada pd1 d1a d2a otaloads
 * SUPPLY RAMP WITH VDDL LATE
 Vdda2 vdda2 0 pwl(0 0 10u {vdd})
 Vddl2 vddl2 0 pwl(0 0 20u 0 30u {vddl})
-Xbuf2 in2 0 vddl2 0 sg13g2_buf_1
+Xbuf2 in2 vddl2 vddl2 0 sg13g2_buf_1
 Xw_in2 in2 0 cparasitic c=5f
-Xls2 vdda2 vddl2 0 in2 pd2 pdb2 lshift_pd
+Xls2 vdda2 vddl2 0 in2 pdb2 pd2 lshift_pd
 X2 vdda2 0 pd2 ibn1b ibn2b bias
 Vm1b ibn1b d1b 0
 Vm2b ibn2b d2b 0

@@ -1,8 +1,10 @@
-.subckt dogbone vdda vddl vss e1 e2 ecom vg vor voc vd pd_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l
+.subckt dogbone vdda vddl vss e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l
 
 * LEVEL SHIFTERS
-* pd copy falls to power down while vddl is absent
-Xlpd vdda vddl vss pd_l pd pdb lshift_pd
+* The analog side is powered by on_l (the sequencer's busy), so a logic side held in reset, or one
+* whose outputs sit at 0 V as in an operating-point solve, leaves it in power down. The pd copy
+* also falls to power down while vddl is absent.
+Xlpd vdda vddl vss on_l pdb pd lshift_pd
 Xlrst vdda vddl vss rst_l rst rstb lshift
 Xlsel1 vdda vddl vss sel1_l sel1 sel1b lshift
 Xlsel2 vdda vddl vss sel2_l sel2 sel2b lshift

@@ -8,6 +8,4 @@ Xcb vdda vss sum vg cba cbab cbb cbbb cbarray
 * holds the sensor at 0 V in power down, when OTA 1 leaves vs floating
 XMclamp vs pd vss vss sg13_hv_nmos w=2u l=0.6u
 
-* WIRING
-Xw_vs vs vss cparasitic c=30f
 .ends integrator

@@ -20,11 +20,11 @@ Xw_inb inb vss cparasitic c=5f
 X1 vdda vddl vss in out outb lshift
 
 * VDDL-ABSENT PULL
-* With vddl at 0 V both pull-downs are off, so the Mw chain lifts out and Mk
-* then holds outb low. The chain is gated by vddl, so it still draws about
-* 60 nA through Mn2 while out is low and vddl is present, and nothing with out high.
+* With vddl at 0 V both pull-downs are off, so the Mw chain lifts outb and Mk
+* then holds out low. The chain is gated by vddl, so it still draws about
+* 60 nA through Mn1 while outb is low and vddl is present, and nothing with outb high.
 XMw1 pa vddl vdda vdda sg13_hv_pmos w=0.15u l=50u
-XMw2 out vddl pa vdda sg13_hv_pmos w=0.15u l=50u
-XMk outb out vss vss sg13_hv_nmos w=0.3u l=1u
+XMw2 outb vddl pa vdda sg13_hv_pmos w=0.15u l=50u
+XMk out outb vss vss sg13_hv_nmos w=0.3u l=1u
 Xw_pa pa vss cparasitic c=5f
 .ends lshift_pd

@@ -6,6 +6,12 @@
 .include sequencer.inc
 .include sensor.inc
 
+* OPERATING POINT
+* 1 TOhm from every node to ground gives the switched-capacitor nodes a DC path, so the operating
+* point converges in the power-down state instead of falling back to a transient one (100 TOhm was
+* not enough under mismatch). A held node at 2 V moves by about 1 uV in a hold.
+.option rshunt=1e12
+
 * SUPPLIES
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
@@ -38,10 +44,11 @@ Crange range 0 20f
 * SEQUENCER
 Xseq vddl 0 clk rst_n en range pd_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l valid busy sequencer_io
 Cvalid valid 0 20f
+Cpd pd_l 0 20f
 Cbusy busy 0 20f
 
 * ANALOG TOP
-Xdut vdda vddl 0 e1 e2 ecom vg vor voc vd pd_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l dogbone
+Xdut vdda vddl 0 e1 e2 ecom vg vor voc vd busy rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l dogbone
 
 * SENSOR AND NEXT STAGE
 Xsensor e1 e2 ecom vx sensor cpe={cpe} cpcom={cpcom}
