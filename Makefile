@@ -3,13 +3,14 @@ TEMP ?=
 VDD ?=
 RANGE ?= wide
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 narrow_wide = $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE is wide or narrow)))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at narrow=$(narrow_wide)
 
-.PHONY: all rtl seqbench sim test pytest signoff clean
+.PHONY: all rtl seqbench sim layout extract test pytest signoff clean
 
 all: rtl
 
@@ -29,18 +30,34 @@ seqbench: build/tb/sequencer_tb.vvp
 
 # WHOLE-CIRCUIT SIMULATION
 # signoff sim judges every row it prints at the corner asked, so full_scale_typ reads as missed away
-# from tt; the target fails only when a figure is missing.
-sim: rtl
+# from tt; a run fails only when a figure is missing.
+define simulate
+	signoff sim signoff/dogbone.toml transfer wakeup $(1) | tee $(2); true
+	@grep -q 'nonlinearity_pct=' $(2) && grep -q 'wakeup_us=' $(2) \
+	  || { echo "error: no nonlinearity or wake-up figure, see $(2)" >&2; exit 1; }
+endef
+
+sim: rtl build/layout/integrator.gds
 	@mkdir -p build
-	signoff sim signoff/dogbone.toml transfer wakeup --corner $(CORNER) $(at) | tee build/sim.log; true
-	@grep -q 'nonlinearity_pct=' build/sim.log && grep -q 'wakeup_us=' build/sim.log \
-	  || { echo "error: no nonlinearity or wake-up figure, see build/sim.log" >&2; exit 1; }
+	$(call simulate,--corner $(CORNER) $(at),build/sim.log)
+
+# LAYOUT
+build/layout/integrator.gds: $(wildcard layout/*.py)
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/integrator.py $@
+
+layout: build/layout/integrator.gds
+	signoff run signoff/integrator.toml --only drc,lvs
+
+extract: rtl build/layout/integrator.gds
+	signoff extract signoff/integrator.toml integrator
+	$(call simulate,--corner tt,build/extract.log)
 
 # TESTS AND SIGN-OFF
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl build/layout/integrator.gds
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
