@@ -10,7 +10,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 narrow_wide = $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE is wide or narrow)))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at narrow=$(narrow_wide)
 
-.PHONY: all rtl seqbench sim layout extract test pytest signoff clean
+.PHONY: all rtl seqbench sim layout extract crossings_sweep mismatch test pytest signoff clean
 
 all: rtl
 
@@ -49,9 +49,18 @@ build/layout/integrator.gds: $(wildcard layout/*.py)
 layout: build/layout/integrator.gds
 	signoff run signoff/integrator.toml --only drc,lvs
 
+# generated picture, committed
+doc/integrator_layout.png: build/layout/integrator.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
+
 extract: rtl build/layout/integrator.gds
 	signoff extract signoff/integrator.toml integrator
 	$(call simulate,--corner tt,build/extract.log)
+
+# RECORDED RUNS
+# outside CI, run once and recorded in doc/crossings.rst
+crossings_sweep mismatch: rtl build/layout/integrator.gds
+	signoff run signoff/runs/$@.toml | tee build/$@.log
 
 # TESTS AND SIGN-OFF
 pytest:

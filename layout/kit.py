@@ -1,11 +1,10 @@
-"""Layers, PCells, vias and pins of IHP SG13G2 for the layout scripts."""
-
 import os
 import sys
 
 import klayout.db as db
 
 _klayout = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+KLAYOUT_TECH = os.path.join(_klayout, "tech")
 sys.path.append(os.path.join(_klayout, "python"))
 sys.path.append(os.path.join(_klayout, "python", "pycell4klayout-api", "source", "python"))
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library

@@ -1,0 +1,12 @@
+Layout of the integrator core, first cut
+========================================
+
+The faults below were met while drawing the OTA, the switch network, the C_B array and the core, each with the cell's own DRC and LVS run.
+
+- The OTA's 10 pF Cc is above the cmim PCell's 8 pF limit. It is now two 5 pF halves in parallel, within 0.03% of the old value by the kit's area and perimeter terms.
+- The nmosHV PCell takes the total width, not the finger width. Passing 8 um for the sink drew 0.22 um fingers off the grid and 42 devices in LVS.
+- A via stack from Metal1 to Metal3 leaves a Metal2 landing of 0.084 um2, under the 0.144 um2 minimum (M2.d), and likewise on Metal4. The cells and the core grow the middle landings of free-standing stacks to 0.4 um.
+- TopMetal1 needs 0.42 um of enclosure around TopVia1, not the 0.1 um that Metal5 needs.
+- The first switch network had 0.45 fF from e1 to rst against 0.19 fF from e2, because the control fan-in sat beside e1 only. Shield strips on vss outside each electrode and control lines run past both sides make the two paths agree within 6 aF.
+- The first C_B array joined its top plates with one TopMetal1 sheet, which coupled 4.3 fF to each bottom plate. Three mirrored bars bring it to 2.9 fF, still equal for both units.
+- In the core, a via centred on the switch network's 1.595 um tall electrode pads fell off the 5 nm grid (V3.a). Its centre is now rounded to 10 nm.
