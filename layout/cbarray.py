@@ -280,9 +280,4 @@ def draw(layout, labels=True):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    for name, (level, pad) in ports.items():
-        print(f"{name:5s} Metal{level} {pad}")
-    print("size", cell.dbbox())
-    layout.write(sys.argv[1])
+    kit.write(draw, sys.argv[1])

@@ -191,19 +191,9 @@ def draw(layout, labels=True):
         kit.via(cell, 1, 3, x, 1.0)
 
     # PORT LABELS
-    for name, (level, box) in ports.items():
-        if labels:
-            kit.pin(cell, level, name, box.left, box.bottom, box.right, box.top)
-        else:
-            kit.rect(cell, kit.METAL[level], box.left, box.bottom, box.right, box.top)
+    kit.pads(cell, ports, labels)
     return cell, ports
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    layout.write(sys.argv[1])
-    box = cell.dbbox()
-    print(f"integrator {box.width():.2f} x {box.height():.2f} um")
-    for name, (level, pad) in ports.items():
-        print(f"{name:6s} Metal{level} {pad}")
+    kit.write(draw, sys.argv[1])

@@ -186,16 +186,9 @@ def draw(layout, labels=True):
         box(cell, kit.METAL[3], x - TRACK / 2, 0.6, x + TRACK / 2, PMOS_Y + 6.1)
 
     # PORT PADS
-    for name, (level, pad) in ports.items():
-        if labels:
-            kit.pin(cell, level, name, pad.left, pad.bottom, pad.right, pad.top)
-        else:
-            kit.rect(cell, kit.METAL[level], pad.left, pad.bottom, pad.right, pad.top)
+    kit.pads(cell, ports, labels)
     return cell, ports
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    layout.write(sys.argv[1])
-    print(f"intsw {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    kit.write(draw, sys.argv[1])

@@ -84,3 +84,23 @@ def pin(cell, level, name, x1, y1, x2, y2):
     text = db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
     text.size = 0.5
     cell.shapes(layer(cell.layout(), TEXT[level])).insert(text)
+
+
+def pads(cell, ports, labels):
+    """Port pads, labelled only where the cell is the top cell."""
+    for name, (level, box) in ports.items():
+        if labels:
+            pin(cell, level, name, box.left, box.bottom, box.right, box.top)
+        else:
+            rect(cell, METAL[level], box.left, box.bottom, box.right, box.top)
+
+
+def write(draw, path):
+    """Draws one cell alone with its labels, writes it and prints its size and ports."""
+    layout = new_layout()
+    cell, ports = draw(layout)
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{cell.name} {box.width():.2f} x {box.height():.2f} um")
+    for name, (level, pad) in ports.items():
+        print(f"{name:6s} Metal{level} {pad}")

@@ -331,6 +331,4 @@ def draw(layout, labels=True):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, _ = draw(layout)
-    layout.write(sys.argv[1])
+    kit.write(draw, sys.argv[1])
