@@ -58,7 +58,7 @@ extract: rtl build/layout/integrator.gds
 	$(call simulate,--corner tt,build/extract.log)
 
 # RECORDED RUNS
-# outside CI, run once and recorded in doc/crossings.rst
+# outside CI, run once and recorded in the README
 crossings_sweep mismatch: rtl build/layout/integrator.gds
 	signoff run signoff/runs/$@.toml | tee build/$@.log
 

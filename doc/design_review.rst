@@ -38,3 +38,56 @@ The plan was reviewed before design work by readers who had only the specificati
      - medium
      - Faults go on short benches, every deck saves only what it measures, and bench times are recorded.
      - the planted fault is on the loop bench, and the README records the CI time.
+
+Review of the first circuit
+---------------------------
+
+A second review read the landed netlists, benches, RTL and sign-off logs, and ran short block decks at corners and crossings. No binding row failed. These are its findings and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` ends in a SIGNOFF ERROR, because the wakeup deck never uses {narrow}.
+     - medium
+     - The wakeup deck takes narrow and converts at the end of the range's span; the target fails only on a missing figure.
+     - `make sim` run in both ranges, recorded in the README.
+   * - Every whole-circuit operating point falls back to a transient one, which starts the circuit active with its latches undecided.
+     - low
+     - The analog side runs on busy, so 0 V on the logic side is power down, and the whole-circuit decks give every node 1 TOhm to ground.
+     - offset, current and transfer logs solve the operating point by gmin stepping with no fallback (doc/failures/operating-point.rst).
+   * - The loop bench closes the reset loop through an ideal 2 kOhm and biases each OTA from an ideal source.
+     - medium
+     - The loops run through the real intsw and cbarray switches at their on levels, with the bias block, at x = 0 and 0.9 and in both ranges.
+     - loop bench at every corner in CI (phase_margin) and at both passive crossings in signoff/crossings.toml.
+   * - benches/seqcheck.sp is used by nothing.
+     - low
+     - Removed; the sequencer testbench and the whole-circuit benches cover the co-simulation.
+     - none needed.
+   * - The planted nulling-resistor patch leaves "about 6.6 kOhm" beside a resistor it makes ten times shorter.
+     - low
+     - The patched line says what it is.
+     - faults check of signoff/dogbone.toml (the fault still fails phase_margin).
+   * - Bench times were not recorded one by one.
+     - low
+     - Each bench's time is taken from its run folders.
+     - README, run times.
+   * - The Vgs/R bias is flat at slow and fast only because they pair ss with res_wcs and ff with res_bcs; at the passives-against-transistors crossings ibn1 is 6.31 and 3.74 uA.
+     - medium
+     - The Vgs/R core is kept on figures at the crossings (doc/failures/bias-spread.rst); both crossings are corners of signoff/crossings.toml.
+     - crossings rows nonlinearity, phase_margin, bias_startup and reference_current (3.5 to 6.5 uA) in CI.
+   * - bias_startup is measured into one diode per output, not into the OTAs' mirrors.
+     - medium
+     - The startup bench loads the bias with both OTA cells and judges the OTAs' supply current.
+     - startup bench at every corner in CI (bias_startup).
+   * - With 16 pF on the active electrode at x = 0.9 and slow, integrate settling leaves about 0.3% FS of bow.
+     - medium
+     - The transfer bench is run at slow with 16 pF on each electrode, and the README states the electrode parasitic the design holds.
+     - transfer at slow with cpe = 16 pF, recorded in the README (0.057 %FS against 0.021 %FS with 8 pF, extracted core).
+   * - When en falls, pd rises on the edge on which valid falls, so V_D is pulled within a few ns of valid's fall.
+     - low
+     - Power-down is held back to the falling clock edge, like every make, so it follows valid's fall by T/2.
+     - sequencer testbench (pd rising less than T/2 after valid falls is a failure) and vd_last_hold_change_mv of the current bench.

@@ -16,58 +16,107 @@ dogbone-cv is a switched-capacitor capacitance-to-voltage front end on IHP SG13G
 
 ## Results
 
-The tt figures come from `signoff sim signoff/dogbone.toml BENCH --corner tt` on the schematic netlists in spice/, run on 2026-12-22. The worst figure over tt, slow and fast comes from the whole `signoff run signoff/dogbone.toml` of `.ci/run` on a clean clone the same day, also on the schematics.
+The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from `signoff run signoff/dogbone.toml` on 2026-12-22 with the extracted core; block rows (ota, bias) are schematic. The CI column is the worst over tt, slow and fast in that run.
 
-| Row | Limit | Figure | Corner | Worst, CI | Netlist | Run |
+| Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| full_scale_typ | 0.98 to 1.02 V | 1.0048 V | tt | 1.0048 V (tt only) | dogbone (schematic) | transfer |
-| full_scale | 0.85 to 1.15 V | 1.0048 V | tt | 1.1055 V | dogbone | transfer |
-| nonlinearity | 0.3 %FS | 0.0059 %FS | tt | 0.022 %FS | dogbone | transfer |
-| sensitivity_ratio | 1.98 to 2.02 | 1.9959 | tt | 1.9951 | dogbone | ranges |
-| wakeup | 30 us | 19.88 us | tt | 19.88 us | dogbone | wakeup |
-| active_current | 500 uA | 388.7 uA | tt | 388.7 uA (tt only) | dogbone | current |
-| sleep_current | 500 nA | 1.14 nA (row judged at fast) | tt | 23.3 nA (fast only) | dogbone | current |
-| offset | ±15 mV, 3 sigma | 5.69 mV (sigma 1.58 mV, 30 samples) | tt | 5.69 mV | dogbone | offset |
-| parasitic_shift | 10 mV | 0.44 mV | tt | 0.69 mV | dogbone | parasitic |
-| noise (stretch) | 300 uV | 391.5 uV, unmet | tt | 440.9 uV at fast, unmet | ota | noise |
-| phase_margin | 60 deg | 77.1 / 82.0 / 70.0 deg | tt / slow / fast | 70.0 deg | ota | loop |
-| bias_startup | 5 us | 0.18 / 0.77 / 0.23 us | tt / slow / fast | 0.77 us | bias, lshift_pd | startup |
-| sequencer_bench | 0 | 0 failures | Icarus | 0 | rtl/sequencer.sv | sequencer |
-| model_agreement, flow rows | | not built yet | |  | | |
+| full_scale_typ | 0.98 to 1.02 V | 1.0033 V | | | whole, extracted core | transfer |
+| full_scale | 0.85 to 1.15 V | 1.0033 V | 1.1037 V | 0.9041 V | whole, extracted core | transfer |
+| nonlinearity | 0.3 %FS | 0.0053 | 0.021 | 0.029 | whole, extracted core | transfer |
+| sensitivity_ratio | 1.98 to 2.02 | 1.9973 | 1.9968 | 1.9968 | whole, extracted core | ranges |
+| wakeup | 30 us | 19.88 us | 19.88 us | 19.88 us | whole, extracted core | wakeup |
+| active_current | 500 uA | 388.7 uA | | | whole, extracted core | current |
+| sleep_current | 500 nA | | | 21.1 nA | whole, extracted core | current |
+| offset | 15 mV, mean and 3 sigma | 7.7 mV (30 samples) | | | whole, extracted core | offset |
+| parasitic_shift | 10 mV | 0.46 mV | 0.67 mV | 0.17 mV | whole, extracted core | parasitic |
+| noise (stretch) | 300 uV | 390.7 uV | 357.3 uV | 440.5 uV | block schematics | noise |
+| phase_margin | 60 deg | 92.9 deg | 98.3 deg | 84.0 deg | block schematics | loop |
+| bias_startup | 5 us | 0.94 us | 1.57 us | 1.09 us | bias and both OTAs, schematic | startup |
+| sequencer_bench | 0 failures | 0 | | | rtl/sequencer.sv in Icarus | sequencer |
+| model_agreement, flow rows | | not built yet | | | | |
 
-Rows not met and parts not built are listed in signoff/pending, which CI prints.
+The noise row is a stretch row and misses. It stands in signoff/pending with the rows that are not built yet, and CI prints that list.
 
-Other runs that the design review asked for:
+### The drawn core alone
 
-- The level shifter at the sf process card, -40 C, vddl 1.14 V and vdda 3.6 V switches with 0 failures, 5.0 ns rise delay, 1.3 ns fall delay and a pull-down margin of 2.89 (lshift bench on a scratch corner sf_cold).
-- OTA gain against output at slow, 3.0 V, inputs at 2.0 V: 88.1 dB at 0.8 V, 90.7 dB at 1.8 V and 82.9 dB at 2.6 V (ota_gain bench, slow).
-- V_D moves 0.006 mV in the last microsecond of hold (transfer bench, vd_hold_drift_mv, tt).
-- With vddl late, the bias draws 0.05 nA from vdda while vddl is absent (startup bench, idd_vddl_absent_ua, tt).
-- The sequencer testbench gives one conversion for a 2T pulse on en and one for en dropped at valid.
+signoff/integrator.toml judges the core by itself: zero DRC errors in the kit's KLayout deck, an LVS match (41 devices, 18 ports) and one row on the extracted cell. The core bench drives the phases from sources through 1 kOhm and reads V_S1 - V_S2 at 0, 45 and 90% of d0.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| core_nonlinearity | 0.3 %FS | 0.0022 | 0.0031 | 0.0022 |
+
+The core is 292.9 um by 100.0 um. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The extraction adds 649 fF of wiring, 40 fF of it on the summing node.
+
+![integrator core layout](doc/integrator_layout.png)
+
+### Crossings
+
+signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. Its figures come from `signoff sim signoff/crossings.toml` on the schematics, run once each on 2026-12-22.
+
+| Row | Limit | ss, res and cap bcs, -40 C, 3.6 V | ff, res and cap wcs, 125 C, 3.0 V | ff, bcs, 125 C, 3.0 V | sf, -40 C, vddl 1.14 V, 3.6 V |
+|---|---|---|---|---|---|
+| nonlinearity | 0.3 %FS | 0.0022 | 0.071 | 0.033 | |
+| phase_margin | 60 deg | 93.2 deg | 90.6 deg | | |
+| bias_startup | 5 us | 1.05 us | 1.17 us | | |
+| reference_current | 3.5 to 6.5 uA | 6.32 uA | 3.74 uA | | |
+| level_shifter | 0 failures | | | | 0 |
+
+The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-22, each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. Start-up stayed within 0.94 to 1.22 us, ibn1 within 4.44 to 5.04 uA, phase margin at least 82.6 deg, the level shifters gave no failure, and the core's nonlinearity stayed under 0.0096 %FS. The OTA's gain at ff, 125 C, 3.0 V fell to 75.6 dB at 2.6 V out (84.6 dB at 2.4 V), under the 80 dB for which the OTA was sized from 0.8 to 2.6 V. OTA 1 stays within 0.8 to 2.0 V and OTA 2 reaches 2.5 V at most, and the whole transfer there gives 0.033 %FS, so that crossing is a nonlinearity row of signoff/crossings.toml and the gain shortfall is listed in signoff/pending.
+
+MISMATCH_PARAGRAPH
+
+### Other runs
+
+- With 16 pF on each electrode at slow, the transfer gives 0.057 %FS of nonlinearity and 1.0985 V of full scale, against 0.021 %FS and 1.1037 V with 8 pF (`signoff sim signoff/dogbone.toml transfer --corner slow --at cpe=16e-12`, extracted core). The design holds at least 16 pF on each electrode.
+- V_D moves 0.005 mV in the last microsecond of hold at tt and 0.15 mV at fast (transfer, vd_hold_drift_mv). After the last conversion it moves 0.17 mV in the 20 ns after valid falls (current bench, vd_last_hold_change_mv, tt), because power-down now follows valid's fall by T/2.
+- With vddl late, the bias draws 0.14 nA from vdda at tt while vddl is absent (startup, idd_vddl_absent_ua).
+- OTA gain against output at slow, 3.0 V: at least 82.6 dB from 0.8 to 2.6 V out, the least at 2.6 V (`signoff sim signoff/dogbone.toml ota_gain --corner slow`, schematic).
+- The sequencer testbench gives one conversion for a 2T pulse on en and one for en dropped at valid, and fails when pd rises less than T/2 after valid falls.
+- Every whole-circuit deck now solves its operating point in the power-down state by gmin stepping, with no transient fallback.
 
 ## Blocks
 
 | Block | Ports | Notes |
 |---|---|---|
-| bias | vdda vss pd ibn1 ibn2 | Vgs/R reference with start-up latch, 5 uA and 3 uA. The plan's beta multiplier spread by -24% and +45% over corners, so the core was changed. |
-| ota | vdda vss inp inn out ibias pd | two-stage Miller, NMOS input, 10 pF Cc with rppd nulling resistor |
-| lshift, lshift_pd | vdda vddl vss in out outb | cross-coupled, lv input inverter; lshift_pd powers down while vddl is absent |
-| intsw | vdda vss e1 e2 sum vs rst rstb sel1 sel1b sel2 sel2b | transmission-gate switches and reset M3 |
-| cbarray | vdda vss sum vg cba cbab cbb cbbb | two C_Bu units of 0.741 pF, bottom-plate switched |
-| integrator | ota + intsw + cbarray | |
-| diffamp | vdda vss vs vor voc vd smp smpb rstf rstfb trim trimb pd ibias | C_V 6, C_F 4, C_T 2 units of 0.5 pF |
-| dogbone | vdda vddl vss e1 e2 ecom vg vor voc vd and the 1.2 V phases | analog top |
-| sequencer | clk rst_n en range valid busy and the phases | rtl/sequencer.sv |
+| bias | vdda vss pd ibn1 ibn2 | Vgs/R reference with start-up latch, 5 uA and 3 uA. The plan's beta multiplier spreads by -24% and +45% over the corners. The Vgs/R core spreads +26% and -25% at the passives-against-transistors crossings, which are kept as rows. |
+| ota | vdda vss inp inn out ibias pd | two-stage Miller, NMOS input, 10 pF Cc in two halves, rppd nulling resistor; drawn inside the core |
+| lshift, lshift_pd | vdda vddl vss in out outb | cross-coupled, lv input inverter; lshift_pd's outb rises while vddl is absent |
+| intsw | vdda vss e1 e2 sum vs rst rstb sel1 sel1b sel2 sel2b | transmission-gate switches and reset M3; drawn inside the core |
+| cbarray | vdda vss sum vg cba cbab cbb cbbb | two C_Bu units of 0.741 pF, each two halves, bottom-plate switched; drawn inside the core |
+| integrator | vdda vss e1 e2 vs vg ibias pd rst rstb sel1 sel1b sel2 sel2b cba cbab cbb cbbb | the drawn core: ota + intsw + cbarray and the ecom clamp |
+| diffamp | vdda vss vs vor voc vd smp smpb rstf rstfb trim trimb pd ibias | C_V 6, C_F 4, C_T 2 units of 0.5 pF; OTA 2 with the drawn OTA's port wiring |
+| dogbone | vdda vddl vss e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l | analog top |
+| sequencer | clk rst_n en range_sel pd rst sel1 sel2 cba cbb rstf smp trim valid busy | rtl/sequencer.sv |
+
+The plan's analog top took pd_l from the sequencer. It takes on_l, driven by the sequencer's busy, which is exactly the inverse of pd. A logic side at 0 V (held in reset, or in an operating-point solve before the first event) then means power down, and the operating point converges there.
 
 ## Set-up
 
-Tools needed on the machine: ngspice 45 with its ivlng module, Icarus Verilog, the ihp-sg13g2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+Tools needed on the machine: ngspice 45 with its ivlng module, Icarus Verilog, the ihp-sg13g2 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 ```
 make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven conversions, nonlinearity and wake-up time
 .ci/run                                         # pytest tests, then signoff run on each configuration
 ```
 
+`make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it; `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core.
+
+MAKESIM_PARAGRAPH
+
 ## Run times
 
-The transfer bench took 4 min 26 s of wall time at tt on one thread (an earlier OTA draft, same circuit otherwise). The other benches have not been timed one by one yet. The whole `.ci/run` on a clean clone took 435 s of wall time and 51 CPU minutes on 8 cores, ending SIGNOFF OPEN.
+Each bench's time is the longest single run (one thread) in the folders of the `signoff run signoff/dogbone.toml` above, taken from the files' times, and its total over its corners and samples.
+
+| Bench | Longest run | Total |
+|---|---|---|
+| transfer | 375 s (fast) | 18.1 min |
+| ranges | 206 s | 10.0 min |
+| wakeup | 143 s | 6.9 min |
+| current | 129 s | 4.2 min |
+| parasitic | 99 s | 4.9 min |
+| offset | 66 s a sample | 24.0 min (30 samples) |
+| startup | 15 s | 0.7 min |
+| loop | 6 s | 0.3 min |
+| noise | 2 s | 0.1 min |
+
+That run took 564 s of wall time on 8 cores. CI_PARAGRAPH
