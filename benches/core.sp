@@ -58,7 +58,6 @@ tran 10n 27u
 
 * INTEGRATOR OUTPUTS
 * read 10 ns before the active electrode breaks
-let t0 = 3u
 meas tran vs1_0 find v(vs) at=5.99u
 meas tran vs2_0 find v(vs) at=9.99u
 meas tran vs1_1 find v(vs) at=13.99u

@@ -63,7 +63,15 @@ signoff/crossings.toml keeps as rows the crossings of the specification's ranges
 
 The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-22, each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. Start-up stayed within 0.94 to 1.22 us, ibn1 within 4.44 to 5.04 uA, phase margin at least 82.6 deg, the level shifters gave no failure, and the core's nonlinearity stayed under 0.0096 %FS. The OTA's gain at ff, 125 C, 3.0 V fell to 75.6 dB at 2.6 V out (84.6 dB at 2.4 V), under the 80 dB for which the OTA was sized from 0.8 to 2.6 V. OTA 1 stays within 0.8 to 2.0 V and OTA 2 reaches 2.5 V at most, and the whole transfer there gives 0.033 %FS, so that crossing is a nonlinearity row of signoff/crossings.toml and the gain shortfall is listed in signoff/pending.
 
-MISMATCH_PARAGRAPH
+### Mismatch
+
+`make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-22 at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N.
+
+| Row | Corner | Limit | Worst sample | Seed | Spread over 30 |
+|---|---|---|---|---|---|
+| bias_startup | slow | 5 us | 1.65 us | 24 | 1.52 to 1.65 us |
+| level_shifter | sf, -40 C, vddl 1.14 V, vdda 3.6 V | 0 failures | 0 failures, pull-down margin 2.71 | 21 | margin 2.71 and up |
+| sensitivity_ratio | slow | 1.98 to 2.02 | 1.9956 | 15 | 1.9956 to 1.9975 |
 
 ### Other runs
 
