@@ -10,7 +10,7 @@ THICK_OXIDE = (44, 0)
 PSD = (14, 0)
 
 WIDTH = 164.0
-HEIGHT = 83.2
+HEIGHT = 90.2
 
 # ROW HEIGHTS
 Y_RAIL = 0.6  # ptap under the vss rail
@@ -18,8 +18,8 @@ Y_SINK = 2.6
 Y_TIE = 11.9  # second ptap, under the input row
 Y_INPUT = 13.6
 Y_LOAD = 25.2
-Y_NTAP = 33.4
-Y_CAP = 36.6
+Y_NTAP = 40.4
+Y_CAP = 43.6
 
 # CHANNEL LINES BETWEEN THE NMOS AND PMOS ROWS (Metal2)
 Y_INN = 19.4
@@ -273,7 +273,7 @@ def draw(layout, labels=True):
         kit.via(cell, 2, 3, d1_riser, y)
 
     # OUTPUT DRIVER
-    driver = Device(cell, "pmosHV", 154, 1, 22, 38.0, Y_LOAD, "bottom")
+    driver = Device(cell, "pmosHV", 308, 1, 22, 38.0, Y_LOAD, "bottom")
     strap_y = driver.gate_bar()
     driver_bus = Y_LOAD + 3.0
     out_riser = 71.5
@@ -290,8 +290,8 @@ def draw(layout, labels=True):
     kit.place(cell, kit.pcell(layout, "ntap1", w="66.5u", l="1u"), 2.5, Y_NTAP)
     kit.rect(cell, kit.METAL[1], 2.5, Y_NTAP, 162.8, Y_NTAP + 1.0)
     kit.rect(cell, kit.NWELL, 2.2, Y_LOAD - 0.62, 69.4, Y_NTAP + 1.24)
-    kit.rect(cell, PSD, 2.82, Y_LOAD - 0.4, driver.right + 0.1, Y_LOAD + 7.4)
-    kit.rect(cell, THICK_OXIDE, 2.4, Y_LOAD - 0.96, driver.right + 0.5, Y_LOAD + 7.52)
+    kit.rect(cell, PSD, 2.82, Y_LOAD - 0.4, driver.right + 0.1, driver.top + 0.2)
+    kit.rect(cell, THICK_OXIDE, 2.4, Y_LOAD - 0.96, driver.right + 0.5, driver.top + 0.32)
     strap_x = 162.3
     kit.via(cell, 1, 3, strap_x, vdda_y, columns=2)
     vline(cell, 3, strap_x, Y_NTAP, HEIGHT, width=1.0)
@@ -314,13 +314,13 @@ def draw(layout, labels=True):
     kit.place(cell, half, 80.8, Y_CAP)
     kit.rect(cell, kit.METAL[5], 79.0, Y_CAP - 0.6, 81.0, Y_CAP + 44.8)
     kit.rect(cell, kit.METAL[6], 78.0, Y_CAP + 20.0, 82.0, Y_CAP + 24.0)
-    island_y = 35.0
+    island_y = Y_NTAP + 1.6
     vline(cell, 3, cz_end, resistor_y + 1.0, island_y)
     kit.via(cell, 3, 5, cz_end, island_y, columns=2)
     kit.rect(cell, kit.METAL[5], cz_end - 0.6, island_y - 0.6, cz_end + 0.6, island_y + 0.6)
     kit.via(cell, 5, 6, cz_end, island_y)
     kit.rect(cell, kit.METAL[6], cz_end - 1.0, island_y - 0.8, cz_end + 1.0, Y_CAP + 4.0)
-    tab_y = 35.4
+    tab_y = Y_NTAP + 2.0
     vline(cell, 3, out_riser, sink_bus, tab_y)
     for y in (sink_bus, driver_bus):
         kit.via(cell, 2, 3, out_riser, y)

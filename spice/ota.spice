@@ -21,10 +21,10 @@ XMld2b o1 d1 vdda vdda sg13_hv_pmos w=7u l=1u
 XMld1b d1 d1 vdda vdda sg13_hv_pmos w=7u l=1u
 
 * OUTPUT STAGE
-XMdrv out o1 vdda vdda sg13_hv_pmos w=154u l=1u ng=22 ; 11x the load pair, matching the sink current
+XMdrv out o1 vdda vdda sg13_hv_pmos w=308u l=1u ng=22 ; 22x the load pair for headroom at 2.6 V out, the sink sets its current
 
 * COMPENSATION
-* Rz is ten times 1/gm of the driver on purpose. Its left-half-plane zero near 3 MHz offsets the pole of the
+* Rz is several times 1/gm of the driver on purpose. Its left-half-plane zero near 3 MHz offsets the pole of the
 * 2 kOhm reset switch into 17.5 pF, which otherwise costs the reset loop 30 degrees.
 XRz o1 cz vss rppd w=2u l=50u ; about 6.6 kOhm
 * Cc is two halves in parallel, because the cmim PCell stops at 8 pF

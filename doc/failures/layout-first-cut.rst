@@ -10,3 +10,8 @@ The faults below were met while drawing the OTA, the switch network, the C_B arr
 - The first switch network had 0.45 fF from e1 to rst against 0.19 fF from e2, because the control fan-in sat beside e1 only. Shield strips on vss outside each electrode and control lines run past both sides make the two paths agree within 6 aF.
 - The first C_B array joined its top plates with one TopMetal1 sheet, which coupled 4.3 fF to each bottom plate. Three mirrored bars bring it to 2.9 fF, still equal for both units.
 - In the core, a via centred on the switch network's 1.595 um tall electrode pads fell off the 5 nm grid (V3.a). Its centre is now rounded to 10 nm.
+
+OTA gain at ff, 125 C, 3.0 V
+----------------------------
+
+The crossing sweep (make crossings_sweep) found the OTA's gain at 75.6 dB at 2.6 V out at ff, 125 C, 3.0 V, against the 80 dB it is sized for from 0.8 to 2.6 V. At 125 C the output driver's saturation voltage grows and it ran out of headroom. The driver was doubled to 308/1 um (22 fingers of 14 um), with the sink still setting its current. The gain there is now 82.3 dB and the phase margin rose from 82.6 to 87.7 degrees (schematic). The OTA cell grew from 83.2 to 90.2 um in height, and the noise bench's estimate at fast rose from 440.5 to 452.8 uV.
