@@ -86,7 +86,7 @@ A second review read the landed netlists, benches, RTL and sign-off logs, and ra
    * - With 16 pF on the active electrode at x = 0.9 and slow, integrate settling leaves about 0.3% FS of bow.
      - medium
      - The transfer bench is run at slow with 16 pF on each electrode, and the README states the electrode parasitic the design holds.
-     - transfer at slow with cpe = 16 pF, recorded in the README (0.057 %FS against 0.021 %FS with 8 pF, extracted core).
+     - transfer at slow with cpe = 16 pF, recorded in the README (0.040 %FS against 0.038 %FS with 8 pF, extracted core).
    * - When en falls, pd rises on the edge on which valid falls, so V_D is pulled within a few ns of valid's fall.
      - low
      - Power-down is held back to the falling clock edge, like every make, so it follows valid's fall by T/2.

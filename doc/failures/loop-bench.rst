@@ -7,4 +7,4 @@ The loop bench was rebuilt with the real intsw and cbarray switches held at thei
 - The integrate loops, with 10 GOhm across the sensor capacitor, still failed to converge at tt, and with 1 GOhm at ss with bcs resistors. 100 MOhm puts the DC pole near 40 Hz, five decades under the crossover, and converges at every corner run.
 - ngspice reads `$index.sum` as a variable named `index.sum`, so the loop gains are built as t1 and t2 before the loop over configurations.
 
-With the real switches the reset loop has 93 degrees at tt, against 77 degrees with the ideal 2 kOhm. The planted nulling-resistor fault still takes it to 51 degrees at tt.
+With the real switches the worst loop has 93 degrees at tt, against 77 degrees with the ideal 2 kOhm (first OTA driver). With the widened driver the loop bench gives 97.3, 102.1 and 89.1 degrees at tt, slow and fast in CI, and the planted nulling-resistor fault takes it to 56.5, 58.1 and 54.0 degrees.

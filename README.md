@@ -16,22 +16,22 @@ dogbone-cv is a switched-capacitor capacitance-to-voltage front end on IHP SG13G
 
 ## Results
 
-The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from `signoff run signoff/dogbone.toml` on 2026-12-22 with the extracted core; block rows (ota, bias) are schematic. The CI column is the worst over tt, slow and fast in that run.
+The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from the `signoff run signoff/dogbone.toml` of `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN. Block rows (noise, loop, startup) simulate block schematics.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| full_scale_typ | 0.98 to 1.02 V | 1.0033 V | | | whole, extracted core | transfer |
-| full_scale | 0.85 to 1.15 V | 1.0033 V | 1.1037 V | 0.9041 V | whole, extracted core | transfer |
-| nonlinearity | 0.3 %FS | 0.0053 | 0.021 | 0.029 | whole, extracted core | transfer |
-| sensitivity_ratio | 1.98 to 2.02 | 1.9973 | 1.9968 | 1.9968 | whole, extracted core | ranges |
+| full_scale_typ | 0.98 to 1.02 V | 1.0040 V | | | whole, extracted core | transfer |
+| full_scale | 0.85 to 1.15 V | 1.0040 V | 1.1046 V | 0.9047 V | whole, extracted core | transfer |
+| nonlinearity | 0.3 %FS | 0.012 | 0.038 | 0.016 | whole, extracted core | transfer |
+| sensitivity_ratio | 1.98 to 2.02 | 1.9971 | 1.9965 | 1.9965 | whole, extracted core | ranges |
 | wakeup | 30 us | 19.88 us | 19.88 us | 19.88 us | whole, extracted core | wakeup |
 | active_current | 500 uA | 388.7 uA | | | whole, extracted core | current |
-| sleep_current | 500 nA | | | 21.1 nA | whole, extracted core | current |
-| offset | 15 mV, mean and 3 sigma | 7.7 mV (30 samples) | | | whole, extracted core | offset |
-| parasitic_shift | 10 mV | 0.46 mV | 0.67 mV | 0.17 mV | whole, extracted core | parasitic |
-| noise (stretch) | 300 uV | 390.7 uV | 357.3 uV | 440.5 uV | block schematics | noise |
-| phase_margin | 60 deg | 92.9 deg | 98.3 deg | 84.0 deg | block schematics | loop |
-| bias_startup | 5 us | 0.94 us | 1.57 us | 1.09 us | bias and both OTAs, schematic | startup |
+| sleep_current | 500 nA | | | 33.4 nA | whole, extracted core | current |
+| offset | 15 mV, mean and 3 sigma | 8.3 mV (30 samples) | | | whole, extracted core | offset |
+| parasitic_shift | 10 mV | 0.48 mV | 0.68 mV | 0.34 mV | whole, extracted core | parasitic |
+| noise (stretch) | 300 uV | 409.2 uV | 381.3 uV | 452.7 uV | block schematics | noise |
+| phase_margin | 60 deg | 97.3 deg | 102.1 deg | 89.1 deg | bias, ota, intsw, cbarray schematics | loop |
+| bias_startup | 5 us | 0.98 us | 1.59 us | 1.15 us | bias and both OTAs, schematic | startup |
 | sequencer_bench | 0 failures | 0 | | | rtl/sequencer.sv in Icarus | sequencer |
 | model_agreement, flow rows | | not built yet | | | | |
 
@@ -43,25 +43,25 @@ signoff/integrator.toml judges the core by itself: zero DRC errors in the kit's 
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| core_nonlinearity | 0.3 %FS | 0.0022 | 0.0031 | 0.0022 |
+| core_nonlinearity | 0.3 %FS | 0.0023 | 0.0034 | 0.0026 |
 
-The core is 292.9 um by 100.0 um. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The extraction adds 649 fF of wiring, 40 fF of it on the summing node.
+The core is 292.9 um by 107.0 um. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The first cut's extraction (`signoff extract`, before the OTA's driver was widened) gave 649 fF of wiring, 40 fF of it on the summing node.
 
 ![integrator core layout](doc/integrator_layout.png)
 
 ### Crossings
 
-signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. Its figures come from `signoff sim signoff/crossings.toml` on the schematics, run once each on 2026-12-22.
+signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. It simulates the same netlists as signoff/dogbone.toml, and its figures come from the same CI run.
 
 | Row | Limit | ss, res and cap bcs, -40 C, 3.6 V | ff, res and cap wcs, 125 C, 3.0 V | ff, bcs, 125 C, 3.0 V | sf, -40 C, vddl 1.14 V, 3.6 V |
 |---|---|---|---|---|---|
-| nonlinearity | 0.3 %FS | 0.0022 | 0.071 | 0.033 | |
-| phase_margin | 60 deg | 93.2 deg | 90.6 deg | | |
-| bias_startup | 5 us | 1.05 us | 1.17 us | | |
+| nonlinearity | 0.3 %FS | 0.0019 | 0.088 | 0.026 | |
+| phase_margin | 60 deg | 96.5 deg | 95.6 deg | | |
+| bias_startup | 5 us | 1.02 us | 1.24 us | | |
 | reference_current | 3.5 to 6.5 uA | 6.32 uA | 3.74 uA | | |
 | level_shifter | 0 failures | | | | 0 |
 
-The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-22, each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. Start-up stayed within 0.94 to 1.22 us, ibn1 within 4.44 to 5.04 uA, phase margin at least 82.6 deg, the level shifters gave no failure, and the core's nonlinearity stayed under 0.0096 %FS. The OTA's gain at ff, 125 C, 3.0 V fell to 75.6 dB at 2.6 V out (84.6 dB at 2.4 V), under the 80 dB for which the OTA was sized from 0.8 to 2.6 V. OTA 1 stays within 0.8 to 2.0 V and OTA 2 reaches 2.5 V at most, and the whole transfer there gives 0.033 %FS, so that crossing is a nonlinearity row of signoff/crossings.toml and the gain shortfall is listed in signoff/pending.
+The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-22, each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. The first sweep found the OTA's gain at ff, 125 C, 3.0 V at 75.6 dB at 2.6 V out, under the 80 dB for which it is sized from 0.8 to 2.6 V, so its output driver was doubled (doc/failures/layout-first-cut.rst). Since then the sweep passes: start-up 0.98 to 1.26 us, ibn1 4.44 to 5.04 uA, phase margin at least 87.7 deg, OTA gain at least 82.3 dB, no level-shifter failure, and the core's nonlinearity under 0.011 %FS. The ff, 125 C, 3.0 V case is also a nonlinearity row of signoff/crossings.toml.
 
 ### Mismatch
 
@@ -75,12 +75,12 @@ The other crossings ran once through `make crossings_sweep` (signoff/runs/crossi
 
 ### Other runs
 
-- With 16 pF on each electrode at slow, the transfer gives 0.057 %FS of nonlinearity and 1.0985 V of full scale, against 0.021 %FS and 1.1037 V with 8 pF (`signoff sim signoff/dogbone.toml transfer --corner slow --at cpe=16e-12`, extracted core). The design holds at least 16 pF on each electrode.
-- V_D moves 0.005 mV in the last microsecond of hold at tt and 0.15 mV at fast (transfer, vd_hold_drift_mv). After the last conversion it moves 0.17 mV in the 20 ns after valid falls (current bench, vd_last_hold_change_mv, tt), because power-down now follows valid's fall by T/2.
-- With vddl late, the bias draws 0.14 nA from vdda at tt while vddl is absent (startup, idd_vddl_absent_ua).
-- OTA gain against output at slow, 3.0 V: at least 82.6 dB from 0.8 to 2.6 V out, the least at 2.6 V (`signoff sim signoff/dogbone.toml ota_gain --corner slow`, schematic).
+- With 16 pF on each electrode at slow, the transfer gives 0.040 %FS of nonlinearity and 1.1006 V of full scale, against 0.038 %FS and 1.1046 V with 8 pF (`signoff sim signoff/dogbone.toml transfer --corner slow --at cpe=16e-12`, extracted core). The design holds at least 16 pF on each electrode.
+- V_D moves 0.004 mV in the last microsecond of hold at tt and 0.15 mV at fast (transfer, vd_hold_drift_mv, CI run). After the last conversion it moves 0.26 mV at tt and 0.21 mV at fast in the 20 ns after valid falls (current bench, vd_last_hold_change_mv), because power-down now follows valid's fall by T/2.
+- With vddl late, the bias and both OTAs draw 0.15 nA from vdda at tt and 12 nA at fast while vddl is absent (startup, idd_vddl_absent_ua, CI run).
+- OTA gain against output at slow, 3.0 V: at least 87.3 dB from 0.8 to 2.6 V out (`signoff sim signoff/dogbone.toml ota_gain --corner slow`, schematic).
 - The sequencer testbench gives one conversion for a 2T pulse on en and one for en dropped at valid, and fails when pd rises less than T/2 after valid falls.
-- Every whole-circuit deck now solves its operating point in the power-down state by gmin stepping, with no transient fallback.
+- No run log of the CI run's dogbone and crossings benches holds a transient operating point: every whole-circuit deck solves its operating point in the power-down state by gmin stepping.
 
 ## Blocks
 
@@ -109,22 +109,30 @@ make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven convers
 
 `make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it; `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core.
 
-MAKESIM_PARAGRAPH
+Both range cases were run once on 2026-12-22 with the extracted core, each beside other runs on the 8 cores:
+
+| Command | nonlinearity | wake-up | full scale | Wall time |
+|---|---|---|---|---|
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | 0.038 %FS | 19.88 us | 1.1046 V | 367 s |
+| `make sim CORNER=fast TEMP=125 VDD=3.6 RANGE=narrow` | 0.0074 %FS | 19.88 us | 0.9034 V | 419 s |
 
 ## Run times
 
-Each bench's time is the longest single run (one thread) in the folders of the `signoff run signoff/dogbone.toml` above, taken from the files' times, and its total over its corners and samples.
+Each bench's time is the longest single run (one thread) in the folders of the CI run above, taken from the files' times, and its total over its corners and samples. The runs share 8 cores.
 
-| Bench | Longest run | Total |
-|---|---|---|
-| transfer | 375 s (fast) | 18.1 min |
-| ranges | 206 s | 10.0 min |
-| wakeup | 143 s | 6.9 min |
-| current | 129 s | 4.2 min |
-| parasitic | 99 s | 4.9 min |
-| offset | 66 s a sample | 24.0 min (30 samples) |
-| startup | 15 s | 0.7 min |
-| loop | 6 s | 0.3 min |
-| noise | 2 s | 0.1 min |
+| Configuration | Bench | Longest run | Total |
+|---|---|---|---|
+| dogbone | transfer | 404 s (slow) | 19.6 min |
+| dogbone | ranges | 214 s | 10.5 min |
+| dogbone | wakeup | 164 s | 7.5 min |
+| dogbone | current | 156 s | 5.2 min |
+| dogbone | parasitic | 124 s | 6.0 min |
+| dogbone | offset | 66 s a sample | 29.9 min (30 samples) |
+| dogbone | startup | 17 s | 0.8 min |
+| dogbone | loop | 11 s | 0.5 min |
+| dogbone | noise | 3 s | 0.2 min |
+| crossings | transfer | 366 s | 17.3 min |
+| crossings | lshift, startup, loop | 71 s | 2.9 min |
+| integrator | core | about 12 s (the spec check) | |
 
-That run took 564 s of wall time on 8 cores. CI_PARAGRAPH
+The whole `.ci/run` on a clean clone took 1053 s of wall time, with `make sim` and a transfer run beside it. It ends SIGNOFF PASS for crossings and integrator and SIGNOFF OPEN for dogbone, whose open rows are all in signoff/pending.
