@@ -65,13 +65,13 @@ The other crossings ran once through `make crossings_sweep` (signoff/runs/crossi
 
 ### Mismatch
 
-`make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-22 at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N.
+`make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-22, after the OTA driver change, at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N. It ended SIGNOFF PASS.
 
 | Row | Corner | Limit | Worst sample | Seed | Spread over 30 |
 |---|---|---|---|---|---|
-| bias_startup | slow | 5 us | 1.65 us | 24 | 1.52 to 1.65 us |
+| bias_startup | slow | 5 us | 1.66 us | 24 | 1.52 to 1.66 us |
 | level_shifter | sf, -40 C, vddl 1.14 V, vdda 3.6 V | 0 failures | 0 failures, pull-down margin 2.71 | 21 | margin 2.71 and up |
-| sensitivity_ratio | slow | 1.98 to 2.02 | 1.9956 | 15 | 1.9956 to 1.9975 |
+| sensitivity_ratio | slow | 1.98 to 2.02 | 1.9950 | 25 | 1.9950 to 1.9975 |
 
 ### Other runs
 
@@ -107,7 +107,7 @@ make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven convers
 .ci/run                                         # pytest tests, then signoff run on each configuration
 ```
 
-`make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it; `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core.
+`make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it (10 s). `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core; on 2026-12-22 it printed 0.0115 %FS of nonlinearity and 19.88 us of wake-up in 438 s of wall time.
 
 Both range cases were run once on 2026-12-22 with the extracted core, each beside other runs on the 8 cores:
 
