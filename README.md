@@ -82,6 +82,18 @@ The other crossings ran once through `make crossings_sweep` (signoff/runs/crossi
 - The sequencer testbench gives one conversion for a 2T pulse on en and one for en dropped at valid, and fails when pd rises less than T/2 after valid falls.
 - No run log of the CI run's dogbone and crossings benches holds a transient operating point: every whole-circuit deck solves its operating point in the power-down state by gmin stepping.
 
+### Planted faults
+
+Each is a patch that the sign-off faults check applies to a copy of the project.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor drawn at a tenth of its length | phase_margin (54.0 deg at fast) |
+| tests/faults/open_sum_stub.patch | the switch network's sum stub stops 0.85 um short of the summing-node run | LVS of signoff/integrator.toml |
+| tests/faults/pd_without_hold.patch | power-down taken without its falling-edge hold | sequencer_bench (3 failures) |
+
+The fault that must move a figure of the model comes with the model.
+
 ## Blocks
 
 | Block | Ports | Notes |
@@ -135,4 +147,4 @@ Each bench's time is the longest single run (one thread) in the folders of the C
 | crossings | lshift, startup, loop | 71 s | 2.9 min |
 | integrator | core | about 12 s (the spec check) | |
 
-The whole `.ci/run` on a clean clone took 1053 s of wall time, with `make sim` and a transfer run beside it. It ends SIGNOFF PASS for crossings and integrator and SIGNOFF OPEN for dogbone, whose open rows are all in signoff/pending.
+The last `.ci/run` on a clean clone (2026-12-22, the machine otherwise idle) took 979 s of wall time, and its figures equal those of the run above. It ends SIGNOFF PASS for crossings and integrator and SIGNOFF OPEN for dogbone, whose open rows are all in signoff/pending. The run above took 1053 s with `make sim` and a transfer run beside it.
