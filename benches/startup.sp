@@ -71,7 +71,6 @@ let start_pd_us = (t_set1 - t_rel1)*1e6
 
 * VDDL LATE
 meas tran iabs avg i(Vdda2) from=15u to=20u
-meas tran i1b find i(Vm1b) at=59u
 meas tran t_rel2 when v(pd2)=$&half fall=last
 meas tran io2 find i(Vmob) at=59u
 let err2 = abs(i(Vmob)/io2 - 1)
@@ -81,7 +80,6 @@ let idd_vddl_absent_ua = abs(iabs)*1e6
 
 * PD LOW
 * The supply case counts from vdda at 90%, where the ramp is all but over.
-meas tran i1c find i(Vm1c) at=59u
 meas tran t_top3 when v(vdda3)=$&top rise=1
 meas tran io3 find i(Vmoc) at=59u
 let err3 = abs(i(Vmoc)/io3 - 1)

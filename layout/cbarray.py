@@ -70,13 +70,6 @@ def vline(cell, level, x, y1, y2, width=LINE):
     box(cell, kit.METAL[level], x - width / 2, y1, x + width / 2, y2)
 
 
-def stack(cell, bottom, top, x, y, columns=1, rows=1):
-    """kit.via with the middle landings grown to the minimum metal area."""
-    kit.via(cell, bottom, top, x, y, columns, rows)
-    for level in range(bottom + 1, top):
-        box(cell, kit.METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def top_via(cell, x, y):
     """TopVia1 with its Metal5 landing; the TopMetal1 around it is drawn by the caller."""
     box(cell, kit.VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
@@ -129,7 +122,7 @@ def draw_switch(layout):
     vg_gate = NMOS_VG_X + 0.64
     p_gate = PMOS_X + 0.59
     for x, y in ((gnd_gate, GATE_Y), (vg_gate, GATE_Y), (p_gate, PMOS_GATE_Y)):
-        stack(cell, 1, 3, x, y)
+        kit.stack(cell, 1, 3, x, y)
     vline(cell, 3, gnd_gate, GATE_Y, CONTROL_BAR_Y + 0.2, 0.4)
     vline(cell, 3, p_gate, PMOS_GATE_Y, CONTROL_BAR_Y + 0.2, 0.4)
 
@@ -196,7 +189,7 @@ def draw(layout, labels=True):
     # dummies down to the vss rail
     for column in range(4):
         x1, _, x2, _ = grid_box(column, 0)
-        stack(cell, 3, 5, round((x1 + x2) / 2, 3), RAIL / 2, columns=2, rows=2)
+        kit.stack(cell, 3, 5, round((x1 + x2) / 2, 3), RAIL / 2, columns=2, rows=2)
 
     # SUM
     # sum drops to Metal3 in the centre gap at the left edge of the inner
@@ -207,7 +200,7 @@ def draw(layout, labels=True):
     stack_x = round(x1 + 1.8, 3)
     box(cell, kit.METAL[5], drop_x - 0.31, CENTRE - 0.31, stack_x + 0.2, CENTRE + 0.31)
     top_via(cell, drop_x, CENTRE)
-    stack(cell, 3, 5, stack_x, CENTRE)
+    kit.stack(cell, 3, 5, stack_x, CENTRE)
     hline(cell, 3, 0, stack_x, CENTRE)
 
     # BOTTOM PLATES
@@ -215,7 +208,7 @@ def draw(layout, labels=True):
         x1, _, x2, _ = grid_box(column, row)
         y = round(CENTRE + TRACKS[(column, row)], 3)
         x = round((x1 + x2) / 2, 3)
-        stack(cell, 3, 5, x, y)
+        kit.stack(cell, 3, 5, x, y)
         hline(cell, 3, x, JUMPER_X[unit], y)
         kit.via(cell, 2, 3, JUMPER_X[unit], y)
 
@@ -248,9 +241,9 @@ def draw(layout, labels=True):
     # supplies: Metal1 straps through both taps
     low = round(SWITCH_Y["b"], 3)
     vline(cell, 1, SWITCH_X + VSS_STRAP_X, RAIL / 2, SWITCH_Y["a"] + 1.0)
-    stack(cell, 1, 3, SWITCH_X + VSS_STRAP_X, RAIL / 2, columns=1, rows=2)
+    kit.stack(cell, 1, 3, SWITCH_X + VSS_STRAP_X, RAIL / 2, columns=1, rows=2)
     vline(cell, 1, SWITCH_X + VDDA_STRAP_X, low + NTAP_Y, HEIGHT - RAIL / 2)
-    stack(cell, 1, 3, SWITCH_X + VDDA_STRAP_X, HEIGHT - RAIL / 2, columns=1, rows=2)
+    kit.stack(cell, 1, 3, SWITCH_X + VDDA_STRAP_X, HEIGHT - RAIL / 2, columns=1, rows=2)
 
     # control lines to the right edge
     controls = {"a": ("cba", "cbab"), "b": ("cbb", "cbbb")}

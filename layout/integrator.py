@@ -43,13 +43,6 @@ def vline(cell, level, x, y1, y2, width=LINE):
     kit.rect(cell, kit.METAL[level], x - width / 2, y1, x + width / 2, y2)
 
 
-def stack(cell, bottom, top, x, y):
-    """kit.via with the middle landings grown to 0.4 um (M2.d, M3.d)."""
-    kit.via(cell, bottom, top, x, y)
-    for level in range(bottom + 1, top):
-        kit.rect(cell, kit.METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def place(parent, child, transform):
     parent.insert(db.DCellInstArray(child.cell_index(), transform))
     return transform
@@ -173,7 +166,7 @@ def draw(layout, labels=True):
     kit.rect(cell, kit.GATPOLY, gate_x - 0.25, y0 + 2.14, x0 + 0.94, y0 + 2.54)
     kit.rect(cell, kit.CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
     kit.rect(cell, kit.METAL[1], gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
-    stack(cell, 1, 3, gate_x, gate_y)
+    kit.stack(cell, 1, 3, gate_x, gate_y)
     kit.via(cell, 3, 4, x_pd, gate_y)
     hline(cell, 3, x_pd - 0.2, gate_x, gate_y)
     kit.rect(cell, THICK_OXIDE, gate_x - 0.5, y0 - 0.52, x0 + 1.55, y0 + 3.0)
@@ -181,7 +174,7 @@ def draw(layout, labels=True):
     drain_x = x0 + 1.13
     kit.via(cell, 1, 2, drain_x, y0 + 1.0)
     vline(cell, 2, drain_x, y0 + 0.85, VS_Y + 0.2, 0.3)
-    stack(cell, 2, 4, drain_x, VS_Y)
+    kit.stack(cell, 2, 4, drain_x, VS_Y)
 
     tap = kit.pcell(layout, "ptap1", w="2u", l="0.8u")
     kit.place(cell, tap, x0 - 0.5, 0.6)

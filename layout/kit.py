@@ -77,6 +77,13 @@ def via(cell, bottom, top, x, y, columns=1, rows=1):
             rect(cell, METAL[metal], x0 - enclosure, y0 - enclosure, x0 + width + enclosure, y0 + height + enclosure)
 
 
+def stack(cell, bottom, top, x, y, columns=1, rows=1):
+    """via, with the middle landings grown to 0.4 um so that a free-standing stack meets M2.d and M4.d."""
+    via(cell, bottom, top, x, y, columns, rows)
+    for level in range(bottom + 1, top):
+        rect(cell, METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 def pin(cell, level, name, x1, y1, x2, y2):
     """A port: metal, pin shape and a label in its middle."""
     rect(cell, METAL[level], x1, y1, x2, y2)
