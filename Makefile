@@ -10,7 +10,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 narrow_wide = $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE is wide or narrow)))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at narrow=$(narrow_wide)
 
-.PHONY: all rtl seqbench sim layout extract crossings_sweep mismatch test pytest signoff clean
+.PHONY: all rtl seqbench flow sim model layout extract crossings_sweep mismatch test pytest signoff clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ build/tb/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 seqbench: build/tb/sequencer_tb.vvp
 	vvp -n $<
 
+# STOCK FLOW
+flow:
+	bash flow/run.sh
+
 # WHOLE-CIRCUIT SIMULATION
 # signoff sim judges every row it prints at the corner asked, so full_scale_typ reads as missed away
 # from tt; a run fails only when a figure is missing.
@@ -40,6 +44,19 @@ endef
 sim: rtl build/layout/integrator.gds
 	@mkdir -p build
 	$(call simulate,--corner $(CORNER) $(at),build/sim.log)
+
+# MODEL
+# The model bench fits the blocks at one corner and checks the model's full scale against a short
+# transistor conversion; the sweep then runs on those fits alone.
+model_tag = $(CORNER)$(if $(TEMP),_$(TEMP)C)$(if $(VDD),_$(VDD)V)
+model_fits = build/model/fits_$(model_tag)
+
+model: rtl build/layout/integrator.gds
+	@mkdir -p build/model
+	signoff sim signoff/dogbone.toml model --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) \
+	  --out $(model_fits) | tee $(model_fits).log; true
+	$(PYTHON) -m dogbone_cv.sweep $(model_fits) --range $(RANGE) --json build/model/$(RANGE)_$(model_tag).json \
+	  --run "make model RANGE=$(RANGE) CORNER=$(CORNER)$(if $(TEMP), TEMP=$(TEMP))$(if $(VDD), VDD=$(VDD))"
 
 # LAYOUT
 build/layout/integrator.gds: $(wildcard layout/*.py)
