@@ -1,77 +1,129 @@
-dogbone-cv output noise, narrow range: .noise of each frozen phase plus sampled kT/C
+dogbone-cv output noise, narrow range: .noise of the real front end in each frozen phase
+.include ../spice/integrator.spice
+.include ../spice/diffamp.spice
+.include ../spice/dogbone.spice
+.include include/sensor.inc
 .option method=gear reltol=1e-4 chgtol=1e-16
 
 * NARROW RANGE AT ZERO DISPLACEMENT
 * C_B is both units, each electrode and ecom carry 8 pF, and G_D = 1.5.
-.param cb=1.48p c0=4p cpe=8p cpcom=8p cv=3p cf=2p ct=1p cload=5p gd=1.5
+.param cb=1.48p c0=4p cpe=8p cpcom=8p cv=3p cf=2p ct=1p gd=1.5
 .csparam cb={cb} c0={c0} cpe={cpe} cv={cv} cf={cf} ct={ct} gd={gd}
 
-Vdd vdda 0 {vdd}
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
 
-* OTA 1 IN RESET
-* M3 closed, so the summing node follows vs through about 2 kOhm
-Vg1 vg1 0 dc 2.0 ac 1
-Ib1 vdda ib1 5u
-X1 vdda 0 vg1 sum1 vs1 ib1 0 ota
-Rsw1 vs1 sum1 2k
-Csum1 sum1 0 {cb + cpe}
-Cvs1 vs1 0 {cpcom + cpe + c0 + cv}
+* REFERENCES
+* 1 kOhm with 20 pF as in the whole-circuit benches. The resistors are noiseless, because their
+* noise would stand for the reference buffer's, which is outside the macro.
+Vg_src vg_src 0 dc 2.0 ac 1
+Rg vg_src vg 1k noisy=0
+Cg vg 0 20p
+Vor_src vor_src 0 1.4
+Ror vor_src vor 1k noisy=0
+Cor vor 0 20p
+Voc_src voc_src 0 1.4
+Roc voc_src voc 1k noisy=0
+Coc voc 0 20p
 
-* OTA 2 IN RESET
-* rstf closed, C_V and C_T hang on the summing node
-Vor2 vor2 0 dc 1.4 ac 1
-Ib2 vdda ib2 3u
-X2 vdda 0 vor2 sumd2 vd2 ib2 0 ota
-Rsw2 vd2 sumd2 4k
-Csumd2 sumd2 0 {cv + ct}
-Cvd2 vd2 0 {cload}
+* PHASES
+* Static 1.2 V levels into the real level shifters, set for each frozen phase by alterparam
+.param rstv=1 selv=1 cbv=0 rstfv=1
+Von on_l 0 {vddl}
+Vrst rst_l 0 {rstv*vddl}
+Vsel1 sel1_l 0 {selv*vddl}
+Vsel2 sel2_l 0 {(1 - selv)*vddl}
+Vcba cba_l 0 {cbv*vddl}
+Vcbb cbb_l 0 {cbv*vddl}
+Vrstf rstf_l 0 {rstfv*vddl}
+Vsmp smp_l 0 {vddl}
+Vtrim trim_l 0 0
 
-* OTA 2 IN HOLD
-* the output as the next stage sees it while valid is high
-Vor3 vor3 0 dc 1.4 ac 1
-Ib3 vdda ib3 3u
-X3 vdda 0 vor3 sumd3 vd3 ib3 0 ota
-Cf3 sumd3 vd3 {cf}
-Rf3 sumd3 vd3 10G
-Csumd3 sumd3 0 {cv + ct}
-Cvd3 vd3 0 {cload}
+* ANALOG TOP
+Xdut vdda vddl 0 e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l dogbone
 
-* SAMPLED KT/C
+* SENSOR AND NEXT STAGE
+Xsensor e1 e2 ecom vx sensor cpe={cpe} cpcom={cpcom}
+Vx vx 0 0
+Cload vd 0 5p
+
+* OPERATING POINT
+* With M3 or the C_F reset open, the summing nodes have no DC path. Noiseless 1 GOhm across each
+* sensor capacitor and across C_F sets the operating point and leaves its poles below 100 Hz.
+Rdc1 e1 ecom 1G noisy=0
+Rdc2 e2 ecom 1G noisy=0
+Rdc3 xdut.xdiff.sumd vd 1G noisy=0
+.nodeset v(ecom)=2.0 v(xdut.xint.sum)=2.0 v(e1)=2.0 v(e2)=2.0
+
+* FROZEN CHARGES
+* Each probe is a noiseless B source that weights node voltages into the charge that a switch
+* traps when it opens, divided by the capacitor that later holds it.
+* Summing island (summing node, e1 and C_B top plates) when M3 opens, over C0. The bottom-plate
+* net names are those of the extracted core.
+Bm3 m3q 0 V = ((cb/2)*(2*v(xdut.xint.sum) - v(xdut.xint.xcb_bota) - v(xdut.xint.xcb_botb)) + cpe*v(e1) + c0*(v(e1) - v(ecom)))/c0
+* OTA 2 summing node when the C_F reset opens, over C_F
+Brstf rstfq 0 V = ((cv + ct + cf)*v(xdut.xdiff.sumd) - cv*v(xdut.xdiff.cvb) - cf*v(vd) - ct*v(xdut.xdiff.ctb))/cf
+
+* IDEAL KT/C
 * An RC of each sampled capacitor integrates to exactly kT/C at the corner temperature.
 Vk 0 k0 dc 0 ac 1
 Rk1 k0 k1 1k
-Ck1 k1 0 {cb + cpe}
+Ck1 k1 0 {cb + cpe + c0}
 Rk2 k0 k2 1k
 Ck2 k2 0 {cv}
 Rk3 k0 k3 1k
 Ck3 k3 0 {cv + ct + cf}
 
 .control
-noise v(sum1) Vg1 dec 20 1 10G
-noise v(sumd2) Vor2 dec 20 1 10G
-noise v(vd3) Vor3 dec 20 1 10G
+
+* C1 RESET
+* M3 closed, e1 on the summing node, C_B bottoms at vss, C_F reset, C_V tracking vs
+noise v(m3q) Vg_src dec 20 1 10G
+
+* END OF C1 INTEGRATE
+* M3 open, C_B bottoms at vg, C_F reset still closed with C_V on vs
+alterparam rstv=0
+alterparam cbv=1
+reset
+noise v(rstfq) Vg_src dec 20 1 10G
+
+* HOLD
+* after C2: e2 on the summing node, M3 and the C_F reset open, C_V on vs
+alterparam selv=0
+alterparam rstfv=0
+reset
+noise v(vd) Vg_src dec 20 1 10G
+
 noise v(k1) Vk dec 20 1 10G
 noise v(k2) Vk dec 20 1 10G
 noise v(k3) Vk dec 20 1 10G
 
 * INTEGRATED NOISE
 * each noise run adds a spectrum plot and an integrated plot, in order
-let vn_sum = noise2.onoise_total
-let vn_sumd = noise4.onoise_total
+let vn_m3 = noise2.onoise_total
+let vn_rstf = noise4.onoise_total
 let vn_hold = noise6.onoise_total
 let kt_sum = noise8.onoise_total
 let kt_cv = noise10.onoise_total
 let kt_cf = noise12.onoise_total
 
 * REFERRED TO THE OUTPUT
-* Summing-node charge frozen at each M3 opening lands on C0, once for C1 and once for C2.
-let ota1_uv = 1e6 * vn_sum * (cb + cpe) / c0 * sqrt(2) * gd
-let ota2_uv = 1e6 * vn_sumd * (cv + ct + cf) / cf
+* The M3 charge lands on C0 and moves V_S by Q/C0, once for C1 and once for C2, and V_D follows
+* G_D (V_S1 - V_S2). The C_F reset charge lands on C_F, and it carries OTA 1's noise at vs as
+* sampled on C_V. The hold figure is V_D as read, with OTA 1 at vs through G_D.
+let ota1_uv = 1e6 * vn_m3 * sqrt(2) * gd
+let ota2_uv = 1e6 * vn_rstf
 let hold_uv = 1e6 * vn_hold
-let ktc_sum_uv = 1e6 * kt_sum * (cb + cpe) / c0 * sqrt(2) * gd
+let noise_uv = sqrt(ota1_uv^2 + ota2_uv^2 + hold_uv^2)
+
+* IDEAL FLOORS
+* kT/C of each sampling with a noiseless amplifier, printed for comparison. The real switches
+* are in the figures above, so these are not added again.
+let ktc_sum_uv = 1e6 * kt_sum * (cb + cpe + c0) / c0 * sqrt(2) * gd
 let ktc_cv_uv = 1e6 * kt_cv * cv / cf
 let ktc_cf_uv = 1e6 * kt_cf * (cv + ct + cf) / cf
-let noise_uv = sqrt(ota1_uv^2 + ota2_uv^2 + hold_uv^2 + ktc_sum_uv^2 + ktc_cv_uv^2 + ktc_cf_uv^2)
 print noise_uv ota1_uv ota2_uv hold_uv ktc_sum_uv ktc_cv_uv ktc_cf_uv
+print vn_m3 vn_rstf vn_hold
 .endc
 .end

@@ -33,11 +33,11 @@ The plan was reviewed before design work by readers who had only the specificati
    * - OTA wideband noise frozen on the summing node at M3 opening, with 2 pF compensation, is about 430 uV against the 300 uV stretch row.
      - medium
      - Cc is at least 10 pF, with the tail current raised to keep 3 MHz GBW.
-     - noise bench at every corner in CI. It still misses (worst 440.9 uV at fast), and signoff/pending holds it.
+     - noise bench at every corner in CI, now on the real blocks and the extracted core. It still misses (worst 437.9 uV at fast), and signoff/pending holds it with three recorded attempts (best 317.3 uV at fast on the schematic).
    * - The offset bench's 30 runs cost more CPU than the transfer bench, and a fault on a long bench reruns it at every corner.
      - medium
      - Faults go on short benches, every deck saves only what it measures, and bench times are recorded.
-     - the planted fault is on the loop bench, and the README records the CI time.
+     - the planted faults are on the loop, model and sequencer benches and the core's LVS, and the README records the CI time.
 
 Review of the first circuit
 ---------------------------

@@ -45,7 +45,7 @@ def error_curve(record, out, inn, cm):
 def block_parameters(folder, header, netlist, temp_c):
     folder = Path(folder)
     blocks = decks.run(DECKS / "blocks.sp", folder, header, netlist, CELLS)
-    ugf1, ugf2, vn1, vn2, vnh = decks.require(blocks, ["ugf1_hz", "ugf2_hz", "vn_reset1", "vn_reset2", "vn_hold2"], "blocks")
+    ugf1, ugf2 = decks.require(blocks, ["ugf1_hz", "ugf2_hz"], "blocks")
     record = raw.last(folder / "blocks_dc.raw")
     ota1_out, ota1_error = error_curve(record, "v(out1)", "v(inn1)", "v(cm1)")
     ota2_out, ota2_error = error_curve(record, "v(out2)", "v(inn2)", "v(cm2)")
@@ -64,6 +64,10 @@ def block_parameters(folder, header, netlist, temp_c):
     operating = raw.last(folder / "mismatch.raw")
     offsets = [operating[f"v(o{n})"].real[0] - operating["v(vor)"].real[0] for n in range(1, 31)]
 
+    # the noise bench's own deck, run afresh here, gives the frozen charges at this corner
+    noise = decks.run(decks.ROOT / "benches" / "noise.sp", folder, header, netlist, CELLS)
+    vn_m3, vn_rstf, vn_hold = decks.require(noise, ["vn_m3", "vn_rstf", "vn_hold"], "noise")
+
     counts, c_sumd = diffamp_capacitors()
     return model.Parameters(
         temp_c=temp_c, q_unit_a=q_a, q_unit_b=q_b, q_m3=q_m3,
@@ -71,7 +75,7 @@ def block_parameters(folder, header, netlist, temp_c):
         v_rstf=vd_after - vd_before,
         ota1_out=ota1_out, ota1_error=ota1_error, ota2_out=ota2_out, ota2_error=ota2_error,
         ugf1_hz=ugf1, ugf2_hz=ugf2, ota2_offsets=offsets,
-        vn_reset1=vn1, vn_reset2=vn2, vn_hold2=vnh)
+        vn_m3=vn_m3, vn_rstf=vn_rstf, vn_hold=vn_hold)
 
 
 def transistor_full_scale(folder, header, netlist, high):

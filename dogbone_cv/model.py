@@ -56,10 +56,10 @@ class Parameters:
     # offset of OTA 2 over mismatch draws, as it appears at the output
     ota2_offsets: list = field(default_factory=list)
 
-    # noise of each frozen or continuous node, rms volts (zero means a noiseless block)
-    vn_reset1: float = 0.0       # summing node of OTA 1 in reset, M3 included
-    vn_reset2: float = 0.0       # summing node of OTA 2 in the C_F reset
-    vn_hold2: float = 0.0        # output in hold
+    # noise, rms volts, from .noise of each frozen phase (zero means noiseless blocks)
+    vn_m3: float = 0.0           # charge M3 traps on the summing island, over C0
+    vn_rstf: float = 0.0         # charge the C_F reset traps on OTA 2's summing node, over C_F
+    vn_hold: float = 0.0         # V_D in hold
 
     def as_dict(self):
         return asdict(self)
@@ -192,19 +192,14 @@ def offset_statistics(p, narrow=False):
 def noise_terms(p, narrow=True, x=0.0):
     """Output noise, rms volts, of each frozen or continuous source.
 
-    M3 opens twice a conversion, and each time the summing-node noise (OTA 1 and M3) is kept as
-    charge on C_B and the parasitics, which integration moves onto the active capacitor. The C_F
-    reset keeps OTA 2's noise on its summing node, and C_V keeps the kT/C of its input switch.
-    The held output adds OTA 2's own noise.
+    M3 opens twice a conversion, and each time it traps the summing island's noise charge (OTA 1,
+    M3 and the switches), which integration moves onto C1 and then C2. The C_F reset traps OTA 2's
+    summing node, with OTA 1's noise at vs as C_V sampled it. The held output adds both OTAs' own noise.
+    The three are taken as independent, which overstates their flicker share.
     """
-    kt = BOLTZMANN * (p.temp_c + 273.15)
-    g_d = p.c_v / p.c_f
-    c_others = c_b(p, narrow) + p.c_pe + p.c_sum_extra
     c1, c2 = sensor(p, x)
-    reset1 = p.vn_reset1 * c_others * math.hypot(1 / c1, 1 / c2) * g_d
-    reset2 = p.vn_reset2 * (p.c_v + p.c_f + p.c_t + p.c_sumd) / p.c_f
-    ktc_cv = math.sqrt(kt / p.c_v) * p.c_v / p.c_f
-    return {"ota1_reset": reset1, "ota2_reset": reset2, "ktc_cv": ktc_cv, "ota2_hold": p.vn_hold2}
+    return {"ota1_m3": p.vn_m3 * p.c0 * math.hypot(1 / c1, 1 / c2) * p.c_v / p.c_f,
+            "ota2_rstf": p.vn_rstf, "hold": p.vn_hold}
 
 
 def noise(p, narrow=True, x=0.0):

@@ -95,13 +95,13 @@ def test_offset_statistics_need_draws():
 
 
 def test_noise_terms():
-    p = model.ideal(vn_reset1=100e-6, temp_c=27.0)
+    p = model.ideal(vn_m3=100e-6, vn_rstf=50e-6, vn_hold=20e-6)
     terms = model.noise_terms(p, narrow=True)
-    c_others = 2 * p.q_unit_a / p.v_g + p.c_pe
-    assert terms["ota1_reset"] == pytest.approx(100e-6 * c_others / p.c0 * math.sqrt(2) * 1.5, rel=1e-9)
-    kt = model.BOLTZMANN * 300.15
-    assert terms["ktc_cv"] == pytest.approx(math.sqrt(kt / p.c_v) * 1.5, rel=1e-9)
-    assert terms["ota2_reset"] == 0.0
+    assert terms["ota1_m3"] == pytest.approx(100e-6 * math.sqrt(2) * 1.5, rel=1e-9)
+    assert model.noise(p) == pytest.approx(math.sqrt((100e-6 * math.sqrt(2) * 1.5) ** 2 + 50e-6 ** 2 + 20e-6 ** 2), rel=1e-9)
+    c1, c2 = model.sensor(p, 0.45)
+    at_span = model.noise_terms(p, narrow=True, x=0.45)["ota1_m3"]
+    assert at_span == pytest.approx(100e-6 * 4e-12 * math.hypot(1 / c1, 1 / c2) * 1.5, rel=1e-9)
 
 
 def test_parasitic_shift_starts_at_zero():

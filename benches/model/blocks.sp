@@ -1,8 +1,4 @@
-dogbone-cv model fits: OTA transfer error, unity-gain frequency and frozen noise of each OTA
-.include ../../spice/intsw.spice
-.include ../../spice/cbarray.spice
-.include ../include/sensor.inc
-.include ../../spice/diffamp.spice
+dogbone-cv model fits: OTA transfer error and unity-gain frequency
 .param cpe=8p cpcom=8p
 
 Vdd vdda 0 {vdd}
@@ -31,36 +27,6 @@ L2 srv2 inn2 1T
 Ci2 inj2 inn2 1
 Va2 inj2 0 dc 0 ac 1
 
-* OTA 1 IN RESET FOR NOISE
-* Its own bias copy, M3 closed through the real switches, C_B bottoms at vss, C1 on the summing
-* node and C2 shorted to ecom, C_V tracking ecom. The noise frozen on sum when M3 opens is read here.
-Xbias3 vdda 0 0 ibn3 ibn4 bias
-XMd4 ibn4 ibn4 0 0 sg13_hv_nmos w=4u l=2u ; OTA 2's mirror diode
-Vg3 vg3 0 dc 2.0 ac 1
-X3 vdda 0 vg3 sum3 vs3 ibn3 0 ota
-Xsw3 vdda 0 e13 e23 sum3 vs3 von 0 von 0 0 von intsw
-Xcb3 vdda 0 sum3 vg3 0 von 0 von cbarray
-Xsensor3 e13 e23 vs3 x0 sensor cpe={cpe} cpcom={cpcom}
-Vx0 x0 0 0
-Cv3 vs3 0 3p
-Von von 0 {vdd}
-
-* OTA 2 IN C_F RESET AND IN HOLD FOR NOISE
-* C_V tracks a quiet ecom, C_T sits on vor. The hold copy has rstf open, so its summing node
-* needs the 1 TOhm shunts for an operating point.
-.option rshunt=1e12
-Xbias5 vdda 0 0 ibn5 ibn6 bias
-XMd5 ibn5 ibn5 0 0 sg13_hv_nmos w=4u l=2u ; OTA 1's mirror diode
-Vor5 vor5 0 dc 1.4 ac 1
-Vs5 vs5 0 1.7
-Xd5 vdda 0 vs5 vor5 vor5 vd5 von 0 von 0 0 von 0 ibn6 diffamp
-Cload5 vd5 0 5p
-Xbias7 vdda 0 0 ibn7 ibn8 bias
-XMd7 ibn7 ibn7 0 0 sg13_hv_nmos w=4u l=2u ; OTA 1's mirror diode
-Vor7 vor7 0 dc 1.4 ac 1
-Xd7 vdda 0 vs5 vor7 vor7 vd7 von 0 0 von 0 von 0 ibn8 diffamp
-Cload7 vd7 0 5p
-
 .control
 * TRANSFER ERROR
 dc Vt 0.4 2.9 0.02
@@ -76,16 +42,5 @@ ac dec 50 1 1G
 let g2 = db(v(out2)/v(inn2))
 meas ac ugf2_hz when g2=0
 
-* FROZEN NOISE IN EACH RESET, AND THE HELD OUTPUT
-* each noise run leaves its integrated plot current
-noise v(sum3) Vg3 dec 20 1 10G
-let vn_reset1 = onoise_total
-print vn_reset1
-noise v(xd5.sumd) Vor5 dec 20 1 10G
-let vn_reset2 = onoise_total
-print vn_reset2
-noise v(vd7) Vor7 dec 20 1 10G
-let vn_hold2 = onoise_total
-print vn_hold2
 .endc
 .end
