@@ -7,10 +7,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
+comma := ,
+space := $(empty) $(empty)
 narrow_wide = $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE is wide or narrow)))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at narrow=$(narrow_wide)
 
-.PHONY: all rtl seqbench flow sim model layout extract crossings_sweep mismatch test pytest signoff clean
+.PHONY: all rtl seqbench flow sim model models datasheet layout extract crossings_sweep mismatch test pytest signoff clean
 
 all: rtl
 
@@ -57,6 +59,27 @@ model: rtl build/layout/integrator.gds
 	  --out $(model_fits) | tee $(model_fits).log; true
 	$(PYTHON) -m dogbone_cv.sweep $(model_fits) --range $(RANGE) --json build/model/$(RANGE)_$(model_tag).json \
 	  --run "make model RANGE=$(RANGE) CORNER=$(CORNER)$(if $(TEMP), TEMP=$(TEMP))$(if $(VDD), VDD=$(VDD))"
+
+# DATASHEET
+# Generated from the last sign-off runs, which make signoff leaves in build/signoff (run here only
+# when they are missing), and from the model at the three corners in both ranges.
+SIGNOFF_REPORTS := $(foreach config,dogbone integrator crossings,build/signoff/$(config)/report.json)
+MODEL_CORNERS := tt slow fast
+
+$(SIGNOFF_REPORTS):
+	$(MAKE) signoff
+
+models: rtl build/layout/integrator.gds
+	@mkdir -p build/model
+	signoff sim signoff/dogbone.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/model/fits \
+	  | tee build/model/fits.log; true
+	@for corner in $(MODEL_CORNERS); do for range in wide narrow; do \
+	  $(PYTHON) -m dogbone_cv.sweep build/model/fits/spec/model/$$corner/model_parameters.json --range $$range \
+	    --json build/model/$${range}_$$corner.json --run "make models" || exit 1; \
+	done; done
+
+datasheet: $(SIGNOFF_REPORTS) models
+	$(PYTHON) -m dogbone_cv.datasheet --signoff build/signoff --model build/model --out doc
 
 # LAYOUT
 build/layout/integrator.gds: $(wildcard layout/*.py)

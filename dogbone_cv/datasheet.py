@@ -1,0 +1,809 @@
+"""Datasheet of the dogbone-cv macro from the recorded sign-off runs and the model."""
+
+import argparse
+import csv
+import io
+import json
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, post, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMAND = "python3 -m dogbone_cv.datasheet"
+CONFIGS = ("dogbone", "integrator", "crossings")
+PLOT_CORNERS = ("tt", "slow", "fast")
+RANGES = ("wide", "narrow")
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+MODEL_KEYS = ("run", "corner", "process", "temp", "vdd", "range", "parameters", "full_scale_v", "nonlinearity_pct",
+              "sweep", "parasitic", "offset_mean_mv", "offset_3sigma_mv", "noise_uv", "noise_terms_uv")
+SWEEP_POINTS = 101
+PARASITIC_STEP_PF = 16.0
+PLOT_LIMIT_BYTES = 60_000
+TRANSFER_READS = 11
+MATCH_TOLERANCE = 1e-4  # relative, against the six digits that values.csv keeps
+LAYOUT_PICTURE = ROOT / "doc" / "integrator_layout.png"
+
+EXTRACTED = "extracted"
+EXTRACTED_CORE = "extracted core, other blocks schematic"
+SCHEMATIC = "schematic"
+MODEL = "model"
+RTL = "RTL in Icarus"
+FLOW = "sequencer layout, stock flow"
+COMMAND_MARKS = {"sequencer": RTL, "flow": FLOW, "model": MODEL + " against {transistors}"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# CONFIGURATIONS
+
+def load_config(name, root=ROOT):
+    """A sign-off configuration with its included files merged, as lists of rows and corners."""
+    path = root / "signoff" / f"{name}.toml"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such configuration")
+    merged = {"spec": [], "corner": [], "bench": []}
+    pending = [path]
+    while pending:
+        current = pending.pop()
+        try:
+            with open(current, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{current}: {error}") from None
+        for key in merged:
+            merged[key] += data.get(key, [])
+        if "include" in data:
+            pending.append(root / data["include"])
+    return merged
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        if low == -high:
+            return f"within ±{high:g}{unit}"
+        return f"{low:g} to {high:g}{unit}"
+    if high is not None:
+        return f"at most {high:g}{unit}"
+    if low is not None:
+        return f"at least {low:g}{unit}"
+    raise DatasheetError(f"row {spec['name']} has no limit")
+
+
+# RECORDED RUNS
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    report: dict
+    table: dict
+    values: list
+
+    @property
+    def provenance(self):
+        return (f"signoff run signoff/{self.name}.toml, report version {self.report['version']}, "
+                f"verdict {self.report['verdict']}")
+
+    def values_of(self, row):
+        return [entry for entry in self.values if entry["row"] == row]
+
+    def spec_items(self):
+        return {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
+
+
+def read_table(path):
+    """spec/table.md as {row text: {column: text}}."""
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip("|").split("|")] != TABLE_COLUMNS \
+            or not lines[1].startswith("|---"):
+        raise DatasheetError(f"{path}: header is not {' | '.join(TABLE_COLUMNS)}")
+    rows = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(TABLE_COLUMNS):
+            raise DatasheetError(f"{path}: unparsed line {line!r}")
+        if cells[0] in rows:
+            raise DatasheetError(f"{path}: two rows read {cells[0]!r}")
+        rows[cells[0]] = dict(zip(TABLE_COLUMNS, cells))
+    return rows
+
+
+def read_values(path):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: header is not row,where,value,unit,netlist")
+        return list(reader)
+
+
+def load_run(signoff, name):
+    folder = Path(signoff) / name
+    report_path = folder / "report.json"
+    if not report_path.is_file():
+        raise DatasheetError(f"{report_path}: missing, so signoff run signoff/{name}.toml has not been run there")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{report_path}: not JSON ({error})") from None
+    for key in ("version", "verdict", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{report_path}: no {key} section")
+    if "items" not in report["checks"].get("spec", {}):
+        raise DatasheetError(f"{report_path}: no spec check with items")
+    for needed in ("table.md", "values.csv"):
+        if not (folder / "spec" / needed).is_file():
+            raise DatasheetError(f"{folder / 'spec' / needed}: missing")
+    return Run(name, folder, report, read_table(folder / "spec" / "table.md"), read_values(folder / "spec" / "values.csv"))
+
+
+# NETLIST MARKING
+
+def extracted_cells(cells_file):
+    """Cells that a run's cells.spice takes from an extraction, from signoff's comment above each cell."""
+    text = cells_file.read_text()
+    return sorted(set(re.findall(r"^\* (\S+), extracted by", text, re.MULTILINE)))
+
+
+def netlist_label(run_folder, bench, recorded):
+    """What a figure simulated. signoff's values.csv says schematic for every figure of a models-kind
+    configuration, even where a cell of it has a layout, so such figures are told apart by the cells
+    that their bench's runs were given."""
+    if recorded == "layout":
+        return EXTRACTED
+    if recorded not in ("schematic", "configured"):
+        raise DatasheetError(f"{bench}: unknown netlist {recorded!r} in values.csv")
+    if recorded == "configured":
+        if bench not in COMMAND_MARKS:
+            raise DatasheetError(f"{bench}: a command bench with no mark in the datasheet generator")
+        if COMMAND_MARKS[bench] in (RTL, FLOW):
+            return COMMAND_MARKS[bench]
+    cell_files = sorted((Path(run_folder) / "spec" / bench).glob("*/cells.spice"))
+    if not cell_files:
+        raise DatasheetError(f"{Path(run_folder) / 'spec' / bench}: no run with a cells.spice, so its netlist is unknown")
+    kinds = {tuple(extracted_cells(path)) for path in cell_files}
+    if len(kinds) > 1:
+        raise DatasheetError(f"{bench}: runs of one bench were given different netlists")
+    cells = kinds.pop()
+    if not cells:
+        label = SCHEMATIC
+    elif cells == ("integrator",):
+        label = EXTRACTED_CORE
+    else:
+        label = f"extracted {', '.join(cells)}, other blocks schematic"
+    return COMMAND_MARKS[bench].format(transistors=label) if recorded == "configured" else label
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    limit: str
+    worst: str
+    where: str
+    status: str
+    netlist: str
+
+
+def status_text(table_status, item):
+    match = re.match(r"(met|missed|not measured)\b", table_status)
+    if not match:
+        raise DatasheetError(f"unknown status {table_status!r}")
+    words = [match.group(1)]
+    if "(stretch)" in table_status:
+        words.append("(stretch)")
+    if item and item.get("pending"):
+        words.append("(pending)")
+    return " ".join(words)
+
+
+def electrical_rows(run, config):
+    items = run.spec_items()
+    rows = []
+    for spec in config["spec"]:
+        about = spec.get("about", spec["name"])
+        entry = run.table.get(about)
+        if entry is None:
+            raise DatasheetError(f"{run.folder}/spec/table.md: no row for {spec['name']} ({about})")
+        recorded = {value["netlist"] for value in run.values_of(spec["name"])}
+        bench = spec["figure"].split(".")[0]
+        labels = {netlist_label(run.folder, bench, netlist) for netlist in recorded}
+        if len(labels) > 1:
+            raise DatasheetError(f"{spec['name']}: figures from different netlists {sorted(labels)}")
+        worst = f"{entry['Worst']} {entry['Unit']}".strip() if entry["Worst"] else "–"
+        rows.append(Row(spec["name"], about, limit_text(spec), worst, entry["Where"] or "–",
+                        status_text(entry["Status"], items.get(spec["name"])), labels.pop() if labels else "–"))
+    return rows
+
+
+def recorded_value(run, row, where):
+    found = [float(value["value"]) for value in run.values_of(row) if value["where"] == where]
+    if len(found) != 1:
+        raise DatasheetError(f"{run.folder}/spec/values.csv: {len(found)} values of {row} at {where}, not one")
+    return found[0]
+
+
+def check_match(what, computed, recorded):
+    if abs(computed - recorded) > MATCH_TOLERANCE * max(abs(recorded), 1e-3):
+        raise DatasheetError(f"{what}: the raw file gives {computed:.6g}, the run recorded {recorded:.6g}, "
+                             "so the folder holds files of different runs")
+
+
+# WAVEFORMS
+
+def logic_high(config, corner):
+    for entry in config["corner"]:
+        if entry["name"] == corner:
+            if "vddl" not in entry.get("params", {}):
+                raise DatasheetError(f"corner {corner} gives no vddl")
+            return entry["params"]["vddl"]
+    raise DatasheetError(f"no corner {corner} in the configuration")
+
+
+def raw_record(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    try:
+        return raw.last(path)
+    except raw.RawError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def transfer_curves(run, config):
+    curves = {}
+    for corner in PLOT_CORNERS:
+        record = raw_record(run.folder / "spec" / "transfer" / corner / "transfer.raw")
+        try:
+            _, instants, output, displacement = post.conversions(record, logic_high(config, corner))
+        except (measure.MeasureError, KeyError) as error:
+            raise DatasheetError(f"transfer at {corner}: {error}") from None
+        if len(instants) < TRANSFER_READS:
+            raise DatasheetError(f"transfer at {corner} finished {len(instants)} conversions, not {TRANSFER_READS}")
+        output, displacement = output[-TRANSFER_READS:], displacement[-TRANSFER_READS:]
+        span = measure.full_scale(displacement, output)
+        check_match(f"transfer full scale at {corner}", span, recorded_value(run, "full_scale", corner))
+        slope, intercept = measure.line_fit(displacement, output)
+        residual = 100 * (output - (slope * displacement + intercept)) / abs(span)
+        curves[corner] = {"x": displacement, "vd": output, "residual_pct": residual}
+    return curves
+
+
+def wakeup_waveform(run, config, corner="tt"):
+    high = logic_high(config, corner)
+    record = raw_record(run.folder / "spec" / "wakeup" / corner / "wakeup.raw")
+    try:
+        time, instants, output, _ = post.conversions(record, high)
+        return {"time": time, "vd": record["v(vd)"].real, "en": record["v(en)"].real,
+                "valid": record["v(valid)"].real, "reads": instants, "read_vd": output}
+    except (measure.MeasureError, KeyError) as error:
+        raise DatasheetError(f"wakeup at {corner}: {error}") from None
+
+
+def parasitic_points(run, config):
+    """Output shift of the parasitic bench at 16 pF on ecom, from the reads before and after the step,
+    or the printed shift where a corner has no raw file."""
+    points = {}
+    for corner in PLOT_CORNERS:
+        path = run.folder / "spec" / "parasitic" / corner / "parasitic.raw"
+        printed = recorded_value(run, "parasitic_shift", corner)
+        if not path.exists():
+            points[corner] = {"shift_mv": printed, "from_raw": False}
+            continue
+        record = raw_record(path)
+        try:
+            time, instants, output, _ = post.conversions(record, logic_high(config, corner))
+            joined = measure.value_at(time, record["v(step)"].real, instants) > 1.5
+        except (measure.MeasureError, KeyError) as error:
+            raise DatasheetError(f"parasitic at {corner}: {error}") from None
+        if joined.sum() < 1 or (~joined).sum() < 1:
+            raise DatasheetError(f"parasitic at {corner}: no read on each side of the step")
+        shift = 1e3 * abs(output[joined][0] - output[~joined][-1])
+        check_match(f"parasitic shift at {corner}", shift, printed)
+        points[corner] = {"shift_mv": shift, "from_raw": True}
+    return points
+
+
+# MODEL
+
+def load_models(folder):
+    folder = Path(folder)
+    models = {}
+    for range_name in RANGES:
+        for corner in PLOT_CORNERS:
+            path = folder / f"{range_name}_{corner}.json"
+            if path.exists():
+                model = read_model(path)
+                if (model["range"], model["corner"]) != (range_name, corner):
+                    raise DatasheetError(f"{path}: holds range {model['range']} at {model['corner']}")
+                models[range_name, corner] = model
+    if ("wide", "tt") not in models:
+        raise DatasheetError(f"{folder / 'wide_tt.json'}: missing, so run make model RANGE=wide CORNER=tt")
+    return models
+
+
+def read_model(path):
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not JSON ({error})") from None
+    missing = [key for key in MODEL_KEYS if key not in data]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    sweep, parasitic = data["sweep"], data["parasitic"]
+    if not all(isinstance(part, dict) for part in (sweep, parasitic, data["noise_terms_uv"], data["parameters"])):
+        raise DatasheetError(f"{path}: sweep, parasitic, parameters and noise_terms_uv must be objects")
+    if len(sweep.get("x", [])) != SWEEP_POINTS or len(sweep.get("vd", [])) != SWEEP_POINTS:
+        raise DatasheetError(f"{path}: the sweep does not hold {SWEEP_POINTS} displacements and outputs")
+    lengths = {len(parasitic.get(key, [])) for key in ("cp_pf", "ecom_shift_mv", "electrode_shift_mv")}
+    if len(lengths) != 1 or lengths.pop() < 2:
+        raise DatasheetError(f"{path}: the parasitic sweep is missing or its lists differ in length")
+    if min(parasitic["cp_pf"]) > 0 or max(parasitic["cp_pf"]) < PARASITIC_STEP_PF:
+        raise DatasheetError(f"{path}: the parasitic sweep does not cover 0 to {PARASITIC_STEP_PF:g} pF")
+    if not data["noise_terms_uv"]:
+        raise DatasheetError(f"{path}: no noise terms")
+    numbers = [data[key] for key in ("full_scale_v", "nonlinearity_pct", "offset_mean_mv", "offset_3sigma_mv",
+                                     "noise_uv", "temp", "vdd")]
+    numbers += list(data["noise_terms_uv"].values()) + sweep["vd"] + parasitic["ecom_shift_mv"]
+    numbers += parasitic["electrode_shift_mv"]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in numbers):
+        raise DatasheetError(f"{path}: a figure is not a number")
+    return data
+
+
+def shift_from_zero(model, key):
+    """The model's shift against the parasitic, taken from 0 pF as in the parasitic bench, whatever
+    parasitic the model's own sweep is referred to."""
+    parasitic = model["parasitic"]
+    order = np.argsort(parasitic["cp_pf"])
+    capacitance = np.asarray(parasitic["cp_pf"], float)[order]
+    shift = np.asarray(parasitic[key], float)[order]
+    return capacitance, shift - np.interp(0.0, capacitance, shift)
+
+
+def shift_at_step(model, key):
+    capacitance, shift = shift_from_zero(model, key)
+    return float(np.interp(PARASITIC_STEP_PF, capacitance, shift))
+
+
+# PINS AND PHASES
+
+PINS = {
+    "vdda": ("supply", "analog supply, 3.0 to 3.6 V"),
+    "vddl": ("supply", "logic supply, 1.14 to 1.32 V"),
+    "vss": ("supply", "ground of both supplies"),
+    "clk": ("input, vddl", "2 MHz clock"),
+    "rst_n": ("input, vddl", "asynchronous reset, active low, forces power down"),
+    "en": ("input, vddl", "enable, conversions repeat while it is high"),
+    "range_sel": ("input, vddl", "0 for the wide range, 1 for the narrow range, sampled at each conversion's start"),
+    "valid": ("output, vddl", "high over the hold phase, while V_D may be read"),
+    "busy": ("output, vddl", "high from wake to power down, and the clock may stop only while it is low"),
+    "e1": ("analog", "sensor electrode of C1"),
+    "e2": ("analog", "sensor electrode of C2"),
+    "ecom": ("analog output", "sensor common electrode, driven by OTA 1"),
+    "vg": ("analog input", "V_G, charge and OTA 1 reference, 2.0 V"),
+    "vor": ("analog input", "V_OR, output reference, 1.4 V"),
+    "voc": ("analog input", "V_OC, offset trim, 1.4 V for no trim"),
+    "vd": ("analog output", "V_D, the converter output"),
+}
+SEQUENCER_PHASES = {"pd", "rst", "sel1", "sel2", "cba", "cbb", "rstf", "smp", "trim"}
+ANALOG_PHASES = {"on_l", "rst_l", "sel1_l", "sel2_l", "cba_l", "cbb_l", "rstf_l", "smp_l", "trim_l"}
+SYNCHRONISER_CYCLES = 2
+PHASE_ORDER = ("WAKE", "SETTLE", "C1_RESET", "C1_INTEGRATE", "C2_RESET", "C2_INTEGRATE", "DIFFERENCE", "HOLD")
+
+
+def subckt_ports(path, name):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise DatasheetError(f"{path}: no .subckt {name}")
+
+
+def module_ports(path):
+    ports = re.findall(r"^\s*(?:input|output)\s+logic\s+(\w+)", path.read_text(), re.MULTILINE)
+    if not ports:
+        raise DatasheetError(f"{path}: no ports found")
+    return ports
+
+
+def pin_rows(root=ROOT):
+    analog = subckt_ports(root / "spice" / "dogbone.spice", "dogbone")
+    logic = module_ports(root / "rtl" / "sequencer.sv")
+    pins = [port for port in analog + logic if port not in SEQUENCER_PHASES | ANALOG_PHASES]
+    unknown = sorted(set(pins) - set(PINS))
+    if unknown:
+        raise DatasheetError(f"ports without a pin description: {', '.join(unknown)}")
+    gone = sorted(set(PINS) - set(pins))
+    if gone:
+        raise DatasheetError(f"pin descriptions of ports that no longer exist: {', '.join(gone)}")
+    order = list(PINS)
+    return [(pin, *PINS[pin]) for pin in sorted(dict.fromkeys(pins), key=order.index)]
+
+
+def phase_cycles(root=ROOT):
+    """Cycles of each phase, from the sequencer's last_count function (a phase lasts its count plus one)."""
+    text = (root / "rtl" / "sequencer.sv").read_text()
+    body = re.search(r"function automatic logic \[2:0\] last_count.*?endfunction", text, re.DOTALL)
+    if not body:
+        raise DatasheetError("rtl/sequencer.sv: no last_count function")
+    cycles = {}
+    for names, count in re.findall(r"^\s*([A-Z0-9_, ]+):\s*last_count\s*=\s*3'd(\d)", body.group(0), re.MULTILINE):
+        for name in names.split(","):
+            cycles[name.strip()] = int(count) + 1
+    missing = [phase for phase in PHASE_ORDER if phase not in cycles]
+    if missing:
+        raise DatasheetError(f"rtl/sequencer.sv: no cycle count for {', '.join(missing)}")
+    return cycles
+
+
+# PLOTS
+
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        raise DatasheetError("matplotlib is not installed (see requirements.txt)") from None
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    matplotlib.pyplot.rcParams.update({"font.size": 8})
+    return matplotlib.pyplot
+
+
+def png(figure, source):
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, source, fontsize=6, color="dimgray")
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=90, metadata={"Software": None})
+    pyplot().close(figure)
+    return buffer.getvalue()
+
+
+def transfer_plot(curves, source):
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True, height_ratios=[3, 2])
+    for corner, curve in curves.items():
+        x = 100 * curve["x"]
+        top.plot(x, curve["vd"], "o-", color=COLOURS[corner], markersize=3, label=corner)
+        bottom.plot(x, curve["residual_pct"], "o-", color=COLOURS[corner], markersize=3)
+    top.set_title("Transfer, wide range, 8 pF on each sensor node")
+    top.set_ylabel("V_D (V)")
+    top.legend(loc="upper left")
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("residual (%FS)")
+    bottom.set_xlabel("displacement (% of d0)")
+    bottom.grid(alpha=0.3)
+    return png(figure, source)
+
+
+def wakeup_plot(wave, source):
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, height_ratios=[3, 1])
+    time = 1e6 * wave["time"]
+    top.plot(time, wave["vd"], color="tab:blue", linewidth=0.8)
+    top.plot(1e6 * wave["reads"], wave["read_vd"], "o", color="tab:red", markersize=4, label="read at end of hold")
+    top.set_title("Wake-up at tt, 90% of d0, wide range")
+    top.set_ylabel("V_D (V)")
+    top.legend(loc="lower right")
+    top.grid(alpha=0.3)
+    bottom.plot(time, wave["en"], color="tab:gray", linewidth=0.8, label="en")
+    bottom.plot(time, wave["valid"], color="tab:green", linewidth=0.8, label="valid")
+    bottom.set_ylabel("logic (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="center right", ncol=2, fontsize=7)
+    bottom.grid(alpha=0.3)
+    return png(figure, source)
+
+
+def parasitic_plot(models, points, source):
+    plt = pyplot()
+    from matplotlib.lines import Line2D
+
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in PLOT_CORNERS:
+        model = models.get(("wide", corner))
+        if model:
+            for key, style in (("ecom_shift_mv", "-"), ("electrode_shift_mv", ":")):
+                capacitance, shift = shift_from_zero(model, key)
+                axes.plot(capacitance, np.abs(shift), style, color=COLOURS[corner])
+        point = points[corner]
+        axes.plot([0, PARASITIC_STEP_PF], [0, point["shift_mv"]], "o" if point["from_raw"] else "s",
+                  color=COLOURS[corner], markersize=5)
+
+    # one legend entry for each corner and for each kind of trace
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in PLOT_CORNERS]
+    handles += [Line2D([], [], color="black", linestyle="-", label="model, ecom"),
+                Line2D([], [], color="black", linestyle=":", label="model, each electrode"),
+                Line2D([], [], color="black", marker="o", linestyle="", label="transistors, ecom")]
+    if not all(point["from_raw"] for point in points.values()):
+        handles.append(Line2D([], [], color="black", marker="s", linestyle="", label="printed shift, ecom"))
+    axes.legend(handles=handles, fontsize=7, ncol=2, loc="upper left")
+    axes.set_title("Output shift at 50% of d0 against sensor parasitics, wide range")
+    axes.set_xlabel("parasitic to ground (pF)")
+    axes.set_ylabel("|output shift| (mV)")
+    axes.grid(alpha=0.3)
+    return png(figure, f"points: {source}; lines: model")
+
+
+# DOCUMENT
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def corner_rows(config):
+    rows = []
+    for corner in config["corner"]:
+        passives = "typical" if "res" not in corner else f"res {corner['res']}, cap {corner['cap']}"
+        vddl = corner.get("params", {}).get("vddl")
+        rows.append((corner["name"], corner["process"], passives, f"{corner['vdd']:g} V",
+                     f"{vddl:g} V" if vddl is not None else "–", f"{corner['temp']:g} C"))
+    return rows
+
+
+def electrical_table(rows):
+    return table(["Row", "Description", "Limit", "Worst", "Where", "Status", "Netlist"],
+                 [(f"`{row.name}`", row.about, row.limit, row.worst, row.where, row.status, row.netlist)
+                  for row in rows])
+
+
+def model_tables(models):
+    summary, terms = [], {}
+    for (range_name, corner), model in models.items():
+        conditions = f"{corner} ({model['process']}, {model['vdd']:g} V, {model['temp']:g} C)"
+        summary.append((range_name, conditions, f"{model['full_scale_v']:.4f}", f"{model['nonlinearity_pct']:.3f}",
+                        f"{shift_at_step(model, 'ecom_shift_mv'):.2f}",
+                        f"{shift_at_step(model, 'electrode_shift_mv'):.2f}",
+                        f"{model['offset_mean_mv']:.2f}", f"{model['offset_3sigma_mv']:.2f}",
+                        f"{model['noise_uv']:.0f}", MODEL))
+        for term, value in model["noise_terms_uv"].items():
+            terms.setdefault(term, {})[range_name, corner] = value
+    columns = list(models)
+    first = table(["Range", "Corner", "Full scale (V)", "Nonlinearity (%FS)", "Shift, 16 pF on ecom (mV)",
+                   "Shift, 16 pF on each electrode (mV)", "Offset mean (mV)", "Offset 3 sigma (mV)",
+                   "Noise (uV rms)", "Source"], summary)
+    second = table(["Noise term (uV rms)"] + [f"{range_name} {corner}" for range_name, corner in columns],
+                   [[term] + [f"{values[key]:.0f}" if key in values else "–" for key in columns]
+                    for term, values in terms.items()])
+    return first, second
+
+
+def relative(path, out):
+    return Path(os.path.relpath(path, out)).as_posix()
+
+
+def document(data, out):
+    runs, rows, models = data["runs"], data["rows"], data["models"]
+    dogbone, integrator, crossings = runs["dogbone"], runs["integrator"], runs["crossings"]
+    cycles = data["cycles"]
+    conversion = sum(cycles[phase] for phase in PHASE_ORDER[2:])
+    first_read = SYNCHRONISER_CYCLES + cycles["WAKE"] + cycles["SETTLE"] + conversion
+    summary, terms = model_tables(models)
+    area = integrator.report.get("figures", {}).get("integrator.area_um2")
+    if isinstance(area, dict):
+        area = area.get("value")
+    parts = [
+        f"Generated by `{COMMAND}` (make datasheet) from the recorded sign-off runs and the model. Edit the "
+        "generator, not this file.",
+        "",
+        "# dogbone-cv datasheet",
+        "",
+        "dogbone-cv is a switched-capacitor capacitance-to-voltage front end on IHP SG13G2 for a tyre-pressure "
+        "chip, delivered as a hard macro. It reads a fully differential capacitive pressure sensor with a common "
+        "electrode by integral C-V conversion. Each sensor capacitor in turn is the feedback capacitor of an "
+        "integrator, and a fixed charge from C_B, charged to V_G, is dumped onto it, so the integrator output "
+        "moves in proportion to the electrode gap. A switched-capacitor difference amplifier subtracts the two "
+        "results, which cancels d0, V_G and the integrator offset, and gives V_D = V_OR + 2 G_D k x with "
+        "x = Δd/d0, k = C_B V_G / C0 and G_D = C_V/C_F = 1.5. The output "
+        "spans about 1.0 V over 0 to 90% of d0 in the wide range and the same span over 0 to 45% in the narrow "
+        "range, where C_B is doubled. A sequencer on the 1.2 V logic supply runs each conversion from a 2 MHz "
+        "clock and powers the analog side down between readings.",
+        "",
+        "Every figure below names the run that made it and what that run simulated:",
+        "",
+        table(["Mark", "What was simulated"], [
+            (MODEL, "the Python model, fitted to block simulations at the same corner"),
+            (SCHEMATIC, "block schematics with junction areas and estimated wire loads"),
+            (EXTRACTED, "the drawn integrator core alone, extracted from its layout"),
+            (EXTRACTED_CORE, "the whole circuit with the extracted integrator core and the other blocks as "
+                             "schematics"),
+            (RTL, "the sequencer's RTL in its self-checking testbench"),
+            (FLOW, "the sequencer placed and routed by the kit's stock OpenROAD flow, with its timing"),
+        ]),
+        "",
+        "signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, "
+        "but both give the integrator cell a layout, so their whole-circuit benches simulate "
+        f"{(dogbone.folder / 'netlists' / 'integrator.spice').as_posix()}, the extracted core. Their block "
+        "benches (loop, noise, "
+        "startup, lshift) use no integrator cell and are schematic.",
+        "",
+        "## Pins",
+        "",
+        table(["Pin", "Kind", "Function"], [(f"`{pin}`", kind, text) for pin, kind, text in data["pins"]]),
+        "",
+        "Inside the macro the sequencer drives the analog top's 1.2 V phase inputs "
+        f"({', '.join(sorted(ANALOG_PHASES))}), and each passes through a level shifter to 3.3 V. on_l is the "
+        "sequencer's busy.",
+        "",
+        "## Operating conditions",
+        "",
+        table(["Quantity", "Value"], [
+            ("Analog supply vdda", "3.0 to 3.6 V"),
+            ("Logic supply vddl", "1.14 to 1.32 V"),
+            ("Temperature", "-40 to 125 C"),
+            ("Clock", "2 MHz (T = 500 ns)"),
+            ("V_G, V_OR, V_OC", "2.0 V, 1.4 V, 1.4 V, each through 1 kOhm with 20 pF to ground"),
+            ("Load on vd", "5 pF"),
+            ("Sensor", "C0 = 4 pF, d0 = 1 um, parallel plate"),
+            ("Sensor parasitics", "8 pF on e1, e2 and ecom in the benches, up to 16 pF shown"),
+        ]),
+        "",
+        "The sign-off corners are:",
+        "",
+        table(["Corner", "MOS", "Passives", "vdda", "vddl", "Temperature"],
+              corner_rows(data["configs"]["dogbone"]) + corner_rows(data["configs"]["crossings"])),
+        "",
+        "## Electrical characteristics",
+        "",
+        f"From `{dogbone.provenance}`. These are the specification's limits, and a stretch row gates nothing.",
+        "",
+        electrical_table(rows["dogbone"]),
+        "",
+        "![transfer](datasheet/transfer.png)",
+        "",
+        f"The transfer above reads V_D at the end of each hold from the transfer bench's raw files at tt, slow "
+        f"and fast ({EXTRACTED_CORE}, {dogbone.provenance}). The lower panel is the residual from each "
+        "corner's best-fit line in percent of that corner's full scale.",
+        "",
+        "### Integrator core alone",
+        "",
+        f"From `{integrator.provenance}`. The core bench drives the phases from sources through 1 kOhm "
+        "and reads V_S1 - V_S2.",
+        "",
+        electrical_table(rows["integrator"]),
+        "",
+        "### Crossings",
+        "",
+        f"From `{crossings.provenance}`, on the same netlists as the dogbone configuration.",
+        "",
+        electrical_table(rows["crossings"]),
+        "",
+        "## Model",
+        "",
+        "Each row is one model sweep of 101 displacements, read from the file that `make models` (or "
+        "`make model`) left in build/model, with its parameters fitted to block simulations at that corner. "
+        "The shifts are the change of the model's output as a parasitic steps from 0 to 16 pF, at 50% of d0 "
+        "(45% in the narrow range). The noise is an estimate from .noise of each frozen phase, with the "
+        "charge that each switch traps, and is reported as one.",
+        "",
+        summary,
+        "",
+        terms,
+        "",
+        "![parasitic](datasheet/parasitic.png)",
+        "",
+        "The lines are the model's parasitic sweep at 50% of d0, wide range, taken from 0 pF. The points at 0 and 16 pF on ecom "
+        f"are the reads before and after the step in the parasitic bench ({EXTRACTED_CORE}, "
+        f"{dogbone.provenance})" + (
+            "." if all(point["from_raw"] for point in data["parasitic"].values()) else
+            ", or its printed shift where a corner left no raw file (square markers)."),
+        "",
+        "## Timing",
+        "",
+        table(["Phase", "Cycles", "What happens"], [
+            ("wake", cycles["WAKE"], "bias starts, clamps released"),
+            ("settle", cycles["SETTLE"], "OTA 1 settles at V_G, OTA 2 at V_OR"),
+            ("C1 reset, integrate", f"{cycles['C1_RESET']} + {cycles['C1_INTEGRATE']}", "C_B charge dumped onto C1, V_S1 sampled"),
+            ("C2 reset, integrate", f"{cycles['C2_RESET']} + {cycles['C2_INTEGRATE']}", "C_B charge dumped onto C2"),
+            ("difference", cycles["DIFFERENCE"], "V_D settles"),
+            ("hold", cycles["HOLD"], "V_D held, valid high"),
+        ]),
+        "",
+        f"A conversion takes {conversion} cycles ({conversion * 0.5:g} us at 2 MHz). en is synchronised by two "
+        "flip-flops and must stay high for at least 2T to start a reading. Conversions repeat while en is high, "
+        "and range_sel is sampled at the start of each one. After the last hold, power down follows valid's "
+        "fall by T/2.",
+        "",
+        f"V_D is valid while valid is high, for the {cycles['HOLD']} cycles of hold, and we read it at the end "
+        f"of hold (20 ns before valid falls in the benches). The first read comes {first_read} cycles after en "
+        f"rises ({first_read * 0.5:g} us), counting two for the synchroniser, and the wakeup row above gives "
+        "the simulated time.",
+        "",
+        "![wake-up](datasheet/wakeup.png)",
+        "",
+        f"The wake-up waveform is from the wakeup bench at tt ({EXTRACTED_CORE}, {dogbone.provenance}).",
+        "",
+        "## Left to the user",
+        "",
+        "- The analog supply range is 3.0 to 3.6 V. Every hv device that can see the full supply from gate to "
+        "source is drawn at the length at which the kit's process specification rates VGS to 3.3 V, so the "
+        "3.6 V end of the range is above that rating.",
+        "- V_G, V_OR and V_OC come from the user's buffers. The benches drive each through 1 kOhm with 20 pF "
+        "to ground (V_G = 2.0 V, V_OR = V_OC = 1.4 V), and a buffer must present no more source impedance "
+        "than that. V_G sets the gain, and the gain is trimmed through V_G. V_OC trims the offset by half of "
+        "V_OC - V_OR.",
+        "- The figures hold for 5 pF on vd, the load of the benches.",
+        "- V_D must be read at the end of hold, while valid is high. The clock may stop only while busy is low.",
+        "",
+        "## Layout",
+        "",
+        "The integrator core (OTA 1, the switch network and the C_B array) is drawn"
+        + (f", {area / 1e6:.4f} mm2 ({EXTRACTED}, {integrator.provenance})." if area else "."),
+        "",
+        f"![integrator core layout]({relative(LAYOUT_PICTURE, out)})",
+        "",
+    ]
+    for run in runs.values():
+        if run.report.get("not_run"):
+            parts += [f"Not run in `{run.provenance}`: {', '.join(map(str, run.report['not_run']))}.", ""]
+    return "\n".join(parts)
+
+
+def collect(signoff, model):
+    configs = {name: load_config(name) for name in CONFIGS}
+    runs = {name: load_run(signoff, name) for name in CONFIGS}
+    rows = {name: electrical_rows(runs[name], configs[name]) for name in CONFIGS}
+    models = load_models(model)
+    if not LAYOUT_PICTURE.is_file():
+        raise DatasheetError(f"{LAYOUT_PICTURE}: missing, so run make doc/integrator_layout.png")
+    dogbone = runs["dogbone"]
+    return {
+        "configs": configs, "runs": runs, "rows": rows, "models": models,
+        "pins": pin_rows(), "cycles": phase_cycles(),
+        "transfer": transfer_curves(dogbone, configs["dogbone"]),
+        "wakeup": wakeup_waveform(dogbone, configs["dogbone"]),
+        "parasitic": parasitic_points(dogbone, configs["dogbone"]),
+    }
+
+
+def render(data, out):
+    source = f"{EXTRACTED_CORE}, {data['runs']['dogbone'].provenance}"
+    plots = {
+        "transfer.png": transfer_plot(data["transfer"], source),
+        "wakeup.png": wakeup_plot(data["wakeup"], source),
+        "parasitic.png": parasitic_plot(data["models"], data["parasitic"], source),
+    }
+    for name, content in plots.items():
+        if len(content) > PLOT_LIMIT_BYTES:
+            raise DatasheetError(f"{name} is {len(content)} bytes, over {PLOT_LIMIT_BYTES}")
+    return document(data, out), plots
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--signoff", default="build/signoff", help="folder of the signoff runs")
+    parser.add_argument("--model", default="build/model", help="folder of the model runs")
+    parser.add_argument("--out", default="doc", help="folder for datasheet.md and datasheet/")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        text, plots = render(collect(arguments.signoff, arguments.model), out.resolve())
+    except (DatasheetError, OSError) as error:
+        print(f"error: datasheet: {error}", file=sys.stderr)
+        return 1
+
+    # nothing is written until every input has been read
+    (out / "datasheet").mkdir(parents=True, exist_ok=True)
+    for name, content in plots.items():
+        (out / "datasheet" / name).write_bytes(content)
+    (out / "datasheet.md").write_text(text)
+    print(f"wrote {out / 'datasheet.md'} and {len(plots)} plots in {out / 'datasheet'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+import json
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dogbone_cv import datasheet
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import make_cases  # noqa: E402
+
+WHOLE_CIRCUIT = {"transfer", "ranges", "wakeup", "current", "offset", "parasitic"}
+LOGIC_HIGH = {"tt": 1.2, "slow": 1.14, "fast": 1.32}
+PARASITIC_READS = [1.9593, 1.9593, 1.9588]  # 0.5 mV shift when the 16 pF joins
+
+
+# RECORDED RUNS
+
+def cells_file(config, bench):
+    lines = [f"* The cells of bench {bench}"]
+    if config == "integrator" or bench in WHOLE_CIRCUIT:
+        lines += ["* integrator, extracted by Magic", ".subckt integrator vdda vss", ".ends integrator"]
+    lines += ["* ota", ".subckt ota vdda vss", ".ends ota"]
+    return "\n".join(lines) + "\n"
+
+
+def write_run(folder, name, figures, unmeasured=()):
+    """A run folder of one configuration, with every row of the project's own configuration."""
+    config = datasheet.load_config(name)
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    corners = [corner["name"] for corner in config["corner"]]
+    table = ["| " + " | ".join(datasheet.TABLE_COLUMNS) + " |", "|" + "---|" * len(datasheet.TABLE_COLUMNS)]
+    values, items = [], []
+    for spec in config["spec"]:
+        bench = spec["figure"].split(".")[0]
+        if bench not in benches or spec["name"] in unmeasured:
+            table.append(f"| {spec['about']} | limit |  | {spec.get('unit', '')} |  |  |  | not measured |")
+            items.append({"name": spec["name"], "status": "fail", "text": "no bench", "pending": "not yet"})
+            continue
+        netlist = "layout" if name == "integrator" else "configured" if "command" in benches[bench] else "schematic"
+        for corner in spec.get("corners", corners):
+            value = figures.get((spec["name"], corner), 1.0)
+            values.append(f"{spec['name']},{corner},{value},{spec.get('unit', '')},{netlist}")
+            run = folder / name / "spec" / bench / corner
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "cells.spice").write_text(cells_file(name, bench))
+        table.append(f"| {spec['about']} | limit | 1.0 | {spec.get('unit', '')} | tt | 1.0 | 1.0 | met on the schematic |")
+        items.append({"name": spec["name"], "status": "pass", "text": "1.0"})
+    (folder / name / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    (folder / name / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(values) + "\n")
+    report = {"version": "test", "name": name, "verdict": "PASS", "not_run": [], "figures": {},
+              "checks": {"spec": {"status": "pass", "items": items}}}
+    (folder / name / "report.json").write_text(json.dumps(report))
+
+
+def write_signoff(folder):
+    displacement = np.linspace(0, 0.9, 11)
+    ideal = make_cases.ideal_output(displacement)
+    parasitic = make_cases.record(PARASITIC_READS, [0.5] * 3)
+    parasitic["v(step)"] = [2.0 if time > 35e-6 else 0.0 for time in parasitic["time"]]
+    figures = {}
+    for corner in datasheet.PLOT_CORNERS:
+        figures["full_scale", corner] = ideal[-1] - ideal[0]
+        figures["parasitic_shift", corner] = 1e3 * abs(PARASITIC_READS[2] - PARASITIC_READS[1])
+    for name in datasheet.CONFIGS:
+        write_run(folder, name, figures if name == "dogbone" else {}, unmeasured=("model_agreement",))
+
+    spec = folder / "dogbone" / "spec"
+    for corner in datasheet.PLOT_CORNERS:
+        make_cases.write_raw(spec / "transfer" / corner / "transfer.raw",
+                             make_cases.record(ideal, displacement, logic_high=LOGIC_HIGH[corner]))
+        make_cases.write_raw(spec / "parasitic" / corner / "parasitic.raw", parasitic)
+    make_cases.write_raw(spec / "wakeup" / "tt" / "wakeup.raw", make_cases.record([2.3, 2.399, 2.4005, 2.4], [0.9] * 4))
+
+
+def write_model(folder):
+    x = np.linspace(0, 0.9, 101)
+    cp = np.linspace(0, 16, 5)
+    model = {"run": "make model RANGE=wide CORNER=tt", "corner": "tt", "process": "tt", "temp": 27, "vdd": 3.3,
+             "range": "wide", "parameters": {"gain_db": 90.0}, "full_scale_v": 1.0, "nonlinearity_pct": 0.01,
+             "sweep": {"x": x.tolist(), "vd": (1.4 + x / 0.9).tolist()},
+             "parasitic": {"cp_pf": cp.tolist(), "ecom_shift_mv": (0.03 * cp).tolist(),
+                           "electrode_shift_mv": (0.01 * cp).tolist()},
+             "offset_mean_mv": 1.0, "offset_3sigma_mv": 6.0, "noise_uv": 400.0, "noise_terms_uv": {"ota1": 300.0}}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wide_tt.json").write_text(json.dumps(model))
+
+
+@pytest.fixture(scope="module")
+def pristine(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("datasheet")
+    write_signoff(folder / "signoff")
+    write_model(folder / "model")
+    return folder
+
+
+@pytest.fixture
+def inputs(pristine, tmp_path):
+    shutil.copytree(pristine, tmp_path, dirs_exist_ok=True)
+    return tmp_path
+
+
+def generate(inputs):
+    return datasheet.main(["--signoff", str(inputs / "signoff"), "--model", str(inputs / "model"),
+                           "--out", str(inputs / "doc")])
+
+
+# FAILURES
+
+def test_missing_report_fails(inputs, capsys):
+    (inputs / "signoff" / "integrator" / "report.json").unlink()
+    assert generate(inputs) == 1
+    assert "integrator/report.json: missing" in capsys.readouterr().err
+    assert not (inputs / "doc").exists()
+
+
+def test_report_without_spec_section_fails(inputs, capsys):
+    path = inputs / "signoff" / "crossings" / "report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]["spec"]
+    path.write_text(json.dumps(report))
+    assert generate(inputs) == 1
+    assert "no spec check" in capsys.readouterr().err
+
+
+def test_truncated_raw_file_fails(inputs, capsys):
+    path = inputs / "signoff" / "dogbone" / "spec" / "transfer" / "slow" / "transfer.raw"
+    whole = path.read_bytes()
+    path.write_bytes(whole[: len(whole) * 2 // 3])
+    assert generate(inputs) == 1
+    assert "cut short" in capsys.readouterr().err
+    assert not (inputs / "doc").exists()
+
+
+def test_raw_file_of_another_run_fails(inputs, capsys):
+    values = inputs / "signoff" / "dogbone" / "spec" / "values.csv"
+    values.write_text(re.sub(r"^full_scale,fast,[^,]+,", "full_scale,fast,0.9,", values.read_text(), flags=re.M))
+    assert generate(inputs) == 1
+    assert "different runs" in capsys.readouterr().err
+
+
+def test_missing_model_fails(inputs, capsys):
+    (inputs / "model" / "wide_tt.json").unlink()
+    assert generate(inputs) == 1
+    assert "wide_tt.json: missing" in capsys.readouterr().err
+
+
+def test_model_without_noise_terms_fails(inputs, capsys):
+    path = inputs / "model" / "wide_tt.json"
+    model = json.loads(path.read_text())
+    del model["noise_terms_uv"]
+    path.write_text(json.dumps(model))
+    assert generate(inputs) == 1
+    assert "noise_terms_uv" in capsys.readouterr().err
+
+
+# MARKING
+
+def rows_of(inputs, name):
+    run = datasheet.load_run(inputs / "signoff", name)
+    return {row.name: row for row in datasheet.electrical_rows(run, datasheet.load_config(name))}
+
+
+def test_whole_circuit_row_is_extracted_core(inputs):
+    assert rows_of(inputs, "dogbone")["full_scale"].netlist == "extracted core, other blocks schematic"
+    assert rows_of(inputs, "crossings")["nonlinearity"].netlist == "extracted core, other blocks schematic"
+
+
+def test_core_row_is_extracted(inputs):
+    assert rows_of(inputs, "integrator")["core_nonlinearity"].netlist == "extracted"
+
+
+def test_block_row_is_schematic(inputs):
+    rows = rows_of(inputs, "dogbone")
+    assert rows["phase_margin"].netlist == "schematic"
+    assert rows["sequencer_bench"].netlist == "RTL in Icarus"
+    assert rows["model_agreement"].status == "not measured (pending)"
+
+
+def test_model_row_is_model(inputs):
+    models = datasheet.load_models(inputs / "model")
+    summary, _ = datasheet.model_tables(models)
+    line = next(line for line in summary.splitlines() if line.startswith("| wide | tt"))
+    assert line.endswith("| model |")
+    assert "| 0.48 |" in line  # 0.03 mV/pF at 16 pF
+
+
+def test_model_shift_is_taken_from_zero_pf():
+    capacitance = [16.0, 0.0, 8.0, 4.0, 12.0]
+    model = {"parasitic": {"cp_pf": capacitance, "ecom_shift_mv": [0.03 * (value - 8) for value in capacitance]}}
+    assert datasheet.shift_at_step(model, "ecom_shift_mv") == pytest.approx(0.48)
+
+
+def test_model_agreement_row_is_model_against_transistors(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(cells_file("dogbone", "transfer"))
+    label = datasheet.netlist_label(tmp_path, "model", "configured")
+    assert label == "model against extracted core, other blocks schematic"
+
+
+# WHOLE DOCUMENT
+
+def test_datasheet_is_written(inputs):
+    assert generate(inputs) == 0
+    text = (inputs / "doc" / "datasheet.md").read_text()
+    first = text.splitlines()[0]
+    assert first.startswith("Generated by `python3 -m dogbone_cv.datasheet`")
+    assert not re.search(r"\d{4}-\d{2}-\d{2}", text)
+    assert "| `core_nonlinearity` |" in text
+    link = re.search(r"!\[integrator core layout\]\(([^)]+)\)", text).group(1)
+    assert (inputs / "doc" / link).resolve() == datasheet.LAYOUT_PICTURE
+    for name in ("transfer.png", "wakeup.png", "parasitic.png"):
+        size = (inputs / "doc" / "datasheet" / name).stat().st_size
+        assert 0 < size < datasheet.PLOT_LIMIT_BYTES
