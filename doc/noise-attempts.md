@@ -57,7 +57,7 @@ Attempt 2 lengthens the loads, which lowers their gm and their flicker noise. It
 
 Attempt 3 halves the electrode switches. We tried them at twice the size first. With the bias filter below, the C_F reset term at fast rose from 185.0 to 207.5 uV, so the noise that they add in integration falls with their size. The settling of the integrator with the added series resistance holds at slow with 8 pF on each electrode. The case with 16 pF was not run, and neither were wakeup, ranges, offset or the crossings for any attempt.
 
-The bias filter removes the bias block's noise from the reset loop, and with it attempt 3 meets the row at all three corners. It breaks the transfer, though. The output swing couples through the sink's gate-drain capacitance into the filtered node, which recovers slowly through 210 kOhm. The nonlinearity at slow rises from 0.014 to 0.141 %FS, and V_D drifts by 0.22 mV in hold instead of 0.006 mV. Filtering the tail gate alone does not help (323.5 uV at fast).
+The bias filter removes the bias block's noise from the reset loop, and with it attempt 3 meets the row at all three corners. It breaks the transfer, though. We take the cause to be the output swing coupling through the sink's gate-drain capacitance into the filtered node, which recovers slowly through 210 kOhm, but that was not simulated on its own. The nonlinearity at slow rises from 0.014 to 0.141 %FS, and V_D drifts by 0.22 mV in hold instead of 0.006 mV. Filtering the tail gate alone does not help (323.5 uV at fast).
 
 ## Result
 
