@@ -116,12 +116,7 @@ def main():
         "zero_model_v": model.conversion(p, 0.0),
         "zero_transistor_v": zero,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"error: model: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures("model", figures)
 
 
 if __name__ == "__main__":

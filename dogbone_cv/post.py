@@ -96,9 +96,14 @@ def main(argv):
     except (raw.RawError, measure.MeasureError, OSError, KeyError) as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1
+    return print_figures(argv[0], figures)
+
+
+def print_figures(bench, figures):
+    """Print each figure as name = value, or fail on the first that is not a number."""
     for name, value in figures.items():
         if not np.isfinite(value):
-            print(f"error: {argv[0]}: {name} is not a number", file=sys.stderr)
+            print(f"error: {bench}: {name} is not a number", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0
