@@ -181,7 +181,7 @@ def netlist_label(run_folder, bench, recorded):
         label = EXTRACTED_CORE
     else:
         label = f"extracted {', '.join(cells)}, other blocks schematic"
-    return COMMAND_MARKS[bench].format(transistors=label) if recorded == "configured" else label
+    return COMMAND_MARKS[bench].format(transistors=label) if bench in COMMAND_MARKS else label
 
 
 @dataclass

@@ -16,7 +16,7 @@ dogbone-cv is a switched-capacitor capacitance-to-voltage front end on IHP SG13G
 
 ## Results
 
-The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from the `signoff run signoff/dogbone.toml` of `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN. Block rows (noise, loop, startup) simulate block schematics.
+The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from `make signoff` on 2026-12-23, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -29,13 +29,16 @@ The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit fi
 | sleep_current | 500 nA | | | 33.4 nA | whole, extracted core | current |
 | offset | 15 mV, mean and 3 sigma | 8.3 mV (30 samples) | | | whole, extracted core | offset |
 | parasitic_shift | 10 mV | 0.48 mV | 0.68 mV | 0.34 mV | whole, extracted core | parasitic |
-| noise (stretch) | 300 uV | 409.2 uV | 381.3 uV | 452.7 uV | block schematics | noise |
+| noise (stretch) | 300 uV | 363.0 uV | 316.7 uV | 437.9 uV | whole, extracted core, frozen phases | noise |
 | phase_margin | 60 deg | 97.3 deg | 102.1 deg | 89.1 deg | bias, ota, intsw, cbarray schematics | loop |
 | bias_startup | 5 us | 0.98 us | 1.59 us | 1.15 us | bias and both OTAs, schematic | startup |
 | sequencer_bench | 0 failures | 0 | | | rtl/sequencer.sv in Icarus | sequencer |
-| model_agreement, flow rows | | not built yet | | | | |
+| model_agreement | 0.5% | 0.069% | 0.061% | 0.144% | model against whole, extracted core | model |
+| flow_violations | 0 | 0 | | | sequencer, stock flow | flow |
+| flow_setup_slack | at least 0 ns | 148.807 ns (slow library), 149.383 ns (fast) | | | sequencer, stock flow | flow |
+| flow_hold_slack | at least 0 ns | 0.396 ns (slow library), 0.136 ns (fast) | | | sequencer, stock flow | flow |
 
-The noise row is a stretch row and misses. It stands in signoff/pending with the rows that are not built yet, and CI prints that list.
+The noise row is a stretch row and misses at every corner. OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md, the best without a broken figure at 317.3 uV at fast on the schematic. It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
 ### The drawn core alone
 
@@ -82,6 +85,28 @@ The other crossings ran once through `make crossings_sweep` (signoff/runs/crossi
 - The sequencer testbench gives one conversion for a 2T pulse on en and one for en dropped at valid, and fails when pd rises less than T/2 after valid falls.
 - No run log of the CI run's dogbone and crossings benches holds a transient operating point: every whole-circuit deck solves its operating point in the power-down state by gmin stepping.
 
+### The model
+
+dogbone_cv/model.py is the converter's equations with the error terms that the blocks bring: OTA 1's and OTA 2's input error against output voltage (finite gain and its variation), the charge of each C_B unit and the charge that M3 leaves as it opens, the C_F reset's output step, C_V, C_F and C_T, the sensor parasitics through finite gain, settling in the integrate and difference windows, OTA 2's offset draws, and the noise that each switch traps. The model bench (`python3 -m dogbone_cv.fit`, benches/model/) fits these at each corner from block decks on sign-off's netlist: a DC servo sweep and AC of both OTAs on the bias block, the C_B units and M3 stepped into an ideal charge meter, one 0.5 pF unit, the C_F reset step, thirty OTA 2 instances under the kit's mismatch models, and the noise bench's frozen phases. In the same run it converts at 0 and 90% of d0 on the whole circuit with the extracted core, and prints the model's full-scale error against it.
+
+| Corner | Model full scale | Transistors | model_agreement (limit 0.5%) |
+|---|---|---|---|
+| tt | 1.0046 V | 1.0039 V | 0.069% |
+| slow | 1.1039 V | 1.1046 V | 0.061% |
+| fast | 0.9057 V | 0.9044 V | 0.144% |
+
+`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model bench at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. It took 107 s for CORNER=slow TEMP=-40 VDD=3.0, of which the sweep is under a second. On the tt fits it printed for the narrow range: full scale 1.00283 V, nonlinearity 0.0001 %FS, parasitic shift 0.0000 mV for ecom and 0.18 mV for each electrode, offset 1.24 mV mean and 5.82 mV 3 sigma, noise 363.0 uV. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives 0.3 to 0.7 mV. Its offset leaves out the mismatch of the two integrator paths.
+
+### Sequencer through the stock flow
+
+`make flow` (flow/run.sh) runs the stock OpenROAD-flow-scripts flow for ihp-sg13g2 on rtl/sequencer.sv at 2 MHz, through to a routed and filled design under build/flow. OpenSTA then reads the routed design with the flow's extracted parasitics, once with the slow and once with the fast library, each with a 5% derate, and every port has 20% of the period as its input or output delay. The design has 33 flip-flops and 176 cells in a 7105 um2 core. The flow bench prints the router's violation count and both slacks.
+
+| Row | Limit | slow library | fast library |
+|---|---|---|---|
+| flow_violations | 0 | 0 | |
+| flow_setup_slack | at least 0 ns | 148.807 ns | 149.383 ns |
+| flow_hold_slack | at least 0 ns | 0.396 ns | 0.136 ns |
+
 ### Planted faults
 
 Each is a patch that the sign-off faults check applies to a copy of the project.
@@ -91,8 +116,7 @@ Each is a patch that the sign-off faults check applies to a copy of the project.
 | tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor drawn at a tenth of its length | phase_margin (54.0 deg at fast) |
 | tests/faults/open_sum_stub.patch | the switch network's sum stub stops 0.85 um short of the summing-node run | LVS of signoff/integrator.toml |
 | tests/faults/pd_without_hold.patch | power-down taken without its falling-edge hold | sequencer_bench (3 failures) |
-
-The fault that must move a figure of the model comes with the model.
+| tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line, so both units switch in the wide range | model_agreement (46.9% at tt, `signoff sim` of the model bench on a patched copy) |
 
 ## Blocks
 
@@ -112,10 +136,15 @@ The plan's analog top took pd_l from the sequencer. It takes on_l, driven by the
 
 ## Set-up
 
-Tools needed on the machine: ngspice 45 with its ivlng module, Icarus Verilog, the ihp-sg13g2 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+Tools needed on the machine: ngspice 45 with its ivlng module, Icarus Verilog, the ihp-sg13g2 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE, OpenROAD-flow-scripts with the ihp-sg13g2 platform in $FLOW_HOME (with yosys, openroad and klayout on PATH), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The Python packages are in requirements.txt (numpy, pytest, and matplotlib for the datasheet's plots); .ci/run puts them in build/venv.
 
 ```
+python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+export PATH=$PWD/build/venv/bin:$PATH           # the benches' scripts run as python3
 make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven conversions, nonlinearity and wake-up time
+make model RANGE=narrow CORNER=tt               # block fits, model against a transistor conversion, the model's sweeps
+make flow                                       # the sequencer through the stock OpenROAD flow
+make datasheet                                  # doc/datasheet.md and its plots from the last sign-off runs and the model
 .ci/run                                         # pytest tests, then signoff run on each configuration
 ```
 
@@ -130,21 +159,24 @@ Both range cases were run once on 2026-12-22 with the extracted core, each besid
 
 ## Run times
 
-Each bench's time is the longest single run (one thread) in the folders of the CI run above, taken from the files' times, and its total over its corners and samples. The runs share 8 cores.
+Each bench's time is the longest single run (one thread each ngspice run) in the folders of the `make signoff` run above, taken from the files' times, and its total over its corners and samples. The runs share 8 cores, and the whole `make signoff` took 19.6 min of wall time.
 
 | Configuration | Bench | Longest run | Total |
 |---|---|---|---|
-| dogbone | transfer | 404 s (slow) | 19.6 min |
-| dogbone | ranges | 214 s | 10.5 min |
-| dogbone | wakeup | 164 s | 7.5 min |
-| dogbone | current | 156 s | 5.2 min |
-| dogbone | parasitic | 124 s | 6.0 min |
-| dogbone | offset | 66 s a sample | 29.9 min (30 samples) |
-| dogbone | startup | 17 s | 0.8 min |
-| dogbone | loop | 11 s | 0.5 min |
-| dogbone | noise | 3 s | 0.2 min |
-| crossings | transfer | 366 s | 17.3 min |
-| crossings | lshift, startup, loop | 71 s | 2.9 min |
-| integrator | core | about 12 s (the spec check) | |
+| dogbone | transfer | 350 s (tt) | 17.3 min |
+| dogbone | ranges | 212 s | 10.3 min |
+| dogbone | wakeup | 149 s | 7.1 min |
+| dogbone | current | 129 s | 4.1 min |
+| dogbone | parasitic | 121 s | 5.9 min |
+| dogbone | model | 118 s (slow) | 5.8 min |
+| dogbone | offset | 57 s a sample | 24.4 min (30 samples) |
+| dogbone | flow | 56 s (two OpenROAD threads) | 0.9 min |
+| dogbone | startup | 23 s | 1.0 min |
+| dogbone | loop | 12 s | 0.5 min |
+| dogbone | noise | 11 s | 0.5 min |
+| crossings | transfer | 355 s | 16.7 min |
+| crossings | lshift, startup, loop | 49 s | 1.7 min |
+| integrator | core | 13 s | 0.6 min |
 
-The last `.ci/run` on a clean clone (2026-12-22, the machine otherwise idle) took 979 s of wall time, and its figures equal those of the run above. It ends SIGNOFF PASS for crossings and integrator and SIGNOFF OPEN for dogbone, whose open rows are all in signoff/pending. The run above took 1053 s with `make sim` and a transfer run beside it.
+The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 199 s. `make model` takes about 2 min (107 s for CORNER=slow TEMP=-40 VDD=3.0), `make models` about 2 min for the three corners side by side, and `make datasheet` 124 s after `make signoff` (the models and 2 s for the generator). On a clean clone, `make datasheet` first runs `make signoff`, about 20 min.
+
