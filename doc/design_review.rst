@@ -13,7 +13,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - A level shifter sized at ss does not flip at sf, -40 C, vddl 1.14 V and vdda 3.6 V, because the slow NMOS pull-down is about half as strong against a fast PMOS.
      - high
      - Every shifter is sized for at least twice the pull-down needed at that crossing.
-     - lshift bench on a scratch sf_cold corner, run once (0 failures, pull-down margin 2.89). The crossings configuration will hold it as a row.
+     - level_shifter row of signoff/crossings.toml at sf, -40 C, vddl 1.14 V, vdda 3.6 V in CI (0 failures), and the mismatch run (pull-down margin 2.71 and up).
    * - OTA 2 does not settle in the difference phase with a C_V-sized trim capacitor and half bias, so V_D is 84 mV short at x = 0.9.
      - high
      - C_T is C_F/2, OTA 2 runs at 0.6x bias, the difference phase is 5 cycles and hold 4, and V_D is read at the end of hold.
@@ -33,7 +33,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - OTA wideband noise frozen on the summing node at M3 opening, with 2 pF compensation, is about 430 uV against the 300 uV stretch row.
      - medium
      - Cc is at least 10 pF, with the tail current raised to keep 3 MHz GBW.
-     - noise bench at every corner in CI, now on the real blocks and the extracted core. It still misses (worst 437.9 uV at fast), and signoff/pending holds it with three recorded attempts (best 317.3 uV at fast on the schematic).
+     - noise bench at every corner in CI, now on the real blocks and the extracted core. It still misses (worst 437.9 uV at fast), and signoff/pending holds it with three recorded attempts (best 317.3 uV at fast on the schematic). The model's noise terms take the charge trapped at each switch opening from the same frozen phases and weight it by C0, C1, C2 and G_D.
    * - The offset bench's 30 runs cost more CPU than the transfer bench, and a fault on a long bench reruns it at every corner.
      - medium
      - Faults go on short benches, every deck saves only what it measures, and bench times are recorded.
