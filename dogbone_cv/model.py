@@ -30,10 +30,12 @@ class Parameters:
     c_pcom: float = 8e-12        # common electrode to ground
     temp_c: float = 27.0
 
-    # C_B array: charge each unit pushes into the summing node as its bottom plate steps to V_G
+    # C_B array: charge each unit pushes into the summing node as its bottom plate steps to V_G,
+    # with what its own bottom-plate switches inject
     q_unit_a: float = 0.741e-12 * 2.0
     q_unit_b: float = 0.741e-12 * 2.0
-    # charge M3 leaves on the summing node as it opens
+    # charge M3 leaves on the summing node as it opens; the electrode switches change only while M3
+    # is closed, and the C_V and trim switches only on driven nodes, so their charge never reaches V_D
     q_m3: float = 0.0
     # summing-node capacitance besides C_B and the electrode parasitic (OTA gate, switches)
     c_sum_extra: float = 0.0
