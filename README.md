@@ -38,7 +38,7 @@ The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit fi
 | flow_setup_slack | at least 0 ns | 148.807 ns (slow library), 149.383 ns (fast) | | | sequencer, stock flow | flow |
 | flow_hold_slack | at least 0 ns | 0.396 ns (slow library), 0.136 ns (fast) | | | sequencer, stock flow | flow |
 
-The noise row is a stretch row and misses at every corner. OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md, the best without a broken figure at 317.3 uV at fast on the schematic. It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
+The noise row is a stretch row and misses at every corner. OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md, the best that keeps every other figure at 317.3 uV at fast on the schematic. The one attempt that meets 300 uV at fast raises the nonlinearity at slow tenfold, to 0.141 %FS, so none is landed. It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
 ### The drawn core alone
 
