@@ -1,5 +1,6 @@
 """Running the model's own ngspice decks on the netlist and models that sign-off hands over."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -16,14 +17,15 @@ class SimulationError(RuntimeError):
     pass
 
 
-def inline(path, cells, seen=()):
+def inline(path, cells, root=str(ROOT), seen=()):
     """The deck's text with every project include written out, leaving out the project's own copy of
-    each listed cell, since sign-off's netlist holds the one to simulate (the extracted core)."""
+    each listed cell, since sign-off's netlist holds the one to simulate (the extracted core).
+    $ROOT becomes root."""
     path = Path(path).resolve()
     if path in seen:
         raise SimulationError(f"{path} includes itself")
     lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+    for line in path.read_text().replace("$ROOT", root).splitlines():
         match = INCLUDE.match(line)
         if not match or Path(match[1]).is_absolute():
             lines.append(line)
@@ -31,7 +33,7 @@ def inline(path, cells, seen=()):
         target = (path.parent / match[1]).resolve()
         if target.parent == ROOT / "spice" and target.stem in cells:
             continue
-        lines.extend(inline(target, cells, (*seen, path)).splitlines())
+        lines.extend(inline(target, cells, root, (*seen, path)).splitlines())
     return "\n".join(lines)
 
 
@@ -48,7 +50,8 @@ def run(deck, folder, header, netlist, cells, name=None, seed=None, minutes=30):
     """Run one deck in folder and return the figures that it printed as name = value."""
     deck, folder = Path(deck), Path(folder)
     name = name or deck.stem
-    body = inline(deck, cells).splitlines()
+    # ngspice lowercases the d_cosim arguments, so the project is reached by a relative path
+    body = inline(deck, cells, os.path.relpath(ROOT, folder)).splitlines()
     text = [body[0], f'.include "{header}"', f'.include "{netlist}"', *body[1:]]
     if seed is not None:
         text.insert(1, f".option seed={seed}")

@@ -155,3 +155,8 @@ def test_sweep_of_ideal_blocks(tmp_path):
     result = json.loads((tmp_path / "out.json").read_text())
     assert len(result["sweep"]["x"]) == 101 and result["nonlinearity_pct"] < 1e-9
     assert result["full_scale_v"] == pytest.approx(2 * 1.5 * model.gain_k(model.ideal(), True) * 0.45, rel=1e-12)
+
+
+def test_inline_reaches_the_project_by_the_given_path():
+    text = decks.inline(decks.ROOT / "benches" / "model" / "conversion.sp", ["integrator"], root="../..")
+    assert '"../../build/rtl/sequencer.vvp"' in text and "$ROOT" not in text
