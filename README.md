@@ -178,5 +178,7 @@ Each bench's time is the longest single run (one thread each ngspice run) in the
 | crossings | lshift, startup, loop | 49 s | 1.7 min |
 | integrator | core | 13 s | 0.6 min |
 
-The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 199 s. `make model` takes about 2 min (107 s for CORNER=slow TEMP=-40 VDD=3.0), `make models` about 2 min for the three corners side by side, and `make datasheet` 124 s after `make signoff` (the models and 2 s for the generator). On a clean clone, `make datasheet` first runs `make signoff`, about 20 min.
+The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 199 s. `make model` takes about 2 min (107 s for CORNER=slow TEMP=-40 VDD=3.0), `make models` about 2 min for the three corners side by side, and `make datasheet` about 2 min after `make signoff` (the models, and 2 s for the generator). Without the sign-off runs in build/signoff, `make datasheet` first runs `make signoff`, about 20 min.
+
+The last `.ci/run` on a clean clone (2026-12-23, at the commit that makes CI print signoff/pending) took 1193 s of wall time, and its figures equal those above. It ends SIGNOFF PASS for crossings, dogbone and integrator, and prints the noise row of signoff/pending first. In that clone, with build/venv on PATH, `make model RANGE=narrow` then took 99 s and `make datasheet` 105 s, and the datasheet and plots that it wrote were byte for byte the committed ones.
 
