@@ -95,7 +95,7 @@ dogbone_cv/model.py is the converter's equations with the error terms that the b
 | slow | 1.1039 V | 1.1046 V | 0.061% |
 | fast | 0.9057 V | 0.9044 V | 0.144% |
 
-`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model bench at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. It took 107 s for CORNER=slow TEMP=-40 VDD=3.0, of which the sweep is under a second. On the tt fits it printed for the narrow range: full scale 1.00283 V, nonlinearity 0.0001 %FS, parasitic shift 0.0000 mV for ecom and 0.18 mV for each electrode, offset 1.24 mV mean and 5.82 mV 3 sigma, noise 363.0 uV. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives 0.3 to 0.7 mV. Its offset leaves out the mismatch of the two integrator paths.
+`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model bench at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. It took 107 s for CORNER=slow TEMP=-40 VDD=3.0, of which the sweep is under a second. On the tt fits it printed for the narrow range: full scale 1.00283 V, nonlinearity 0.0001 %FS, parasitic shift 0.0000 mV for ecom and 0.18 mV for each electrode, offset 1.24 mV mean and 5.82 mV 3 sigma, noise 363.0 uV. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives 0.3 to 0.7 mV. Two runs of the model's conversion deck at tt, x = 0.5, with the schematic core and 8 or 24 pF on ecom, show where that comes from. V_S1 is the same within 0.04 mV. V_S2, the larger step, slews for about 1 us and then settles with a time constant of about 0.27 us, far slower than the single pole at the OTA's unity-gain frequency that the model assumes, and with 24 pF it ends 0.43 mV higher. The model has neither the slewing nor this tail. Its offset leaves out the mismatch of the two integrator paths.
 
 ### Sequencer through the stock flow
 
