@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"(?im)^\s*\.include\s+\"?([^\"\s]+)\"?\s*$")
+SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
 VALUE = re.compile(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ERROR = re.compile(r"(?im)^(error\b.*|.*\bfatal\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*unable to open.*)$")
 
@@ -46,10 +47,12 @@ def mismatch_header(header):
     return text
 
 
-def run(deck, folder, header, netlist, cells, name=None, seed=None, minutes=30):
-    """Run one deck in folder and return the figures that it printed as name = value."""
+def run(deck, folder, header, netlist, name=None, seed=None, minutes=30):
+    """Run one deck in folder and return the figures that it printed as name = value. The deck's own
+    copies of the cells that the netlist defines are left out."""
     deck, folder = Path(deck), Path(folder)
     name = name or deck.stem
+    cells = [cell.lower() for cell in SUBCKT.findall(Path(netlist).read_text())]
     # ngspice lowercases the d_cosim arguments, so the project is reached by a relative path
     body = inline(deck, cells, os.path.relpath(ROOT, folder)).splitlines()
     text = [body[0], f'.include "{header}"', f'.include "{netlist}"', *body[1:]]

@@ -16,7 +16,6 @@ import numpy as np
 from . import decks, measure, model, post, raw
 
 DECKS = decks.ROOT / "benches" / "model"
-CELLS = ("integrator", "ota", "bias", "intsw", "cbarray", "lshift", "lshift_pd")
 UNIT = ("18.2u", "18.2u")   # the unit that charges.sp measures
 GROUPS = {"c_v": ("sumd", "cvb"), "c_f": ("sumd", "vd"), "c_t": ("sumd", "ctb")}
 
@@ -44,13 +43,13 @@ def error_curve(record, out, inn, cm):
 
 def block_parameters(folder, header, netlist, temp_c):
     folder = Path(folder)
-    blocks = decks.run(DECKS / "blocks.sp", folder, header, netlist, CELLS)
+    blocks = decks.run(DECKS / "blocks.sp", folder, header, netlist)
     ugf1, ugf2 = decks.require(blocks, ["ugf1_hz", "ugf2_hz"], "blocks")
     record = raw.last(folder / "blocks_dc.raw")
     ota1_out, ota1_error = error_curve(record, "v(out1)", "v(inn1)", "v(cm1)")
     ota2_out, ota2_error = error_curve(record, "v(out2)", "v(inn2)", "v(cm2)")
 
-    charges = decks.run(DECKS / "charges.sp", folder, header, netlist, CELLS)
+    charges = decks.run(DECKS / "charges.sp", folder, header, netlist)
     meter, reset, after_m3, after_a, after_b, unit_before, unit_after, vd_before, vd_after = decks.require(
         charges, ["meter_f", "vs_reset_v", "vs_m3_v", "vs_unit_a_v", "vs_unit_b_v", "unit_before_v", "unit_after_v",
                   "vd_before_v", "vd_after_v"], "charges")
@@ -60,12 +59,12 @@ def block_parameters(folder, header, netlist, temp_c):
 
     mismatch_header = folder / "header_mismatch.spice"
     mismatch_header.write_text(decks.mismatch_header(Path(header).read_text()))
-    decks.run(DECKS / "mismatch.sp", folder, mismatch_header, netlist, CELLS, seed=os.environ.get("SIGNOFF_SEED") or 1)
+    decks.run(DECKS / "mismatch.sp", folder, mismatch_header, netlist, seed=os.environ.get("SIGNOFF_SEED") or 1)
     operating = raw.last(folder / "mismatch.raw")
     offsets = [operating[f"v(o{n})"].real[0] - operating["v(vor)"].real[0] for n in range(1, 31)]
 
     # the noise bench's own deck, run afresh here, gives the frozen charges at this corner
-    noise = decks.run(decks.ROOT / "benches" / "noise.sp", folder, header, netlist, CELLS)
+    noise = decks.run(decks.ROOT / "benches" / "noise.sp", folder, header, netlist)
     vn_m3, vn_rstf, vn_hold = decks.require(noise, ["vn_m3", "vn_rstf", "vn_hold"], "noise")
 
     counts, c_sumd = diffamp_capacitors()
@@ -80,7 +79,7 @@ def block_parameters(folder, header, netlist, temp_c):
 
 def transistor_full_scale(folder, header, netlist, high):
     """Second conversion at x = 0 and third at 0.9, wide range, on the whole circuit."""
-    decks.run(DECKS / "conversion.sp", folder, header, netlist, CELLS, minutes=30)
+    decks.run(DECKS / "conversion.sp", folder, header, netlist)
     _, _, output, displacement = post.conversions(raw.last(Path(folder) / "conversion.raw"), high)
     if len(output) < 3:
         raise measure.MeasureError(f"the conversion deck finished {len(output)} conversions, not 3")
@@ -97,7 +96,6 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"error: model: sign-off's environment lacks {error}", file=sys.stderr)
         return 2
-    os.environ.setdefault("ROOT", str(decks.ROOT))
     try:
         with ThreadPoolExecutor(2) as pool:
             conversion = pool.submit(transistor_full_scale, folder, header, netlist, post.logic_high())

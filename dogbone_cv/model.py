@@ -93,8 +93,12 @@ def settled(start, end, seconds, ugf_hz, beta):
 
 
 # INTEGRATOR
+def q_b(p, narrow):
+    return p.q_unit_a + (p.q_unit_b if narrow else 0.0)
+
+
 def c_b(p, narrow):
-    return (p.q_unit_a + (p.q_unit_b if narrow else 0.0)) / p.v_g
+    return q_b(p, narrow) / p.v_g
 
 
 def integrator_output(p, c_active, narrow):
@@ -105,13 +109,13 @@ def integrator_output(p, c_active, narrow):
     the summing node only to V_G - e(V_S), so the part of the charge that C_B and the parasitics keep
     for that move never reaches c_active (the finite-gain term). Integration lasts six cycles less a break.
     """
-    q_b = p.q_unit_a + (p.q_unit_b if narrow else 0.0)
+    q_dump = q_b(p, narrow) + p.q_m3
     c_others = c_b(p, narrow) + p.c_pe + p.c_sum_extra
     v_reset = follower_level(p.v_g, p.ota1_out, p.ota1_error)
-    v_s = v_reset - (q_b + p.q_m3) / c_active
+    v_s = v_reset - q_dump / c_active
     for _ in range(50):
         v_sum = p.v_g - ota_error(p.ota1_out, p.ota1_error, v_s)
-        v_s = v_sum - (q_b + p.q_m3 - c_others * (v_sum - v_reset)) / c_active
+        v_s = v_sum - (q_dump - c_others * (v_sum - v_reset)) / c_active
     beta = c_active / (c_active + c_others)
     return settled(v_reset, v_s, INTEGRATE_S, p.ugf1_hz, beta)
 
@@ -191,18 +195,19 @@ def offset_statistics(p, narrow=False):
 
 
 # NOISE
-def noise_terms(p, narrow=True, x=0.0):
+def noise_terms(p, x=0.0):
     """Output noise, rms volts, of each frozen or continuous source.
 
     M3 opens twice a conversion, and each time it traps the summing island's noise charge (OTA 1,
     M3 and the switches), which integration moves onto C1 and then C2. The C_F reset traps OTA 2's
     summing node, with OTA 1's noise at vs as C_V sampled it. The held output adds both OTAs' own noise.
-    The three are taken as independent, which overstates their flicker share.
+    The three are taken as independent, which overstates their flicker share. Both C_B units' top
+    plates sit on the summing island in either range, so the terms do not depend on the range.
     """
     c1, c2 = sensor(p, x)
     return {"ota1_m3": p.vn_m3 * p.c0 * math.hypot(1 / c1, 1 / c2) * p.c_v / p.c_f,
             "ota2_rstf": p.vn_rstf, "hold": p.vn_hold}
 
 
-def noise(p, narrow=True, x=0.0):
-    return math.sqrt(sum(value ** 2 for value in noise_terms(p, narrow, x).values()))
+def noise(p, x=0.0):
+    return math.sqrt(sum(value ** 2 for value in noise_terms(p, x).values()))

@@ -14,7 +14,7 @@ def record(p, narrow, context):
     x, vd = model.transfer(p, narrow, points=101)
     steps, shifts = model.parasitic_shift(p, narrow)
     offset_mean, offset_3sigma = model.offset_statistics(p, narrow)
-    terms = model.noise_terms(p, narrow)
+    terms = model.noise_terms(p)
     return context | {
         "range": "narrow" if narrow else "wide",
         "parameters": {key: value for key, value in p.as_dict().items() if not isinstance(value, list)},
@@ -26,7 +26,7 @@ def record(p, narrow, context):
                       "electrode_shift_mv": (1e3 * np.asarray(shifts["c_pe"])).tolist()},
         "offset_mean_mv": 1e3 * offset_mean,
         "offset_3sigma_mv": 1e3 * offset_3sigma,
-        "noise_uv": 1e6 * model.noise(p, narrow),
+        "noise_uv": 1e6 * model.noise(p),
         "noise_terms_uv": {name: 1e6 * value for name, value in terms.items()},
     }
 

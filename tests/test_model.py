@@ -96,11 +96,11 @@ def test_offset_statistics_need_draws():
 
 def test_noise_terms():
     p = model.ideal(vn_m3=100e-6, vn_rstf=50e-6, vn_hold=20e-6)
-    terms = model.noise_terms(p, narrow=True)
+    terms = model.noise_terms(p)
     assert terms["ota1_m3"] == pytest.approx(100e-6 * math.sqrt(2) * 1.5, rel=1e-9)
     assert model.noise(p) == pytest.approx(math.sqrt((100e-6 * math.sqrt(2) * 1.5) ** 2 + 50e-6 ** 2 + 20e-6 ** 2), rel=1e-9)
     c1, c2 = model.sensor(p, 0.45)
-    at_span = model.noise_terms(p, narrow=True, x=0.45)["ota1_m3"]
+    at_span = model.noise_terms(p, x=0.45)["ota1_m3"]
     assert at_span == pytest.approx(100e-6 * 4e-12 * math.hypot(1 / c1, 1 / c2) * 1.5, rel=1e-9)
 
 
