@@ -5,6 +5,10 @@ RANGE ?= wide
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
+
+# The user's settings stay out of the tools' environment, because make exports command-line
+# variables and iverilog takes TEMP as its temporary folder.
+unexport CORNER TEMP VDD RANGE
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 comma := ,

@@ -2,6 +2,10 @@ dogbone-cv current: vdda current over conversions, then after en falls
 .include include/frontend.inc
 .option method=gear reltol=1e-4 chgtol=1e-16
 
+* TRIM
+* V_OC off V_OR, so that a trim line moving early shows in the output hold
+.param voc=1.5
+
 * STIMULUS
 * en falls in the third conversion, so the macro powers down at its end (47 us)
 Ven en_src 0 pwl(0 0 2.1u 0 2.105u {vddl} 40u {vddl} 40.005u 0)
@@ -23,15 +27,20 @@ let active_ua = idda_active*1e6
 let sleep_na = idda_sleep*1e9
 let sleep_logic_ua = iddl_sleep*1e6
 
-* LAST HOLD
-* V_D must still hold 20 ns after the last valid falls
+* OUTPUT HOLD
+* V_D must hold for T/2 after valid falls, twice between conversions and once before power-down
 let half = 0.5*vecmax(v(valid))
-meas tran t_last_valid when v(valid)=$&half fall=last
-let t_before = t_last_valid - 10n
-let t_after = t_last_valid + 20n
-meas tran vd_before find v(vd) at=$&t_before
-meas tran vd_after find v(vd) at=$&t_after
-let vd_last_hold_change_mv = abs(vd_after - vd_before)*1e3
-print active_ua sleep_na sleep_logic_ua vd_last_hold_change_mv
+let vd_after_valid_mv = 0
+foreach fall 1 2 3
+  meas tran t_fall when v(valid)=$&half fall=$fall
+  let t_end = t_fall + 250n
+  meas tran vd_fall find v(vd) at=$&t_fall
+  meas tran vd_top max v(vd) from=$&t_fall to=$&t_end
+  meas tran vd_bottom min v(vd) from=$&t_fall to=$&t_end
+  let change = max(vd_top - vd_fall, vd_fall - vd_bottom)*1e3
+  echo "vd_after_valid_mv_$fall = $&change"
+  let vd_after_valid_mv = max(vd_after_valid_mv, change)
+end
+print active_ua sleep_na sleep_logic_ua vd_after_valid_mv
 .endc
 .end

@@ -16,9 +16,9 @@ Vx vx 0 pwl(0 0 22.475u 0 22.525u {span*0.1} 34.975u {span*0.1} 35.025u {span*0.
 + 97.475u {span*0.6} 97.525u {span*0.7} 109.975u {span*0.7} 110.025u {span*0.8} 122.475u {span*0.8} 122.525u {span*0.9}
 + 134.975u {span*0.9} 135.025u {span*1})
 
-.save v(vd) v(valid) v(vx) v(en)
+.save v(vd) v(valid) v(vx) v(en) v(ecom) v(rst_l) v(sel1_l) v(sel2_l)
 .control
 tran 10n 147.5u
-write transfer.raw v(vd) v(valid) v(vx) v(en)
+write transfer.raw v(vd) v(valid) v(vx) v(en) v(ecom) v(rst_l) v(sel1_l) v(sel2_l)
 .endc
 .end

@@ -431,13 +431,13 @@ def pin_rows(root=ROOT):
 
 
 def phase_cycles(root=ROOT):
-    """Cycles of each phase, from the sequencer's last_count function (a phase lasts its count plus one)."""
+    """Cycles of each phase, from the sequencer's last_cycle function (a phase lasts its last cycle plus one)."""
     text = (root / "rtl" / "sequencer.sv").read_text()
-    body = re.search(r"function automatic logic \[2:0\] last_count.*?endfunction", text, re.DOTALL)
+    body = re.search(r"function automatic logic \[2:0\] last_cycle.*?endfunction", text, re.DOTALL)
     if not body:
-        raise DatasheetError("rtl/sequencer.sv: no last_count function")
+        raise DatasheetError("rtl/sequencer.sv: no last_cycle function")
     cycles = {}
-    for names, count in re.findall(r"^\s*([A-Z0-9_, ]+):\s*last_count\s*=\s*3'd(\d)", body.group(0), re.MULTILINE):
+    for names, count in re.findall(r"^\s*([A-Z0-9_, ]+):\s*last_cycle\s*=\s*3'd(\d)", body.group(0), re.MULTILINE):
         for name in names.split(","):
             cycles[name.strip()] = int(count) + 1
     missing = [phase for phase in PHASE_ORDER if phase not in cycles]

@@ -95,3 +95,23 @@ def mean_plus_3sigma(values):
     if len(values) < 2:
         raise MeasureError("an offset statistic needs at least two samples")
     return abs(values.mean()) + 3 * values.std(ddof=1)
+
+
+def swing(time, signal, starts, ends):
+    """Lowest and highest signal over the windows that run from each start to the first end after it.
+    A start with no end after it opens no window."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    starts, ends = np.sort(np.asarray(starts, float)), np.sort(np.asarray(ends, float))
+    low, high = np.inf, -np.inf
+    for start in starts:
+        later = ends[ends > start]
+        if len(later) == 0:
+            continue
+        end = later[0]
+        inside = signal[(time > start) & (time < end)]
+        edges = value_at(time, signal, [start, end])
+        low = min(low, inside.min(initial=np.inf), edges.min())
+        high = max(high, inside.max(initial=-np.inf), edges.max())
+    if not np.isfinite(low):
+        raise MeasureError("no window closes inside the record")
+    return low, high

@@ -35,12 +35,24 @@ def transfer(folder, high):
     instants, output, displacement = instants[-11:], output[-11:], displacement[-11:]
     drift = measure.value_at(time, record["v(vd)"].real, instants) - measure.value_at(time, record["v(vd)"].real, instants - 1e-6)
     start = measure.crossings(time, record["v(en)"].real, high / 2, rising=True)
+    low, top = ota1_swing(record, high)
     return {
         "full_scale_v": measure.full_scale(displacement, output),
         "nonlinearity_pct": measure.nonlinearity_pct(displacement, output),
         "vd_hold_drift_mv": 1e3 * abs(measure.worst_magnitude(drift)),
         "first_read_us": 1e6 * (instants[0] - start[0]),
+        "ota1_low_v": low,
+        "ota1_high_v": top,
     }
+
+
+def ota1_swing(record, high):
+    """OTA 1's output between integrate phases, from an electrode switch opening to the next M3 opening."""
+    time = record["time"].real
+    opens = np.concatenate([measure.crossings(time, record[line].real, high / 2, rising=False)
+                            for line in ("v(sel1_l)", "v(sel2_l)")])
+    m3_opens = measure.crossings(time, record["v(rst_l)"].real, high / 2, rising=False)
+    return measure.swing(time, record["v(ecom)"].real, opens, m3_opens)
 
 
 def ranges(folder, high):

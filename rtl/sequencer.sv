@@ -31,29 +31,118 @@ module sequencer (
         HOLD
     } phase_t;
 
-    // switch vector order: rst sel1 sel2 cb rstf smp trim
-    localparam int SWITCHES = 7;
+    typedef struct packed {
+        logic pd;
+        logic rst;
+        logic sel1;
+        logic sel2;
+        logic cba;
+        logic cbb;
+        logic rstf;
+        logic smp;
+        logic trim;
+        logic valid;
+    } lines_t;
 
-    function automatic logic [2:0] last_count(phase_t phase);
+    localparam lines_t POWER_DOWN_LINES = 10'b1100001000;  // pd, rst and rstf
+
+    function automatic logic [2:0] last_cycle(phase_t phase);
         case (phase)
-            WAKE, SETTLE, C1_INTEGRATE, C2_INTEGRATE: last_count = 3'd5;
-            C1_RESET, C2_RESET:                       last_count = 3'd1;
-            DIFFERENCE:                               last_count = 3'd4;
-            HOLD:                                     last_count = 3'd3;
-            default:                                  last_count = 3'd0;
+            WAKE, SETTLE, C1_INTEGRATE, C2_INTEGRATE: last_cycle = 3'd5;
+            C1_RESET, C2_RESET:                       last_cycle = 3'd1;
+            DIFFERENCE:                               last_cycle = 3'd4;
+            HOLD:                                     last_cycle = 3'd3;
+            default:                                  last_cycle = 3'd0;
         endcase
     endfunction
 
-    function automatic logic [SWITCHES-1:0] switches(phase_t phase);
+    // HALF-CYCLE SCHEDULE
+    // Line levels for the half cycle after a rising edge (late = 0) or a falling edge
+    // (late = 1). Where an integrate phase ends, M3 closes on the edge that opens the
+    // electrode switch, and every other line keeps its level for that half cycle, so
+    // C_B returns to vss only once M3 is closed and valid has fallen T/2 before anything
+    // moves. V_S1 is sampled by the C_F reset opening T/2 before the C_V input opens,
+    // which is T/2 before vs moves.
+    function automatic lines_t schedule(phase_t phase, logic [2:0] cycle, logic late,
+                                        logic narrow, lines_t held);
+        lines_t l;
+        logic   first, last;
+        l     = '0;
+        first = cycle == 3'd0 && !late;
+        last  = cycle == last_cycle(phase) && late;
+
         case (phase)
-            C1_RESET:     switches = 7'b1100110;
-            C1_INTEGRATE: switches = 7'b0101110;
-            C2_RESET:     switches = 7'b1010000;
-            C2_INTEGRATE: switches = 7'b0011000;
-            DIFFERENCE,
-            HOLD:         switches = 7'b0011011;
-            default:      switches = 7'b1000100;
+            POWER_DOWN:
+                if (late) l = POWER_DOWN_LINES;
+                else begin
+                    l       = held;
+                    l.rst   = 1'b1;
+                    l.sel1  = 1'b0;
+                    l.sel2  = 1'b0;
+                    l.valid = 1'b0;
+                end
+
+            WAKE, SETTLE: begin
+                l.rst  = 1'b1;
+                l.rstf = 1'b1;
+            end
+
+            C1_RESET:
+                if (first) begin
+                    l       = held;
+                    l.pd    = 1'b0;
+                    l.rst   = 1'b1;
+                    l.sel1  = 1'b0;
+                    l.sel2  = 1'b0;
+                    l.valid = 1'b0;
+                end else begin
+                    l.rst  = 1'b1;
+                    l.sel1 = 1'b1;
+                    l.rstf = 1'b1;
+                    l.smp  = 1'b1;
+                end
+
+            C1_INTEGRATE: begin
+                l.sel1 = 1'b1;
+                l.cba  = !first;
+                l.cbb  = !first && narrow;
+                l.rstf = !last;
+                l.smp  = 1'b1;
+            end
+
+            C2_RESET:
+                if (first) begin
+                    l.sel1 = 1'b1;
+                    l.cba  = 1'b1;
+                    l.cbb  = narrow;
+                end else if (cycle == 3'd0) begin
+                    l.rst = 1'b1;
+                    l.cba = 1'b1;
+                    l.cbb = narrow;
+                end else begin
+                    l.rst  = 1'b1;
+                    l.sel2 = 1'b1;
+                end
+
+            C2_INTEGRATE: begin
+                l.rst  = first;
+                l.sel2 = 1'b1;
+                l.cba  = cycle != 3'd0;
+                l.cbb  = cycle != 3'd0 && narrow;
+            end
+
+            DIFFERENCE, HOLD: begin
+                l.sel2  = 1'b1;
+                l.cba   = 1'b1;
+                l.cbb   = narrow;
+                l.smp   = 1'b1;
+                l.trim  = 1'b1;
+                l.valid = phase == HOLD && !last;
+            end
+
+            default: l = POWER_DOWN_LINES;
         endcase
+        schedule = l;
     endfunction
 
     // RESET RELEASE SYNCHRONISER
@@ -77,7 +166,7 @@ module sequencer (
 
     // PHASE COUNTER
     phase_t     phase, phase_next;
-    logic [2:0] count, count_next;
+    logic [2:0] cycle, cycle_next;
     logic       narrow, narrow_next;
 
     // A phase leaves POWER_DOWN on the first cycle en_sync is seen high, so the
@@ -86,7 +175,7 @@ module sequencer (
         phase_next = phase;
         if (phase == POWER_DOWN) begin
             if (en_sync) phase_next = WAKE;
-        end else if (count == 3'd0) begin
+        end else if (cycle == last_cycle(phase)) begin
             case (phase)
                 WAKE:         phase_next = SETTLE;
                 SETTLE:       phase_next = C1_RESET;
@@ -101,55 +190,38 @@ module sequencer (
             endcase
         end
 
-        count_next  = (phase_next != phase) ? last_count(phase_next) : count - 3'd1;
+        cycle_next  = (phase_next != phase) ? 3'd0 : cycle + 3'd1;
         narrow_next = (phase_next == C1_RESET && phase != C1_RESET) ? range_sync : narrow;
     end
 
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             phase  <= POWER_DOWN;
-            count  <= 3'd0;
+            cycle  <= 3'd0;
             narrow <= 1'b0;
         end else begin
             phase  <= phase_next;
-            count  <= count_next;
+            cycle  <= cycle_next;
             narrow <= narrow_next;
         end
 
-    // OUTPUT REGISTERS
-    localparam logic [SWITCHES:0] SWITCHES_OFF = 8'b10000100;  // rst and rstf closed
+    // OUTPUT LINES
+    // Each line is the exclusive-or of a rising-edge and a falling-edge register, so it
+    // takes its scheduled level on either edge. Only one of the two registers toggles at
+    // a time, so a line never glitches.
+    lines_t rise_q, fall_q, lines;
 
-    logic [SWITCHES:0] close_rise, close_fall;
-    logic [SWITCHES-1:0] phase_switches;
-    logic pd_rise, pd_fall;
-
-    assign phase_switches = switches(phase_next);
+    assign lines = rise_q ^ fall_q;
 
     always_ff @(posedge clk or negedge reset_sync_n)
-        if (!reset_sync_n) begin
-            close_rise <= SWITCHES_OFF;
-            pd_rise    <= 1'b1;
-            valid      <= 1'b0;
-        end else begin
-            close_rise <= {phase_switches[6:3], phase_switches[3] & narrow_next, phase_switches[2:0]};
-            pd_rise    <= phase_next == POWER_DOWN;
-            valid      <= phase_next == HOLD;
-        end
+        if (!reset_sync_n) rise_q <= POWER_DOWN_LINES;
+        else rise_q <= schedule(phase_next, cycle_next, 1'b0, narrow_next, lines) ^ fall_q;
 
-    // Closing edges are held back to the falling clock edge, while opening edges
-    // pass at once, so every make follows its break by T/2. Power-down is held
-    // back the same way, so the output clamp follows valid's fall by T/2.
     always_ff @(negedge clk or negedge reset_sync_n)
-        if (!reset_sync_n) begin
-            close_fall <= SWITCHES_OFF;
-            pd_fall    <= 1'b1;
-        end else begin
-            close_fall <= close_rise;
-            pd_fall    <= pd_rise;
-        end
+        if (!reset_sync_n) fall_q <= '0;
+        else fall_q <= schedule(phase, cycle, 1'b1, narrow, lines) ^ rise_q;
 
-    assign {rst, sel1, sel2, cba, cbb, rstf, smp, trim} = close_rise & close_fall;
-    assign pd   = pd_rise & pd_fall;
+    assign {pd, rst, sel1, sel2, cba, cbb, rstf, smp, trim, valid} = lines;
     assign busy = ~pd;  // falls only once pd has risen, so the clock may stop then
 
 endmodule

@@ -3,7 +3,8 @@
 module sequencer_tb;
 
     localparam realtime T = 500.0;
-    localparam realtime EDGE_TOLERANCE = 0.01;
+    localparam realtime TOLERANCE = 0.01;
+    localparam realtime NEVER = -1.0e9;
 
     // vector order: pd rst sel1 sel2 cba cbb rstf smp trim valid
     localparam logic [9:0] POWER_DOWN_V = 10'b1100001000;
@@ -37,93 +38,137 @@ module sequencer_tb;
         if (watch_unknown && $isunknown(outputs))
             fail($sformatf("unknown output %b", outputs));
 
-    // EDGE TIMING
-    realtime last_posedge = -1.0e9;
-    realtime last_fall [0:7];
-    logic [7:0] switch_state;
+    // EDGE TIMES
+    realtime clock_edge = NEVER;
+    realtime rst_rise = NEVER, rst_fall = NEVER;
+    realtime sel1_fall = NEVER, sel2_fall = NEVER;
+    realtime rstf_fall = NEVER, smp_rise = NEVER, smp_fall = NEVER;
+    realtime valid_fall = NEVER;
 
-    assign switch_state = {rst, sel1, sel2, cba, cbb, rstf, smp, trim};
-
-    initial foreach (last_fall[i]) last_fall[i] = -1.0e9;
-
-    always @(posedge clk) last_posedge = $realtime;
-
-    // Switch outputs close T/2 after a clock edge and open on it. Edges forced by
-    // rst_n are exempt.
-    for (genvar i = 0; i < 8; i++) begin : edge_check
-        always @(switch_state[i]) begin
-            if (switch_state[i] === 1'b1 && rst_n === 1'b1) begin
-                if ($realtime - last_posedge < T / 2 - EDGE_TOLERANCE)
-                    fail($sformatf("switch %0d closed %0.1f ns after the clock edge", 7 - i,
-                                   $realtime - last_posedge));
-            end else if (switch_state[i] === 1'b0) begin
-                last_fall[i] = $realtime;
-                if (rst_n === 1'b1 && $realtime - last_posedge > EDGE_TOLERANCE)
-                    fail($sformatf("switch %0d opened %0.1f ns after the clock edge", 7 - i,
-                                   $realtime - last_posedge));
-            end
-        end
-    end
-
-    task automatic check_break(string make, int index, string name);
-        realtime gap = $realtime - last_fall[index];
-        if (switch_state[index] !== 1'b0)
-            fail($sformatf("%s closed while %s is closed", make, name));
-        else if (gap < T && gap < T / 2 - EDGE_TOLERANCE)
-            fail($sformatf("%s closed %0.1f ns after %s opened", make, gap, name));
-    endtask
-
-    // NON-OVERLAP
-    always @(posedge cba) if (rst_n === 1'b1) check_break("cba", 7, "rst");
-    always @(posedge cbb) if (rst_n === 1'b1) check_break("cbb", 7, "rst");
-    always @(posedge sel1) if (rst_n === 1'b1) check_break("sel1", 5, "sel2");
-    always @(posedge sel2) if (rst_n === 1'b1) check_break("sel2", 6, "sel1");
-
-    always @(posedge rst) if (rst_n === 1'b1) begin
-        realtime smp_gap, rstf_gap;
-        smp_gap = $realtime - last_fall[1];
-        rstf_gap = $realtime - last_fall[2];
-        if (smp_gap < T / 2 - EDGE_TOLERANCE || rstf_gap < T / 2 - EDGE_TOLERANCE)
-            fail($sformatf("rst closed %0.1f ns after smp and %0.1f ns after rstf opened",
-                           smp_gap, rstf_gap));
-    end
-
-    // POWER-DOWN AFTER THE LAST HOLD
-    // V_D must hold as long after the last valid as after any other.
-    realtime valid_fall = -1.0e9;
-
+    always @(clk) clock_edge = $realtime;
+    always @(posedge rst) rst_rise = $realtime;
+    always @(negedge rst) rst_fall = $realtime;
+    always @(negedge sel1) sel1_fall = $realtime;
+    always @(negedge sel2) sel2_fall = $realtime;
+    always @(negedge rstf) rstf_fall = $realtime;
+    always @(posedge smp) smp_rise = $realtime;
+    always @(negedge smp) smp_fall = $realtime;
     always @(negedge valid) valid_fall = $realtime;
 
-    always @(posedge pd) begin
-        realtime pd_rise;
-        pd_rise = $realtime;
-        #(EDGE_TOLERANCE);  // valid may fall in the same time step, after this wakes
-        if (rst_n === 1'b1 && pd_rise - valid_fall < T / 2 - EDGE_TOLERANCE)
-            fail($sformatf("pd rose %0.1f ns after valid fell", pd_rise - valid_fall));
+    // Checks run TOLERANCE after the edge that triggers them, once every line that moves
+    // on that clock edge has moved. Lines forced by rst_n are exempt.
+    function automatic logic running();
+        running = rst_n === 1'b1 && watch_unknown;
+    endfunction
+
+    function automatic logic since(realtime event_time, realtime gap);
+        since = $realtime - event_time >= gap - 2 * TOLERANCE;
+    endfunction
+
+    // LINES MOVE ON CLOCK EDGES
+    logic [9:0] lines;
+
+    assign lines = {pd, rst, sel1, sel2, cba, cbb, rstf, smp, trim, valid};
+
+    always @(lines)
+        if (running() && $realtime - clock_edge > TOLERANCE)
+            fail($sformatf("lines moved %0.1f ns after a clock edge", $realtime - clock_edge));
+
+    // RULE 1: SAMPLES
+    // The C_F reset opens first and the C_V input T/2 after it, and vs does not move for T/2
+    // after that. While C_V is connected and C_F is not reset, V_S2 is held until valid has
+    // been low for T/2.
+    always @(negedge smp) if (running()) begin
+        #(TOLERANCE);
+        if (rstf === 1'b0 && !since(rstf_fall, T / 2))
+            fail($sformatf("smp opened %0.1f ns after rstf", $realtime - rstf_fall));
     end
 
-    always @(sel1 or sel2)
-        if (sel1 === 1'b1 && sel2 === 1'b1) fail("sel1 and sel2 both closed");
+    always @(posedge smp) if (running()) begin
+        #(TOLERANCE);
+        if (rstf === 1'b0 && (sel2 !== 1'b1 || rst !== 1'b0 || cba !== 1'b1))
+            fail("smp closed onto a moving vs with C_F out of reset");
+    end
 
-    // PHASE RUNS
-    // Outputs are sampled late in each cycle and grouped into runs of equal vectors.
-    logic [9:0] run_vector [0:255];
-    int         run_length [0:255];
+    always @({rst, sel1, sel2, cba, cbb}) if (running()) begin
+        #(TOLERANCE);
+        if (smp === 1'b0 && rstf === 1'b0 && !since(smp_fall, T / 2))
+            fail($sformatf("vs moved %0.1f ns after smp opened", $realtime - smp_fall));
+        if (smp === 1'b1 && rstf === 1'b0 && (valid_fall < smp_rise || !since(valid_fall, T / 2)))
+            fail("vs moved while V_D was held");
+    end
+
+    // RULE 2: FEEDBACK
+    // M3 closes on the edge that opens the electrode switch, opens only with an electrode
+    // switch closed and C_B at vss, and C_B returns to vss only T/2 after M3 has closed.
+    always @({pd, rst, sel1, sel2}) if (running()) begin
+        #(TOLERANCE);
+        if (pd === 1'b0 && rst !== 1'b1 && sel1 !== 1'b1 && sel2 !== 1'b1)
+            fail("OTA 1 without feedback");
+    end
+
+    always @(negedge sel1 or negedge sel2) if (running()) begin
+        #(TOLERANCE);
+        if (rst !== 1'b1 || rst_rise < $realtime - 2 * TOLERANCE)
+            fail("an electrode switch opened without M3 closing on the same edge");
+    end
+
+    always @(negedge rst) if (running()) begin
+        #(TOLERANCE);
+        if (sel1 !== 1'b1 && sel2 !== 1'b1) fail("M3 opened with no electrode switch closed");
+        if (cba !== 1'b0 || cbb !== 1'b0) fail("M3 opened with C_B off vss");
+    end
+
+    always @(negedge cba or negedge cbb) if (running()) begin
+        #(TOLERANCE);
+        if (rst !== 1'b1 || !since(rst_rise, T / 2))
+            fail($sformatf("C_B returned to vss %0.1f ns after M3 closed", $realtime - rst_rise));
+    end
+
+    always @(posedge cba or posedge cbb) if (running()) begin
+        #(TOLERANCE);
+        if (rst !== 1'b0 || !since(rst_fall, T / 2))
+            fail($sformatf("C_B stepped %0.1f ns after M3 opened", $realtime - rst_fall));
+    end
+
+    // BREAK BEFORE MAKE
+    always @(posedge sel1) if (running()) begin
+        #(TOLERANCE);
+        if (sel2 !== 1'b0 || !since(sel2_fall, T / 2)) fail("sel1 closed within T/2 of sel2");
+    end
+
+    always @(posedge sel2) if (running()) begin
+        #(TOLERANCE);
+        if (sel1 !== 1'b0 || !since(sel1_fall, T / 2)) fail("sel2 closed within T/2 of sel1");
+    end
+
+    // RULE 3: OUTPUT HOLD
+    // No line moves while valid is high or in the T/2 after it falls.
+    always @({pd, rst, sel1, sel2, cba, cbb, rstf, smp, trim}) if (running()) begin
+        #(TOLERANCE);
+        if (valid === 1'b1 || !since(valid_fall, T / 2))
+            fail($sformatf("a line moved %0.1f ns after valid fell", $realtime - valid_fall));
+    end
+
+    // HALF-CYCLE RUNS
+    // Outputs are sampled late in each half cycle and grouped into runs of equal vectors.
+    logic [9:0] run_vector [0:511];
+    int         run_length [0:511];
     int         run_count = 0;
-    logic [9:0] expected_vector [0:255];
-    int         expected_length [0:255];
+    logic [9:0] expected_vector [0:511];
+    int         expected_length [0:511];
     int         expected_count = 0;
     int         valid_pulses = 0;
     realtime    valid_rise;
 
-    always @(posedge clk) begin
+    always @(clk) begin
         logic [9:0] sample;
-        #(0.8 * T);
+        #(0.4 * T);
         sample = {pd, rst, sel1, sel2, cba, cbb, rstf, smp, trim, valid};
         if (rst_n === 1'b1 && busy !== ~pd) fail("busy is not the inverse of pd");
         if (run_count > 0 && run_vector[run_count - 1] === sample) begin
             run_length[run_count - 1]++;
-        end else if (run_count < 256) begin
+        end else if (run_count < 512) begin
             run_vector[run_count] = sample;
             run_length[run_count] = 1;
             run_count++;
@@ -142,31 +187,44 @@ module sequencer_tb;
     endtask
 
     // A length of zero matches a run of any length.
-    task automatic expect_run(logic [9:0] vector, int length);
+    task automatic expect_run(logic [9:0] vector, int halves);
         expected_vector[expected_count] = vector;
-        expected_length[expected_count] = length;
+        expected_length[expected_count] = halves;
         expected_count++;
     endtask
 
+    // The first half cycle of the next phase keeps C_B, smp and trim, as M3 closes.
     task automatic expect_conversion(logic narrow);
-        expect_run(C1_RESET_V, 2);
-        expect_run({5'b00101, narrow, 4'b1100}, 6);
-        expect_run(10'b0101000000, 2);
-        expect_run({5'b00011, narrow, 4'b0000}, 6);
-        expect_run({5'b00011, narrow, 4'b0110}, 5);
-        expect_run({5'b00011, narrow, 4'b0111}, 4);
+        expect_run(C1_RESET_V, 3);
+        expect_run(10'b0010001100, 1);
+        expect_run({5'b00101, narrow, 4'b1100}, 10);
+        expect_run({5'b00101, narrow, 4'b0100}, 1);
+        expect_run({5'b00101, narrow, 4'b0000}, 1);
+        expect_run({5'b01001, narrow, 4'b0000}, 1);
+        expect_run(10'b0101000000, 3);
+        expect_run(10'b0001000000, 1);
+        expect_run({5'b00011, narrow, 4'b0000}, 10);
+        expect_run({5'b00011, narrow, 4'b0110}, 10);
+        expect_run({5'b00011, narrow, 4'b0111}, 7);
+        expect_run({5'b00011, narrow, 4'b0110}, 1);
+        expect_run({5'b01001, narrow, 4'b0110}, 1);
+    endtask
+
+    task automatic expect_wake();
+        expect_run(POWER_DOWN_V, 0);
+        expect_run(WAKE_V, 25);
     endtask
 
     task automatic compare_runs(string test);
         int errors = 0;
         if (run_count != expected_count) begin
-            fail($sformatf("%s: %0d phases seen, %0d expected", test, run_count, expected_count));
+            fail($sformatf("%s: %0d runs seen, %0d expected", test, run_count, expected_count));
             errors++;
         end
         for (int i = 0; i < run_count && i < expected_count; i++)
             if (run_vector[i] !== expected_vector[i] ||
                 (expected_length[i] != 0 && run_length[i] != expected_length[i])) begin
-                fail($sformatf("%s: phase %0d is %b for %0d cycles, expected %b for %0d", test, i,
+                fail($sformatf("%s: run %0d is %b for %0d half cycles, expected %b for %0d", test, i,
                                run_vector[i], run_length[i], expected_vector[i],
                                expected_length[i]));
                 errors++;
@@ -206,8 +264,7 @@ module sequencer_tb;
         en_rise = $realtime;
         #(2 * T) en = 1'b0;
         wait_power_down();
-        expect_run(POWER_DOWN_V, 0);
-        expect_run(WAKE_V, 12);
+        expect_wake();
         expect_conversion(1'b0);
         expect_run(POWER_DOWN_V, 0);
         compare_runs("2T pulse");
@@ -222,8 +279,7 @@ module sequencer_tb;
         #211 en = 1'b1;
         @(posedge valid) #20 en = 1'b0;
         wait_power_down();
-        expect_run(POWER_DOWN_V, 0);
-        expect_run(WAKE_V, 12);
+        expect_wake();
         expect_conversion(1'b0);
         expect_run(POWER_DOWN_V, 0);
         compare_runs("en dropped at valid");
@@ -240,8 +296,7 @@ module sequencer_tb;
         @(posedge sel2) range_sel = 1'b0;
         @(posedge valid) #20 en = 1'b0;
         wait_power_down();
-        expect_run(POWER_DOWN_V, 0);
-        expect_run(WAKE_V, 12);
+        expect_wake();
         expect_conversion(1'b1);
         expect_conversion(1'b0);
         expect_conversion(1'b1);
@@ -249,8 +304,9 @@ module sequencer_tb;
         compare_runs("en held, range per conversion");
         if (valid_pulses != 3) fail($sformatf("en held gave %0d conversions, not 3", valid_pulses));
 
-        // rst_n asserted in C1 integrate
+        // rst_n asserted in C1 integrate, then a narrow conversion after its release
         clear_runs();
+        range_sel = 1'b1;
         en = 1'b1;
         @(posedge sel1) #(2.3 * T) rst_n = 1'b0;
         #1 check_power_down("rst_n in conversion");
@@ -259,6 +315,14 @@ module sequencer_tb;
         #(0.6 * T) rst_n = 1'b1;
         repeat (6) @(posedge clk);
         check_power_down("power down after rst_n");
+        clear_runs();
+        en = 1'b1;
+        #(2 * T) en = 1'b0;
+        wait_power_down();
+        expect_wake();
+        expect_conversion(1'b1);
+        expect_run(POWER_DOWN_V, 0);
+        compare_runs("conversion after rst_n");
 
         // sign-off judges the count; only a bench that cannot finish exits non-zero
         $display("failures = %0d", failures);

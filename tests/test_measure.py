@@ -118,3 +118,28 @@ def test_ascii_raw_file(tmp_path):
                     "\t0\ttime\ttime\n\t1\tv(vd)\tvoltage\nValues:\n0\t0.0\n\t1.5\n1\t1e-6\n\t2.5\n")
     plot = raw.last(path)
     assert list(plot["v(vd)"]) == [1.5, 2.5]
+
+
+def test_ota1_swing_reads_only_between_integrate_phases(cases):
+    # The lowest level is V_S2 as C2's electrode switch opens, then OTA 1 resets to V_G. The record
+    # ends before M3 opens after the last conversion at x = 0.9, so x = 0.81 gives the lowest.
+    figures = post.transfer(cases / "ideal_sensor", 1.2)
+    assert figures["ota1_low_v"] == pytest.approx(make_cases.integrator_output(4e-12 / 1.81), abs=1e-6)
+    assert figures["ota1_high_v"] == pytest.approx(2.0)
+
+
+def test_swing_finds_a_rail_excursion_in_a_window():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.full_like(time, 2.0)
+    signal[(time > 2e-6) & (time < 2.5e-6)] = 2.9    # inside the first window
+    signal[(time > 6e-6) & (time < 6.2e-6)] = 0.1    # outside every window
+    signal[(time > 8.1e-6) & (time < 8.3e-6)] = 1.2  # inside the second window
+    low, high = measure.swing(time, signal, [1.5e-6, 8e-6], [3e-6, 9e-6])
+    assert (low, high) == (pytest.approx(1.2), pytest.approx(2.9))
+    assert measure.swing(time, signal, [8e-6, 1.5e-6], [9e-6, 3e-6]) == (low, high)
+
+
+def test_swing_without_a_closed_window_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.swing(time, np.ones(11), [0.5e-6], [0.2e-6])

@@ -20,21 +20,34 @@ def ideal_output(x):
 
 
 def record(outputs, displacements, logic_high=1.2, en_at=1e-6, first_read=20e-6):
-    """A record with one output level a conversion, valid high over the last 4 cycles of each."""
-    times, vd, vx, valid, en = [], [], [], [], []
+    """A record with one output level a conversion, valid high over the last 4 cycles of each, and OTA 1
+    at V_G between integrate phases. Each line is a list of (time, level) steps."""
+    steps = {"v(vd)": [(0.0, outputs[0])], "v(vx)": [(0.0, displacements[0])], "v(valid)": [(0.0, 0.0)],
+             "v(en)": [(0.0, 0.0), (en_at, logic_high)], "v(ecom)": [(0.0, V_G)], "v(rst_l)": [(0.0, logic_high)],
+             "v(sel1_l)": [(0.0, 0.0)], "v(sel2_l)": [(0.0, 0.0)]}
     for index, (output, x) in enumerate(zip(outputs, displacements)):
         start = first_read - 4 * PERIOD + index * CONVERSION - 21 * PERIOD
-        for time, high in ((start, 0), (start + 21 * PERIOD - 1e-9, 0), (start + 21 * PERIOD, 1),
-                           (start + CONVERSION - 1e-9, 1), (start + CONVERSION, 0)):
-            times.append(time)
-            vd.append(output)
-            vx.append(x)
-            valid.append(high * logic_high)
-            en.append(logic_high)
-    times = [0.0, en_at, en_at + 1e-9] + times
-    vd, vx = [vd[0]] * 3 + vd, [vx[0]] * 3 + vx
-    valid, en = [0.0] * 3 + valid, [0.0, 0.0, logic_high] + en
-    return {"time": times, "v(vd)": vd, "v(vx)": vx, "v(valid)": valid, "v(en)": en}
+        steps["v(vd)"].append((start, output))
+        steps["v(vx)"].append((start, x))
+        steps["v(valid)"] += [(start + 21 * PERIOD, logic_high), (start + 24.5 * PERIOD, 0.0)]
+        steps["v(sel1_l)"] += [(start + 0.5 * PERIOD, logic_high), (start + 8.5 * PERIOD, 0.0)]
+        steps["v(sel2_l)"] += [(start + 9 * PERIOD, logic_high), (start + 25 * PERIOD, 0.0)]
+        steps["v(rst_l)"] += [(start + 2 * PERIOD, 0.0), (start + 8.5 * PERIOD, logic_high),
+                              (start + 10.5 * PERIOD, 0.0), (start + 25 * PERIOD, logic_high)]
+        steps["v(ecom)"] += [(start + 2.5 * PERIOD, integrator_output(C0 / (1 - x))), (start + 8.5 * PERIOD + 10e-9, V_G),
+                             (start + 11 * PERIOD, integrator_output(C0 / (1 + x))), (start + 25 * PERIOD + 10e-9, V_G)]
+    return piecewise(steps)
+
+
+def piecewise(steps, edge=1e-9):
+    """Sample step waveforms at every step time and 1 ns before it, so each step becomes a 1 ns ramp."""
+    instants = sorted({time for line in steps.values() for time, _ in line})
+    times = sorted({0.0} | set(instants) | {time - edge for time in instants if time >= edge})
+    vectors = {"time": times}
+    for name, line in steps.items():
+        line = sorted(line)
+        vectors[name] = [[level for time, level in line if time <= instant][-1] for instant in times]
+    return vectors
 
 
 def write_raw(path, vectors):
