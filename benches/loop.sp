@@ -118,6 +118,10 @@ while run <= 7
     meas ac fc when magnitude=0 fall=last
     meas ac pm find phase at=fc
     let fc_mhz = fc*1e-6
+    strcmp other $name integrate_x09
+    if $other = 0
+      set settling = "$&fc_mhz"
+    end
     echo "pm_$name = $&pm"
     echo "crossover_mhz_$name = $&fc_mhz"
     let low = min(pm, $worst)
@@ -128,6 +132,7 @@ end
 
 * FIGURES
 let phase_margin_deg = $worst
-print phase_margin_deg
+let integrate_crossover_mhz = $settling
+print phase_margin_deg integrate_crossover_mhz
 .endc
 .end

@@ -56,7 +56,9 @@ let top = half*1.8
 * POWER DOWN
 meas tran ipd avg i(Vdda1) from=3u to=5u
 meas tran ipd_out avg i(Vm1a) from=3u to=5u
+meas tran ipd_loads avg i(Vmoa) from=3u to=5u
 let idd_pd_na = abs(ipd)*1e9
+let bias_pd_na = abs(ipd + ipd_loads)*1e9
 let ibn1_pd_na = abs(ipd_out)*1e9
 
 * RELEASE
@@ -91,6 +93,6 @@ let start_us = max(max(start_pd_us, start_vddl_us), start_supply_us)
 let ibn1_ua = abs(i1)*1e6
 let ibn2_ua = abs(i2)*1e6
 let idd_bias_ua = abs(ibias)*1e6
-print start_us start_pd_us start_vddl_us start_supply_us ibn1_ua ibn2_ua idd_bias_ua idd_pd_na ibn1_pd_na idd_vddl_absent_ua
+print start_us start_pd_us start_vddl_us start_supply_us ibn1_ua ibn2_ua idd_bias_ua idd_pd_na bias_pd_na ibn1_pd_na idd_vddl_absent_ua
 .endc
 .end
