@@ -5,9 +5,15 @@ ota open-loop dc gain against output voltage
 Vdd vdda 0 {vdd}
 Vt target 0 1.4
 
+* BIAS
+* The currents come from the bias block, so they follow its spread over the corners. Each OTA 1
+* gets its own block, and the second block's ibn2 feeds a copy of OTA 2's mirror diode.
+Xbias1 vdda 0 0 ib1 ib3 bias
+Xbias2 vdda 0 0 ib2 ibd bias
+XMd ibd ibd 0 0 sg13_hv_nmos w=4u l=2u
+
 * OTA 1, 2.0 V COMMON MODE
 Vcm1 cm1 0 2.0
-Ib1 vdda ib1 5u
 X1 vdda 0 cm1 inn1 out1 ib1 0 ota
 Cl1 out1 0 19p
 Es1 srv1 0 vol='v(cm1) + v(out1) - v(target)'
@@ -17,7 +23,6 @@ Va1 inj1 0 dc 0 ac 1
 
 * OTA 1, 1.4 V COMMON MODE
 Vcm2 cm2 0 1.4
-Ib2 vdda ib2 5u
 X2 vdda 0 cm2 inn2 out2 ib2 0 ota
 Cl2 out2 0 19p
 Es2 srv2 0 vol='v(cm2) + v(out2) - v(target)'
@@ -26,7 +31,6 @@ Ci2 inj2 inn2 1
 Va2 inj2 0 dc 0 ac 1
 
 * OTA 2, 1.4 V COMMON MODE
-Ib3 vdda ib3 3u
 X3 vdda 0 cm2 inn3 out3 ib3 0 ota
 Cl3 out3 0 5p
 Es3 srv3 0 vol='v(cm2) + v(out3) - v(target)'
