@@ -273,7 +273,8 @@ def draw(layout, labels=True):
         kit.via(cell, 2, 3, d1_riser, y)
 
     # OUTPUT DRIVER
-    driver = Device(cell, "pmosHV", 308, 1, 22, 38.0, Y_LOAD, "bottom")
+    # Grown leftwards over the stage 1 risers, which stay on Metal3, so its right edge and the well stay put.
+    driver = Device(cell, "pmosHV", 392, 1, 28, 29.72, Y_LOAD, "bottom")
     strap_y = driver.gate_bar()
     driver_bus = Y_LOAD + 3.0
     out_riser = 71.5

@@ -21,7 +21,7 @@ XMld2b o1 d1 vdda vdda sg13_hv_pmos w=7u l=1u
 XMld1b d1 d1 vdda vdda sg13_hv_pmos w=7u l=1u
 
 * OUTPUT STAGE
-XMdrv out o1 vdda vdda sg13_hv_pmos w=308u l=1u ng=22 ; 22x the load pair for headroom at 2.6 V out, the sink sets its current
+XMdrv out o1 vdda vdda sg13_hv_pmos w=392u l=1u ng=28 ; 28x the load pair, for headroom at 2.6 V out with the fast corner's current
 
 * COMPENSATION
 * Rz is several times 1/gm of the driver on purpose. Its left-half-plane zero near 3 MHz offsets the pole of the
