@@ -6,7 +6,7 @@ With the beta multiplier in place, the OTA gain bench was changed to take its cu
 Cause
 -----
 
-ibn1 is 6.9 uA at that crossing, where the Vgs/R core gave about 5 uA. The sink mirrors it, so the output driver carries about 40% more current, and its saturation voltage grows into the 0.4 V left between 2.6 V out and the 3.0 V supply. The gain dropped from 90 dB at 1.6 V out to 86.4 dB at 2.4 V and 79.0 dB at 2.6 V.
+ibn1 is 7.1 uA at that crossing, where the Vgs/R core gave about 5 uA. The sink mirrors it, so the output driver carries about 40% more current, and its saturation voltage grows into the 0.4 V left between 2.6 V out and the 3.0 V supply. The gain dropped from 90 dB at 1.6 V out to 86.4 dB at 2.4 V and 79.0 dB at 2.6 V.
 
 Fix
 ---
