@@ -91,3 +91,85 @@ A second review read the landed netlists, benches, RTL and sign-off logs, and ra
      - low
      - Power-down is held back to the falling clock edge, like every make, so it follows valid's fall by T/2.
      - sequencer testbench (pd rising less than T/2 after valid falls is a failure) and vd_last_hold_change_mv of the current bench.
+
+Review of the drawn core and the model
+--------------------------------------
+
+A third review read the landed netlists, layout scripts, model and sign-off logs, read the CI's raw files and ran three decks of its own. No binding row failed. These are its findings and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` on a fresh clone stops in iverilog, which takes TEMP=-40 from make's environment as its temporary folder.
+     - medium
+     - The Makefile unexports CORNER, TEMP, VDD and RANGE.
+     - tests/test_make.py, and .ci/run builds the RTL with those settings on its fresh clone first (doc/failures/make-sim.rst).
+   * - In back-to-back conversions V_D moves +3.0 mV 5 ns and -23.6 mV 20 ns after valid falls (tt), because sel2, C_B and trim open on the edge that drops valid while M3 and the C_F reset close T/2 later.
+     - medium
+     - valid falls T/2 before the first line of the next conversion or of power-down moves.
+     - sequencer testbench (no line moves within T/2 of valid's fall), and the vd_after_valid row (at most 0.2 mV, V_OC = 1.5 V) of the current bench at every corner in CI.
+   * - OTA 1 runs to a rail (ecom 2.89 to 2.91 V at slow) for T/2 before every C2 reset and every later C1 reset, so the reset ends 0.3 to 0.9 mV off and full scale at slow moves -3.5 mV from 8 to 16 pF on each electrode.
+     - medium
+     - M3 closes on the edge that opens the electrode switch, and C_B returns to vss only T/2 after M3 has closed.
+     - sequencer testbench (OTA 1 never without feedback), the ota1_high and ota1_low rows (0.8 to 2.6 V) of the transfer bench at every corner in CI, and the transfer with 16 pF on each electrode at slow and at ff, res and cap wcs, 125 C, 3.0 V before and after the change (README).
+   * - The model's electrode-parasitic shift is about 35 times smaller than the transistors', and the datasheet prints the model's parasitic columns without a caveat.
+     - medium
+     - The model takes the reset residue and M3's charge split at the swept parasitics, and the datasheet marks model-only columns.
+     - model bench, which compares the model's full-scale shift for 0 and 16 pF on each electrode with two transistor conversions at every corner in CI.
+   * - The changeover lines make before they break at the 3.3 V gates (sel1 and sel1b overlap 3.7 ns at fs, -40 C, 3.0 V), and the V_S1 sample came after ecom had moved 2.5 mV.
+     - low
+     - The overlap stays only where a bench shows that it moves V_D by under 0.02% FS.
+     - gates bench of signoff/crossings.toml at fs and sf, -40 C, vddl 1.14 V, vdda 3.0 and 3.6 V.
+   * - A layout note says that e1 and e2 couple alike within 6 aF, but in the assembled core rst couples 0.364 fF to e1 and 0.220 fF to e2.
+     - low
+     - The note is corrected from the core's extraction, with the offset this gives (about 0.18 mV at V_D).
+     - doc/failures/layout-first-cut.rst.
+   * - The drawn OTA's stability is shown only on the schematic ota, which has no inner wire loads.
+     - low
+     - The drawn OTA gets its own configuration with phase margin on its extraction when the macro is drawn.
+     - not yet covered; the loop bench runs on the schematic ota.
+   * - The bias is a Vgs/R core, where the specification names a beta multiplier, which sets the OTAs' gm as 2(1 - 1/sqrt(K))/(n R_S) independently of mobility.
+     - medium
+     - The bias is the beta multiplier with start-up.
+     - startup and loop benches at every corner and at the crossings in CI, and the OTA's gain and unity-gain frequency rows of signoff/crossings.toml (doc/failures/bias-spread.rst).
+   * - signoff prints "met on the schematic" for figures of benches that simulate the extracted core.
+     - low
+     - A 'tool:' row in signoff/pending says so, and the datasheet's own marking stands in.
+     - signoff/pending, printed by CI.
+
+Review of the revised plan
+--------------------------
+
+The plan's changes for the next work (three timing rules, the beta multiplier, every block drawn, the noise budget) were read with the specification, by reading and arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The layout drew one shifter cell nine times, but the pd shifter is lshift_pd with a vddl-absent pull. LVS fails, or a netlist changed to match loses power down while vddl is absent.
+     - high
+     - Eight lshift cells and one lshift_pd.
+     - not yet covered; the macro is not drawn. The startup bench's vddl-late case runs on the lshift_pd schematic.
+   * - The noise budget counted one M3 sample and put the island kT/C under its floor (103 uV at V_D per opening at 125 C).
+     - medium
+     - Budget restated at x = 0 and 8 pF with both samples and the island floor.
+     - noise bench at every corner in CI (stretch row, in signoff/pending); the transient noise run is not built yet.
+   * - With a beta multiplier the fast corner's higher current lowers the output driver's headroom at ff, 125 C, 3.0 V, and the plan's gm formula left out the slope factor n.
+     - medium
+     - Driver sized for the fast current, gm = 2(1 - 1/sqrt(K))/(n R_S), OTA gain as a crossings row at that corner.
+     - ota_gain row of signoff/crossings.toml at ff, 125 C, 3.0 V (at least 80 dB).
+   * - The C_F reset and the C_V input open on one edge, so below x of about 0.1 to 0.19 in the narrow range about 1 fC lands on C_V.
+     - low
+     - The C_V input opens T/2 after the C_F reset, both T/2 or more before vs moves.
+     - sequencer testbench, and the gate order figure of the gates bench.
+   * - Under the new rules the integrate window is 5T = 2.5 us, not 2.75 us.
+     - low
+     - Settling budget restated at 2.5 us with V_S1 at x = 0 as the sampled worst case.
+     - transfer at every corner in CI, the transfer at slow with 16 pF on each electrode (README), and the crossover row of signoff/crossings.toml.
