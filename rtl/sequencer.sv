@@ -60,9 +60,10 @@ module sequencer (
     // Line levels for the half cycle after a rising edge (late = 0) or a falling edge
     // (late = 1). Where an integrate phase ends, M3 closes on the edge that opens the
     // electrode switch, and every other line keeps its level for that half cycle, so
-    // C_B returns to vss only once M3 is closed and valid has fallen T/2 before anything
-    // moves. V_S1 is sampled by the C_F reset opening T/2 before the C_V input opens,
-    // which is T/2 before vs moves.
+    // C_B returns to vss only once M3 is closed. V_S1 is sampled by the C_F reset opening
+    // T/2 before the C_V input opens, which is T/2 before vs moves. valid falls a whole
+    // cycle before the next line moves, because T/2 at the 1.2 V side leaves the 3.3 V
+    // gates only the shifter's delay less valid's buffer delay of margin.
     function automatic lines_t schedule(phase_t phase, logic [2:0] cycle, logic late,
                                         logic narrow, lines_t held);
         lines_t l;
@@ -137,7 +138,7 @@ module sequencer (
                 l.cbb   = narrow;
                 l.smp   = 1'b1;
                 l.trim  = 1'b1;
-                l.valid = phase == HOLD && !last;
+                l.valid = phase == HOLD && cycle != last_cycle(HOLD);
             end
 
             default: l = POWER_DOWN_LINES;

@@ -205,8 +205,8 @@ module sequencer_tb;
         expect_run(10'b0001000000, 1);
         expect_run({5'b00011, narrow, 4'b0000}, 10);
         expect_run({5'b00011, narrow, 4'b0110}, 10);
-        expect_run({5'b00011, narrow, 4'b0111}, 7);
-        expect_run({5'b00011, narrow, 4'b0110}, 1);
+        expect_run({5'b00011, narrow, 4'b0111}, 6);
+        expect_run({5'b00011, narrow, 4'b0110}, 2);
         expect_run({5'b01001, narrow, 4'b0110}, 1);
     endtask
 
