@@ -1,0 +1,126 @@
+"""Gate-timing bench: the front end beside a reference copy whose changeover halves have their own lines.
+
+Run by sign-off as the command bench gates. The reference copy needs the drawn core with the gates of
+each changeover half on nets of their own, so the extracted integrator in SIGNOFF_NETLIST and the
+difference amplifier's schematic are rewritten here before the deck runs. The reference is for the
+comparison only; the front end under test is the unchanged macro.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import decks, post
+
+DECK = decks.ROOT / "benches" / "gates.sp"
+MOS = re.compile(r"sg13_(hv|lv)_(nmos|pmos)$", re.IGNORECASE)
+
+# CHANGEOVERS
+# For each line, the far terminal of each half and whether that half is closed while the line is high.
+CHANGEOVERS = {
+    "sel1": {"sum": True, "vs": False},
+    "sel2": {"sum": True, "vs": False},
+    "cba": {"vg": True, "vss": False},
+    "cbb": {"vg": True, "vss": False},
+    "trim": {"voc": True, "vor": False},
+}
+SPLITS = {"integrator": ["sel1", "sel2", "cba", "cbb"], "diffamp": ["trim"]}
+
+FIGURES = [
+    "gate_order_ns", "sample_order_ns", "vs_order_ns", "m3_order_ns", "shifter_skew_ns", "cb_order_ns",
+    "valid_quiet_ns", "overlap_vd_mv", "overlap_vd_zero_mv", "overlap_vd_full_mv",
+    "sel1_overlap_ns", "sel2_overlap_ns", "cba_overlap_ns", "trim_overlap_ns", "reference_gap_ns",
+]
+
+
+class SplitError(decks.SimulationError):
+    pass
+
+
+def subckt(text, name):
+    """The lines of one subcircuit, continuations joined, from .subckt to .ends."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", joined)
+    if not match:
+        raise SplitError(f"no subcircuit {name}")
+    return match[0].splitlines()
+
+
+def split_ports(lines):
+    """The new gate nets of a split, in port order."""
+    return [f"{net}_{far}" for line in lines for far in CHANGEOVERS[line] for net in (line, line + "b")]
+
+
+def split(text, cell, name, lines):
+    """A copy of cell named name in which each changeover half of the listed lines has its own gate nets,
+    line_far and lineb_far, after the terminal that the half reaches. The old nets keep their wiring."""
+    body = subckt(text, cell)
+    header = body[0].split()
+    ports = header[2:]
+    for line in lines:
+        if line not in ports or line + "b" not in ports:
+            raise SplitError(f"{cell} has no port {line} and {line}b")
+    gates = {net: line for line in lines for net in (line, line + "b")}
+
+    seen = {line: set() for line in lines}
+    out = [" ".join([".subckt", name, *ports, *split_ports(lines)])]
+    for row in body[1:]:
+        fields = row.split()
+        if len(fields) < 6 or not MOS.match(fields[5]) or fields[2] not in gates:
+            out.append(row)
+            continue
+
+        gate = fields[2]
+        line = gates[gate]
+        ends = {fields[1], fields[3]} & set(CHANGEOVERS[line])
+        if len(ends) != 1:
+            raise SplitError(f"{cell}: {fields[0]} on {gate} reaches {fields[1]} and {fields[3]}, "
+                             f"not one of {', '.join(CHANGEOVERS[line])}")
+        far = ends.pop()
+        nmos = MOS.match(fields[5])[2].lower() == "nmos"
+        closed_high = nmos == (gate == line)
+        if closed_high != CHANGEOVERS[line][far]:
+            raise SplitError(f"{cell}: {fields[0]} to {far} closes with {gate} "
+                             f"{'high' if nmos else 'low'}, the other half's sense")
+        seen[line].add(far)
+        fields[2] = f"{gate}_{far}"
+        out.append(" ".join(fields))
+
+    for line in lines:
+        missing = set(CHANGEOVERS[line]) - seen[line]
+        if missing:
+            raise SplitError(f"{cell}: {line} drives no device to {', '.join(sorted(missing))}")
+    out[-1] = f".ends {name}"
+    return "\n".join(out) + "\n"
+
+
+def reference_cells(netlist, diffamp=decks.ROOT / "spice" / "diffamp.spice"):
+    text = Path(netlist).read_text()
+    return (split(text, "integrator", "integrator_reference", SPLITS["integrator"])
+            + split(Path(diffamp).read_text(), "diffamp", "diffamp_reference", SPLITS["diffamp"]))
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"error: gates: sign-off's environment lacks {error}", file=sys.stderr)
+        return 2
+    try:
+        cells = folder / "cells_reference.spice"
+        cells.write_text(Path(netlist).read_text() + "\n" + reference_cells(netlist))
+        values = decks.run(DECK, folder, header, cells)
+        failed = [line for line in (folder / "gates.log").read_text().splitlines() if line.rstrip().endswith("failed!")]
+        if failed:
+            raise decks.SimulationError(f"gates: {failed[0].strip()}")
+        figures = dict(zip(FIGURES, decks.require(values, FIGURES, "gates")))
+    except (decks.SimulationError, OSError) as error:
+        print(f"error: gates: {error}", file=sys.stderr)
+        return 1
+    return post.print_figures("gates", figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
