@@ -36,7 +36,8 @@ SCHEMATIC = "schematic"
 MODEL = "model"
 RTL = "RTL in Icarus"
 FLOW = "sequencer layout, stock flow"
-COMMAND_MARKS = {"sequencer": RTL, "flow": FLOW, "model": MODEL + " against {transistors}"}
+COMMAND_MARKS = {"sequencer": RTL, "flow": FLOW, "model": MODEL + " against {transistors}",
+                 "gates": "{transistors}, beside a reference copy with the changeover halves apart"}
 
 
 class DatasheetError(Exception):
