@@ -167,7 +167,9 @@ meas tran valid_fall2 when v(valid)=$&hl fall=2 td=9u
 let t0 = valid_fall1 - 24.5*period
 
 * V_S1 SAMPLE AND VS MOVING
-* rstf opens at 7.5 T, smp at 8 T, then rst closes and sel1 opens at 8.5 T
+* rstf opens at 7.5 T, smp at 8 T, then rst closes and sel1 opens at 8.5 T. rst may rise after sel1
+* falls by no more than its own shifter's skew (rst rising less rstb falling), because both lines
+* leave the sequencer on one edge and a latch rises slower than it falls.
 let sample_order_ns = 1e3
 let vs_order_ns = 1e3
 let m3_order_ns = 1e3
