@@ -47,14 +47,26 @@ def mismatch_header(header):
     return text
 
 
-def run(deck, folder, header, netlist, name=None, seed=None, minutes=30):
+def set_parameters(text, values):
+    """The deck with each named .param given a new value. A name that no .param line sets once
+    is refused, so a renamed parameter cannot leave a run at its default."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?im)^(\.param\b.*?\s){name}\s*=\s*\S+")
+        if len(pattern.findall(text)) != 1:
+            raise SimulationError(f"no single .param line sets {name}")
+        text = pattern.sub(lambda match: f"{match[1]}{name}={value}", text)
+    return text
+
+
+def run(deck, folder, header, netlist, name=None, seed=None, minutes=30, parameters=None):
     """Run one deck in folder and return the figures that it printed as name = value. The deck's own
     copies of the cells that the netlist defines are left out."""
     deck, folder = Path(deck), Path(folder)
     name = name or deck.stem
     cells = [cell.lower() for cell in SUBCKT.findall(Path(netlist).read_text())]
     # ngspice lowercases the d_cosim arguments, so the project is reached by a relative path
-    body = inline(deck, cells, os.path.relpath(ROOT, folder)).splitlines()
+    text = inline(deck, cells, os.path.relpath(ROOT, folder))
+    body = set_parameters(text, parameters or {}).splitlines()
     text = [body[0], f'.include "{header}"', f'.include "{netlist}"', *body[1:]]
     if seed is not None:
         text.insert(1, f".option seed={seed}")
