@@ -1,4 +1,5 @@
-"""Block fits of the model at one corner, and the model's full scale against a transistor conversion.
+"""Block fits of the model at one corner, and the model's full scale and electrode-parasitic shift
+against transistor conversions.
 
 Run by sign-off as the command bench model: SIGNOFF_HEADER and SIGNOFF_NETLIST name the corner's
 models and the cells, and SIGNOFF_DIR is the run folder. Every deck runs afresh; nothing is cached.
@@ -18,6 +19,9 @@ from . import decks, measure, model, post, raw
 DECKS = decks.ROOT / "benches" / "model"
 UNIT = ("18.2u", "18.2u")   # the unit that charges.sp measures
 GROUPS = {"c_v": ("sumd", "cvb"), "c_f": ("sumd", "vd"), "c_t": ("sumd", "ctb")}
+RESET_CPE = (0.0, 8e-12, 16e-12)   # electrode parasitics of the reset fits
+SHIFT_CPE = (0.0, 16e-12)          # electrode parasitics of the two transistor conversions
+SIMULATIONS = 3                    # ngspice runs at once, one thread each
 
 
 def diffamp_capacitors(path=decks.ROOT / "spice" / "diffamp.spice"):
@@ -41,45 +45,105 @@ def error_curve(record, out, inn, cm):
     return v_out[order].tolist(), error[order].tolist()
 
 
-def block_parameters(folder, header, netlist, temp_c):
+def reset_fit(values, c_active=4e-12):
+    """M3's charge on the island, the residues as M3 opens and the integrate step's settling, from
+    one run of reset.sp.
+
+    M3 opens alone after a settled reset, so V_S moves by its charge over C1 at x = 0 (the finite-gain
+    share of a 1 mV move is under 0.1 uV). The step is read as a single pole from the remainders 0.2 and
+    0.5 us after C_B steps in the C2 integrate at x = 0, against V_S2 at the read; a slewing output
+    would show a tau that grows between the two."""
+    names = ["vs_reset_v", "vs_open_a_v", "vs_end_a_v", "vs2_0_v", "vs2_0_200n_v", "vs2_0_500n_v", "vs_open2_0_v"]
+    names += [f"{node}_open{reset}_{x}_v" for x in ("0", "9") for reset in (1, 2) for node in ("sum", "vs")]
+    found = dict(zip(names, decks.require(values, names, "reset")))
+    early = found["vs2_0_200n_v"] - found["vs2_0_v"]
+    late = found["vs2_0_500n_v"] - found["vs2_0_v"]
+    step = found["vs_open2_0_v"] - found["vs2_0_v"]
+    if not 0 < late < early < step:
+        raise measure.MeasureError("reset: the C2 integrate step at x = 0 does not decay towards its read")
+    tau = 300e-9 / np.log(early / late)
+    residue = {}
+    for reset in (1, 2):
+        residue[f"residue_sum_c{reset}"] = [found[f"sum_open{reset}_{x}_v"] - found["vs_reset_v"] for x in ("0", "9")]
+        residue[f"residue_m3_c{reset}"] = [found[f"sum_open{reset}_{x}_v"] - found[f"vs_open{reset}_{x}_v"]
+                                           for x in ("0", "9")]
+    return {"q_m3": c_active * (found["vs_open_a_v"] - found["vs_end_a_v"]), "tau_s": tau,
+            "fraction": early * np.exp(200e-9 / tau) / step} | residue
+
+
+def reset_parameters(fits, parasitics, p):
+    """Reset fits at each electrode parasitic into model parameters. The settling time constant
+    becomes an effective unity-gain frequency with the model's own feedback factor at x = 0."""
+    ugf = []
+    for fit, c_pe in zip(fits, parasitics):
+        c_others = model.c_b(p, False) + c_pe + p.c_sum_extra
+        beta = p.c0 / (p.c0 + c_others)
+        ugf.append(1 / (2 * np.pi * fit["tau_s"] * beta))
+    changes = {"reset_cpe": list(parasitics), "q_m3": [fit["q_m3"] for fit in fits], "ugf1_hz": ugf,
+               "settle_fraction": [fit["fraction"] for fit in fits]}
+    for name in ("residue_sum_c1", "residue_m3_c1", "residue_sum_c2", "residue_m3_c2"):
+        changes[name] = [fit[name] for fit in fits]
+    return model._with(p, **changes)
+
+
+def block_parameters(folder, header, netlist, temp_c, pool):
+    """Every block fit at this corner, each deck on its own ngspice in pool."""
     folder = Path(folder)
-    blocks = decks.run(DECKS / "blocks.sp", folder, header, netlist)
-    ugf1, ugf2 = decks.require(blocks, ["ugf1_hz", "ugf2_hz"], "blocks")
+    mismatch_header = folder / "header_mismatch.spice"
+    mismatch_header.write_text(decks.mismatch_header(Path(header).read_text()))
+    resets = {c_pe: pool.submit(decks.run, DECKS / "reset.sp", subfolder(folder, "reset", c_pe), header, netlist,
+                                parameters={"cpe": c_pe}) for c_pe in RESET_CPE}
+    jobs = {
+        "blocks": pool.submit(decks.run, DECKS / "blocks.sp", folder, header, netlist),
+        "charges": pool.submit(decks.run, DECKS / "charges.sp", folder, header, netlist),
+        "mismatch": pool.submit(decks.run, DECKS / "mismatch.sp", folder, mismatch_header, netlist,
+                                seed=os.environ.get("SIGNOFF_SEED") or 1),
+        # the noise bench's own deck, run afresh here, gives the frozen charges at this corner
+        "noise": pool.submit(decks.run, decks.ROOT / "benches" / "noise.sp", folder, header, netlist),
+    }
+    done = {name: job.result() for name, job in jobs.items()}
+
+    ugf2, = decks.require(done["blocks"], ["ugf2_hz"], "blocks")
     record = raw.last(folder / "blocks_dc.raw")
     ota1_out, ota1_error = error_curve(record, "v(out1)", "v(inn1)", "v(cm1)")
     ota2_out, ota2_error = error_curve(record, "v(out2)", "v(inn2)", "v(cm2)")
 
-    charges = decks.run(DECKS / "charges.sp", folder, header, netlist)
-    meter, reset, after_m3, after_a, after_b, unit_before, unit_after, vd_before, vd_after = decks.require(
-        charges, ["meter_f", "vs_reset_v", "vs_m3_v", "vs_unit_a_v", "vs_unit_b_v", "unit_before_v", "unit_after_v",
-                  "vd_before_v", "vd_after_v"], "charges")
+    meter, after_m3, after_a, after_b, unit_before, unit_after, vd_before, vd_after = decks.require(
+        done["charges"], ["meter_f", "vs_m3_v", "vs_unit_a_v", "vs_unit_b_v", "unit_before_v", "unit_after_v",
+                          "vd_before_v", "vd_after_v"], "charges")
     # each meter's output falls as positive charge reaches its summing node
-    q_m3, q_a, q_b = meter * (reset - after_m3), meter * (after_m3 - after_a), meter * (after_a - after_b)
+    q_a, q_b = meter * (after_m3 - after_a), meter * (after_a - after_b)
     q_u = meter * (unit_before - unit_after)
 
-    mismatch_header = folder / "header_mismatch.spice"
-    mismatch_header.write_text(decks.mismatch_header(Path(header).read_text()))
-    decks.run(DECKS / "mismatch.sp", folder, mismatch_header, netlist, seed=os.environ.get("SIGNOFF_SEED") or 1)
     operating = raw.last(folder / "mismatch.raw")
     offsets = [operating[f"v(o{n})"].real[0] - operating["v(vor)"].real[0] for n in range(1, 31)]
 
-    # the noise bench's own deck, run afresh here, gives the frozen charges at this corner
-    noise = decks.run(decks.ROOT / "benches" / "noise.sp", folder, header, netlist)
-    vn_m3, vn_rstf, vn_hold = decks.require(noise, ["vn_m3", "vn_rstf", "vn_hold"], "noise")
+    vn_m3, vn_rstf, vn_hold = decks.require(done["noise"], ["vn_m3", "vn_rstf", "vn_hold"], "noise")
 
     counts, c_sumd = diffamp_capacitors()
-    return model.Parameters(
-        temp_c=temp_c, q_unit_a=q_a, q_unit_b=q_b, q_m3=q_m3,
+    p = model.Parameters(
+        temp_c=temp_c, q_unit_a=q_a, q_unit_b=q_b,
         c_v=counts["c_v"] * q_u, c_f=counts["c_f"] * q_u, c_t=counts["c_t"] * q_u, c_sumd=c_sumd,
         v_rstf=vd_after - vd_before,
         ota1_out=ota1_out, ota1_error=ota1_error, ota2_out=ota2_out, ota2_error=ota2_error,
-        ugf1_hz=ugf1, ugf2_hz=ugf2, ota2_offsets=offsets,
+        ugf2_hz=ugf2, ota2_offsets=offsets,
         vn_m3=vn_m3, vn_rstf=vn_rstf, vn_hold=vn_hold)
+    return reset_parameters([reset_fit(resets[c_pe].result()) for c_pe in RESET_CPE], RESET_CPE, p)
 
 
-def transistor_full_scale(folder, header, netlist, high):
-    """Second conversion at x = 0 and third at 0.9, wide range, on the whole circuit."""
-    decks.run(DECKS / "conversion.sp", folder, header, netlist)
+def subfolder(folder, deck, c_pe):
+    """A run folder of its own for each parasitic, since a deck writes its raw file under a fixed name."""
+    path = Path(folder) / f"{deck}_cpe_{1e12 * c_pe:g}p"
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def transistor_full_scale(folder, header, netlist, high, c_pe=None):
+    """Second conversion at x = 0 and third at 0.9, wide range, on the whole circuit, with the bench's
+    electrode parasitic or c_pe on each electrode."""
+    if c_pe is not None:
+        folder = subfolder(folder, "conversion", c_pe)
+    decks.run(DECKS / "conversion.sp", folder, header, netlist, parameters={} if c_pe is None else {"cpe": c_pe})
     _, _, output, displacement = post.conversions(raw.last(Path(folder) / "conversion.raw"), high)
     if len(output) < 3:
         raise measure.MeasureError(f"the conversion deck finished {len(output)} conversions, not 3")
@@ -97,14 +161,19 @@ def main():
         print(f"error: model: sign-off's environment lacks {error}", file=sys.stderr)
         return 2
     try:
-        with ThreadPoolExecutor(2) as pool:
-            conversion = pool.submit(transistor_full_scale, folder, header, netlist, post.logic_high())
-            p = block_parameters(folder, header, netlist, temp_c)
-            transistor, zero = conversion.result()
+        # the three conversions are the longest decks, so they start first
+        with ThreadPoolExecutor(SIMULATIONS) as pool:
+            high = post.logic_high()
+            conversions = [pool.submit(transistor_full_scale, folder, header, netlist, high, c_pe)
+                           for c_pe in (None, *SHIFT_CPE)]
+            p = block_parameters(folder, header, netlist, temp_c, pool)
+            (transistor, zero), (bare, _), (loaded, _) = [job.result() for job in conversions]
         predicted = model.full_scale(p)
-    except (decks.SimulationError, raw.RawError, measure.MeasureError, OSError, KeyError) as error:
+        shift_model = model.full_scale(model._with(p, c_pe=SHIFT_CPE[1])) - model.full_scale(model._with(p, c_pe=SHIFT_CPE[0]))
+    except (decks.SimulationError, raw.RawError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
+    shift_transistor = loaded - bare
     context = {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in ("corner", "process", "temp", "vdd")}
     (folder / "model_parameters.json").write_text(json.dumps({"context": context, "parameters": p.as_dict()}, indent=1))
     figures = {
@@ -113,6 +182,9 @@ def main():
         "full_scale_transistor_v": transistor,
         "zero_model_v": model.conversion(p, 0.0),
         "zero_transistor_v": zero,
+        "electrode_shift_error_mv": 1e3 * abs(shift_model - shift_transistor),
+        "electrode_shift_model_mv": 1e3 * shift_model,
+        "electrode_shift_transistor_mv": 1e3 * shift_transistor,
     }
     return post.print_figures("model", figures)
 

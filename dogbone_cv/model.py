@@ -14,9 +14,15 @@ from . import measure
 
 BOLTZMANN = 1.380649e-23
 CYCLE_S = 500e-9
-INTEGRATE_S = 6 * CYCLE_S - CYCLE_S / 2    # six cycles less the break before M3 opens
-DIFFERENCE_S = 5 * CYCLE_S - CYCLE_S / 2
+READ_MARGIN_S = 20e-9
+# SEQUENCE WINDOWS
+# V_S1 from the C_B step to the C_F reset opening; V_S2 and V_D until V_D is read, since the
+# integrator holds V_S2 and the C_V input stays closed through difference and hold
+INTEGRATE_S = 5 * CYCLE_S
+HELD_S2_S = 13.5 * CYCLE_S - READ_MARGIN_S
+DIFFERENCE_S = 8.5 * CYCLE_S - READ_MARGIN_S
 SPAN = {"wide": 0.9, "narrow": 0.45}
+RESIDUE_X = [0.0, 0.9]       # displacements of the reset fits
 
 
 @dataclass
@@ -34,8 +40,9 @@ class Parameters:
     # with what its own bottom-plate switches inject
     q_unit_a: float = 0.741e-12 * 2.0
     q_unit_b: float = 0.741e-12 * 2.0
-    # charge M3 leaves on the summing node as it opens; the electrode switches change only while M3
-    # is closed, and the C_V and trim switches only on driven nodes, so their charge never reaches V_D
+    # charge M3 leaves on the summing island as it opens, with the active electrode's parasitic on the
+    # island; the electrode switches change only while M3 is closed, and the C_V and trim switches
+    # only on driven nodes, so their charge never reaches V_D
     q_m3: float = 0.0
     # summing-node capacitance besides C_B and the electrode parasitic (OTA gate, switches)
     c_sum_extra: float = 0.0
@@ -52,8 +59,20 @@ class Parameters:
     ota1_error: list = field(default_factory=lambda: [0.0, 0.0])
     ota2_out: list = field(default_factory=lambda: [0.0, 3.3])
     ota2_error: list = field(default_factory=lambda: [0.0, 0.0])
-    ugf1_hz: float = math.inf
+    ugf1_hz: float = math.inf    # effective, from the integrate step
     ugf2_hz: float = math.inf
+    settle_fraction: float = 1.0 # share of the integrate step left to the single pole after the
+                                 # capacitive divider's jump
+
+    # Reset fits at the electrode parasitics reset_cpe. Any of q_m3, ugf1_hz and settle_fraction may be
+    # a list, one value for each. Each residue is a list, for each of reset_cpe, of its values at the
+    # displacements RESIDUE_X: residue_sum is the summing node less the settled reset level, and
+    # residue_m3 the summing node less vs, both as M3 opens, in the C1 and the C2 reset.
+    reset_cpe: list = field(default_factory=list)
+    residue_sum_c1: list = field(default_factory=list)
+    residue_m3_c1: list = field(default_factory=list)
+    residue_sum_c2: list = field(default_factory=list)
+    residue_m3_c2: list = field(default_factory=list)
 
     # offset of OTA 2 over mismatch draws, as it appears at the output
     ota2_offsets: list = field(default_factory=list)
@@ -85,11 +104,37 @@ def follower_level(v_ref, out, error):
     return v
 
 
-def settled(start, end, seconds, ugf_hz, beta):
-    """Single-pole settling of a step in a feedback loop of factor beta."""
+def settled(start, end, seconds, ugf_hz, beta, fraction=1.0):
+    """Single-pole settling of a step in a feedback loop of factor beta. fraction is the share of
+    the step that is left to the pole once the capacitive divider has moved the output at once."""
     if math.isinf(ugf_hz):
         return end
-    return start + (end - start) * (1 - math.exp(-2 * math.pi * ugf_hz * beta * seconds))
+    return end + (start - end) * fraction * math.exp(-2 * math.pi * ugf_hz * beta * seconds)
+
+
+def at_parasitic(p, value):
+    """A fitted value at the electrode parasitic p.c_pe. A list holds one value for each of
+    p.reset_cpe and is read linearly between them and held beyond them."""
+    if not isinstance(value, (list, tuple)):
+        return value
+    if len(value) != len(p.reset_cpe) or not value:
+        raise ValueError("a list of fitted values needs one value for each of reset_cpe")
+    return float(np.interp(p.c_pe, p.reset_cpe, value))
+
+
+def reset_residue(p, x, second):
+    """Summing node less the settled reset level, and summing node less vs, as M3 opens before the
+    C1 (second false) or the C2 integrate phase, at displacement x. Zero without reset fits."""
+    names = ("residue_sum_c2", "residue_m3_c2") if second else ("residue_sum_c1", "residue_m3_c1")
+    values = []
+    for name in names:
+        table = getattr(p, name)
+        if not table:
+            values.append(0.0)
+            continue
+        at_x = [float(np.interp(x, RESIDUE_X, row)) for row in table]
+        values.append(at_parasitic(p, at_x))
+    return tuple(values)
 
 
 # INTEGRATOR
@@ -101,23 +146,33 @@ def c_b(p, narrow):
     return q_b(p, narrow) / p.v_g
 
 
-def integrator_output(p, c_active, narrow):
+def integrator_output(p, c_active, narrow, window_s=INTEGRATE_S, residue=(0.0, 0.0)):
     """V_S after integration onto c_active.
 
-    In reset M3 closes OTA 1 around itself, so vs and the summing node sit at its follower level.
-    When M3 opens, the C_B units push Q_B, and M3 its own charge, into the summing node. OTA 1 takes
-    the summing node only to V_G - e(V_S), so the part of the charge that C_B and the parasitics keep
-    for that move never reaches c_active (the finite-gain term). Integration lasts six cycles less a break.
+    In reset M3 closes OTA 1 around itself, so vs and the summing node approach its follower level.
+    They are residue (summing node less that level, summing node less vs) away from it when M3 opens.
+    The summing island (C_B, the active electrode and its parasitic, the extra capacitance) then keeps
+    its charge. M3 leaves q_m3 on it, the rest of M3's channel goes to vs, which OTA 1 drives and so
+    forgets. The C_B units push Q_B in half a cycle later. OTA 1 takes the summing node to V_G - e(V_S),
+    so the charge that the island's other capacitors keep for that move never reaches c_active (the
+    finite-gain term), and what they held at the residue does. V_S then settles for window_s.
+
+    Left out: slewing (the fits show single-pole settling from 0.2 us after the step), any dependence
+    of M3's charge on V_S or on c_active, and a residue that depends on the displacement of the
+    conversion before, which the fits take at x = 0 before both their conversions.
     """
-    q_dump = q_b(p, narrow) + p.q_m3
+    residue_sum, residue_m3 = residue
+    q_dump = q_b(p, narrow) + at_parasitic(p, p.q_m3)
     c_others = c_b(p, narrow) + p.c_pe + p.c_sum_extra
     v_reset = follower_level(p.v_g, p.ota1_out, p.ota1_error)
+    v_open = v_reset + residue_sum
     v_s = v_reset - q_dump / c_active
     for _ in range(50):
         v_sum = p.v_g - ota_error(p.ota1_out, p.ota1_error, v_s)
-        v_s = v_sum - (q_dump - c_others * (v_sum - v_reset)) / c_active
+        v_s = v_sum - (q_dump + c_others * (v_open - v_sum)) / c_active - residue_m3
     beta = c_active / (c_active + c_others)
-    return settled(v_reset, v_s, INTEGRATE_S, p.ugf1_hz, beta)
+    return settled(v_open - residue_m3, v_s, window_s, at_parasitic(p, p.ugf1_hz), beta,
+                   at_parasitic(p, p.settle_fraction))
 
 
 # DIFFERENCE AMPLIFIER
@@ -145,9 +200,10 @@ def sensor(p, x):
 
 
 def conversion(p, x, narrow=False):
+    """V_D at the read. V_S1 is sampled 5T after its C_B step; V_S2 settles on until V_D is read."""
     c1, c2 = sensor(p, x)
-    v_s1 = integrator_output(p, c1, narrow)
-    v_s2 = integrator_output(p, c2, narrow)
+    v_s1 = integrator_output(p, c1, narrow, INTEGRATE_S, reset_residue(p, x, second=False))
+    v_s2 = integrator_output(p, c2, narrow, HELD_S2_S, reset_residue(p, x, second=True))
     return difference_output(p, v_s1, v_s2)
 
 

@@ -81,6 +81,85 @@ def test_settling_of_a_slow_ota1():
     assert step == pytest.approx(-model.gain_k(p) * (1 - left), rel=1e-9)
 
 
+# SEQUENCE AND RESET
+def test_windows_follow_the_half_cycle_schedule():
+    assert model.INTEGRATE_S == pytest.approx(2.5e-6)
+    assert model.HELD_S2_S == pytest.approx(6.75e-6 - 20e-9)
+    assert model.DIFFERENCE_S == pytest.approx(4.25e-6 - 20e-9)
+
+
+def test_summing_residue_reaches_vs_through_the_island():
+    p = model.ideal()
+    c_active = 4e-12
+    c_others = p.q_unit_a / p.v_g + p.c_pe
+    base = model.integrator_output(p, c_active, False)
+    moved = model.integrator_output(p, c_active, False, residue=(1e-3, 0.0))
+    assert moved - base == pytest.approx(-1e-3 * c_others / c_active, rel=1e-9)
+
+
+def test_voltage_across_m3_moves_vs_one_to_one():
+    p = model.ideal()
+    base = model.integrator_output(p, 4e-12, False)
+    assert model.integrator_output(p, 4e-12, False, residue=(0.0, 0.5e-3)) - base == pytest.approx(-0.5e-3, rel=1e-9)
+
+
+def test_residue_is_read_at_the_displacement_and_parasitic():
+    p = model.ideal(c_pe=8e-12, reset_cpe=[0.0, 16e-12], residue_sum_c2=[[0.0, 2e-3], [0.0, 4e-3]],
+                    residue_m3_c2=[[1e-4, 1e-4], [3e-4, 3e-4]])
+    assert model.reset_residue(p, 0.45, second=True) == pytest.approx((1.5e-3, 2e-4), rel=1e-9)
+    assert model.reset_residue(p, 0.45, second=False) == (0.0, 0.0)
+
+
+def test_m3_charge_at_the_parasitic():
+    q = [2e-15, 6e-15]
+    p = model.ideal(c_pe=4e-12, reset_cpe=[0.0, 16e-12], q_m3=q)
+    ideal = model.ideal()
+    assert model.full_scale(p) / model.full_scale(ideal) == pytest.approx(1 + 3e-15 / ideal.q_unit_a, rel=1e-9)
+
+
+def test_fitted_list_needs_one_value_for_each_parasitic():
+    with pytest.raises(ValueError):
+        model.at_parasitic(model.ideal(reset_cpe=[0.0, 8e-12, 16e-12]), [1.0, 2.0])
+
+
+def test_settling_keeps_the_fraction_left_to_the_pole():
+    left = model.settled(2.0, 1.6, 1e-6, 1e6, 0.25, fraction=0.6)
+    assert left - 1.6 == pytest.approx(0.4 * 0.6 * math.exp(-2 * math.pi * 0.25), rel=1e-12)
+
+
+def test_reset_fit_recovers_charge_pole_and_residue():
+    tau, fraction, step = 250e-9, 0.6, 0.4
+    values = {"vs_reset_v": 2.0, "vs_open_a_v": 2.0, "vs_end_a_v": 2.0 - 0.7e-3, "vs2_0_v": 1.6, "vs_open2_0_v": 2.0,
+              "vs2_0_200n_v": 1.6 + step * fraction * math.exp(-200e-9 / tau),
+              "vs2_0_500n_v": 1.6 + step * fraction * math.exp(-500e-9 / tau)}
+    for x in ("0", "9"):
+        for reset in (1, 2):
+            values[f"sum_open{reset}_{x}_v"] = 2.0 + 1e-5 * reset
+            values[f"vs_open{reset}_{x}_v"] = 2.0
+    found = fit.reset_fit(values)
+    assert found["q_m3"] == pytest.approx(4e-12 * 0.7e-3, rel=1e-9)
+    assert found["tau_s"] == pytest.approx(tau, rel=1e-9)
+    assert found["fraction"] == pytest.approx(fraction, rel=1e-9)
+    assert found["residue_sum_c2"] == pytest.approx([2e-5, 2e-5])
+    assert found["residue_m3_c1"] == pytest.approx([1e-5, 1e-5])
+
+
+def test_reset_fit_refuses_a_step_that_grows():
+    values = {name: 2.0 for name in ("vs_reset_v", "vs_open_a_v", "vs_end_a_v", "vs_open2_0_v")}
+    values |= {"vs2_0_v": 1.6, "vs2_0_200n_v": 1.7, "vs2_0_500n_v": 1.8}
+    values |= {f"{node}_open{reset}_{x}_v": 2.0 for node in ("sum", "vs") for reset in (1, 2) for x in ("0", "9")}
+    with pytest.raises(measure.MeasureError):
+        fit.reset_fit(values)
+
+
+def test_reset_parameters_give_the_pole_back_at_x_zero():
+    p = fit.reset_parameters([{"q_m3": 1e-15, "tau_s": 200e-9, "fraction": 0.7, "residue_sum_c1": [0, 0],
+                               "residue_m3_c1": [0, 0], "residue_sum_c2": [0, 0], "residue_m3_c2": [0, 0]}],
+                             [8e-12], model.ideal())
+    beta = p.c0 / (p.c0 + p.q_unit_a / p.v_g + 8e-12)
+    assert 1 / (2 * math.pi * p.ugf1_hz[0] * beta) == pytest.approx(200e-9, rel=1e-12)
+
+
 # OFFSET AND NOISE
 def test_offset_statistics_take_the_draws():
     p = model.ideal(ota2_offsets=[-2e-3, 0.0, 2e-3, 4e-3], v_rstf=1e-3)
@@ -155,6 +234,17 @@ def test_sweep_of_ideal_blocks(tmp_path):
     result = json.loads((tmp_path / "out.json").read_text())
     assert len(result["sweep"]["x"]) == 101 and result["nonlinearity_pct"] < 1e-9
     assert result["full_scale_v"] == pytest.approx(2 * 1.5 * model.gain_k(model.ideal(), True) * 0.45, rel=1e-12)
+
+
+def test_parameters_are_set_in_the_deck():
+    text = decks.inline(decks.ROOT / "benches" / "model" / "conversion.sp", ["integrator"])
+    changed = decks.set_parameters(text, {"cpe": "16p"})
+    assert ".param cpe=16p cpcom=8p voc=1.4" in changed
+
+
+def test_unknown_parameter_is_refused():
+    with pytest.raises(decks.SimulationError):
+        decks.set_parameters(".param cpcom=8p\n", {"cpe": "16p"})
 
 
 def test_inline_reaches_the_project_by_the_given_path():

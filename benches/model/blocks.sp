@@ -1,4 +1,4 @@
-dogbone-cv model fits: OTA transfer error and unity-gain frequency
+dogbone-cv model fits: OTA transfer error, and OTA 2's unity-gain frequency
 .param cpe=8p cpcom=8p
 
 Vdd vdda 0 {vdd}
@@ -10,14 +10,14 @@ Xbias vdda 0 0 ibn1 ibn2 bias
 
 * OTA 1 AND OTA 2 HELD AT THE TARGET OUTPUT
 * The servo closes each loop at DC through 1 TH, so the input error v(inp) - v(inn) at each output
-* level is read from a DC sweep. 1 F injects the ac test signal for the open-loop gain.
+* level is read from a DC sweep. 1 F injects OTA 2's ac test signal for its open-loop gain. OTA 1's
+* settling is fitted from the integrate step of reset.sp instead, because its AC unity-gain frequency
+* gave four times the loop speed that the transistors show there.
 Vcm1 cm1 0 2.0
 X1 vdda 0 cm1 inn1 out1 ibn1 0 ota
 Cl1 out1 0 {cpcom + cpe + 4p + 3p}
 Es1 srv1 0 vol='v(cm1) + v(out1) - v(target)'
 L1 srv1 inn1 1T
-Ci1 inj1 inn1 1
-Va1 inj1 0 dc 0 ac 1
 
 Vcm2 cm2 0 1.4
 X2 vdda 0 cm2 inn2 out2 ibn2 0 ota
@@ -33,10 +33,6 @@ dc Vt 0.4 2.9 0.02
 write blocks_dc.raw v(out1) v(inn1) v(cm1) v(out2) v(inn2) v(cm2)
 
 * UNITY-GAIN FREQUENCY
-alter Vt dc = 2.0
-ac dec 50 1 1G
-let g1 = db(v(out1)/v(inn1))
-meas ac ugf1_hz when g1=0
 alter Vt dc = 1.9
 ac dec 50 1 1G
 let g2 = db(v(out2)/v(inn2))
