@@ -573,13 +573,40 @@ def model_tables(models):
         for term, value in model["noise_terms_uv"].items():
             terms.setdefault(term, {})[range_name, corner] = value
     columns = list(models)
-    first = table(["Range", "Corner", "Full scale (V)", "Nonlinearity (%FS)", "Shift, 16 pF on ecom (mV)",
-                   "Shift, 16 pF on each electrode (mV)", "Offset mean (mV)", "Offset 3 sigma (mV)",
-                   "Noise (uV rms)", "Source"], summary)
-    second = table(["Noise term (uV rms)"] + [f"{range_name} {corner}" for range_name, corner in columns],
+    first = table(["Range", "Corner", "Full scale, model (V)", "Nonlinearity, model (%FS)",
+                   "Shift, 16 pF on ecom, model (mV)", "Shift, 16 pF on each electrode, model (mV)",
+                   "Offset mean, model (mV)", "Offset 3 sigma, model (mV)", "Noise, model (uV rms)", "Source"], summary)
+    second = table(["Noise term, model (uV rms)"] + [f"{range_name} {corner}" for range_name, corner in columns],
                    [[term] + [f"{values[key]:.0f}" if key in values else "–" for key in columns]
                     for term, values in terms.items()])
     return first, second
+
+
+def optional_value(run, row, where):
+    """A recorded value, or None where the row was not measured there."""
+    found = [float(value["value"]) for value in run.values_of(row) if value["where"] == where]
+    if len(found) > 1:
+        raise DatasheetError(f"{run.folder}/spec/values.csv: {len(found)} values of {row} at {where}, not one")
+    return found[0] if found else None
+
+
+def number_or_dash(value, digits):
+    return "–" if value is None else f"{value:.{digits}f}"
+
+
+def difference_table(models, run, points):
+    """Each corner's figures where the model and the transistors meet: ecom's shift from the parasitic
+    bench and the model's sweep, and the model bench's two comparison rows."""
+    rows = []
+    for corner in PLOT_CORNERS:
+        model = models.get(("wide", corner))
+        model_shift = abs(shift_at_step(model, "ecom_shift_mv")) if model else None
+        rows.append((corner, f"{points[corner]['shift_mv']:.2f}", number_or_dash(model_shift, 2),
+                     number_or_dash(optional_value(run, "model_electrode_shift", corner), 2),
+                     number_or_dash(optional_value(run, "model_agreement", corner), 3)))
+    return table(["Corner", "Shift, 16 pF on ecom, transistors (mV)", "Shift, 16 pF on ecom, model (mV)",
+                  "Electrode shift, model less transistors (mV)", "Full scale, model against transistors (%)"],
+                 rows)
 
 
 def relative(path, out):
@@ -701,6 +728,28 @@ def document(data, out):
         f"{dogbone.provenance})" + (
             "." if all(point["from_raw"] for point in data["parasitic"].values()) else
             ", or its printed shift where a corner left no raw file (square markers)."),
+        "",
+        "### Where the model and the transistors differ",
+        "",
+        "Every column of the tables above is the model's alone. Only two of its figures are checked against "
+        "the transistors, both by the model bench on the whole circuit with the extracted core: the full scale "
+        "at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from "
+        "0 to 16 pF with ecom at 8 pF (row model_electrode_shift). The parasitic bench measures ecom's shift "
+        "on the transistors as well.",
+        "",
+        difference_table(models, dogbone, data["parasitic"]),
+        "",
+        "- The model holds ecom's parasitic as a load of OTA 1 alone, so it gives almost no shift for it, "
+        "where the parasitic bench gives the shift in the second column. Use the transistors' figure.",
+        "- The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted "
+        "on the integrator at 0, 8 and 16 pF per electrode and read linearly between them. The model "
+        "sweeps the shift at 50% of d0, but it is checked only as a full-scale shift.",
+        "- The nonlinearity, offset and noise columns have no transistor check in the model bench. The "
+        "electrical rows above give the transistors' nonlinearity, offset and noise. The model's offset "
+        "leaves out the mismatch of the two integrator paths, and its noise takes the frozen samples as "
+        "independent, which overstates their flicker share.",
+        "- OTA 1 settles in the model as a single pole fitted to the integrate step. Slewing is not modelled, "
+        "because the fits show none from 0.2 us after the step.",
         "",
         "## Timing",
         "",

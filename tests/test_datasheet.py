@@ -188,6 +188,23 @@ def test_model_row_is_model(inputs):
     assert "| 0.48 |" in line  # 0.03 mV/pF at 16 pF
 
 
+def test_every_model_column_is_marked(inputs):
+    summary, terms = datasheet.model_tables(datasheet.load_models(inputs / "model"))
+    header = summary.splitlines()[0].strip("|").split("|")
+    assert all("model" in cell for cell in header[2:-1])
+    assert "model" in terms.splitlines()[0].split("|")[1]
+
+
+def test_differences_name_both_sides(inputs):
+    assert generate(inputs) == 0
+    text = (inputs / "doc" / "datasheet.md").read_text()
+    section = text.split("### Where the model and the transistors differ")[1].split("## Timing")[0]
+    line = next(line for line in section.splitlines() if line.startswith("| tt |"))
+    # ecom: 0.5 mV on the transistors against the model's 0.03 mV/pF at 16 pF
+    assert line.startswith("| tt | 0.50 | 0.48 |")
+    assert "ecom" in section and "model_electrode_shift" in section
+
+
 def test_model_shift_is_taken_from_zero_pf():
     capacitance = [16.0, 0.0, 8.0, 4.0, 12.0]
     model = {"parasitic": {"cp_pf": capacitance, "ecom_shift_mv": [0.03 * (value - 8) for value in capacitance]}}
