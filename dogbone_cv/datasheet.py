@@ -605,7 +605,7 @@ def difference_table(models, run, points):
                      number_or_dash(optional_value(run, "model_electrode_shift", corner), 2),
                      number_or_dash(optional_value(run, "model_agreement", corner), 3)))
     return table(["Corner", "Shift, 16 pF on ecom, transistors (mV)", "Shift, 16 pF on ecom, model (mV)",
-                  "Electrode shift, model less transistors (mV)", "Full scale, model against transistors (%)"],
+                  "Electrode shift, model against transistors (mV)", "Full scale, model against transistors (%)"],
                  rows)
 
 
@@ -731,7 +731,7 @@ def document(data, out):
         "",
         "### Where the model and the transistors differ",
         "",
-        "Every column of the tables above is the model's alone. Only two of its figures are checked against "
+        "Every column of the two tables above is the model's alone. Only two of its figures are checked against "
         "the transistors, both by the model bench on the whole circuit with the extracted core: the full scale "
         "at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from "
         "0 to 16 pF with ecom at 8 pF (row model_electrode_shift). The parasitic bench measures ecom's shift "
@@ -739,7 +739,7 @@ def document(data, out):
         "",
         difference_table(models, dogbone, data["parasitic"]),
         "",
-        "- The model holds ecom's parasitic as a load of OTA 1 alone, so it gives almost no shift for it, "
+        "- The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, "
         "where the parasitic bench gives the shift in the second column. Use the transistors' figure.",
         "- The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted "
         "on the integrator at 0, 8 and 16 pF per electrode and read linearly between them. The model "

@@ -3,6 +3,14 @@
 Ideal converter (Integral C-V Converter for a Fully Differential Capacitive Pressure Sensor, Section II):
     V_S1 = V_G - k (1 - x),  V_S2 = V_G - k (1 + x),  k = C_B V_G / C0
     V_D = V_OR + G_D (V_S1 - V_S2) - (C_T / C_F)(V_OC - V_OR),  G_D = C_V / C_F
+
+The model leaves out:
+- ecom's parasitic, which it holds as a load of OTA 1 alone, so it gives no shift for it where the
+  transistors show 0.3 to 0.7 mV;
+- slewing, the level shifters' edges and the changeover lines' overlap;
+- the mismatch of the two integrator paths, in the offset;
+- the correlation of flicker noise between the frozen samples, in the noise.
+The electrode parasitic enters through the fitted terms only at 0, 8 and 16 pF, read linearly between.
 """
 
 import math

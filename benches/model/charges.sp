@@ -23,7 +23,9 @@ Vcbbb cbbb 0 pwl(0 {vdd} 3.5u {vdd} {3.5u + edge} 0)
 * CHARGE METER
 * An ideal amplifier at V_G with the 4 pF of C0 as its feedback capacitor stands in for OTA 1,
 * so the output steps by the charge that reaches the summing node over C0. Integrating a current
-* instead read C_B 0.4% low at these edges.
+* instead read C_B 0.4% low at these edges. M3's step is read only to keep it out of unit A's charge:
+* the meter holds both ends of M3, so it splits M3's channel unlike OTA 1 and the model takes M3's
+* charge from reset.sp.
 Emeter vs 0 vg sum 1e6
 Cm sum vs {cm}
 Xsw vdda 0 e1 e2 sum vs rst rstb von 0 0 von intsw

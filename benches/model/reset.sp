@@ -4,6 +4,7 @@ dogbone-cv model fits: the integrator's reset residue, M3's charge and the integ
 .include ../../spice/intsw.spice
 .include ../../spice/cbarray.spice
 .include ../../spice/integrator.spice
+.include ../../spice/lshift.spice
 .param cpe=8p
 .option rshunt=1e12
 
@@ -18,38 +19,42 @@ XMd2 ibn2 ibn2 0 0 sg13_hv_nmos w=4u l=2u ; OTA 2's mirror diode
 * PHASES
 * Three conversions on the sequencer's half-cycle schedule (T = 500 ns), the first starting at 3 us
 * after a reset that has settled. In the first, C_B does not step in C1 integrate, so V_S1 moves by
-* M3's charge alone. The second converts at x = 0 and the third at x = 0.9. Lines are 3.3 V with
-* 5 ns edges through 1 kOhm; the level shifters are left out.
-Vrst rst_src 0 pwl(0u {vdd} 4u {vdd} 4.005u 0 7.25u 0 7.255u {vdd} 8.25u {vdd} 8.255u 0 15.5u 0 15.505u {vdd} 16.5u {vdd} 16.505u 0 19.75u 0 19.755u {vdd} 20.75u {vdd} 20.755u 0 28u 0 28.005u {vdd} 29u {vdd} 29.005u 0 32.25u 0 32.255u {vdd} 33.25u {vdd} 33.255u 0)
-Vsel1 sel1_src 0 pwl(0u 0 3.25u 0 3.255u {vdd} 7.25u {vdd} 7.255u 0 15.75u 0 15.755u {vdd} 19.75u {vdd} 19.755u 0 28.25u 0 28.255u {vdd} 32.25u {vdd} 32.255u 0)
-Vsel2 sel2_src 0 pwl(0u 0 7.5u 0 7.505u {vdd} 15.5u {vdd} 15.505u 0 20u 0 20.005u {vdd} 28u {vdd} 28.005u 0 32.5u 0 32.505u {vdd})
-Vcba cba_src 0 pwl(0u 0 8.5u 0 8.505u {vdd} 15.75u {vdd} 15.755u 0 16.75u 0 16.755u {vdd} 20u {vdd} 20.005u 0 21u 0 21.005u {vdd} 28.25u {vdd} 28.255u 0 29.25u 0 29.255u {vdd} 32.5u {vdd} 32.505u 0 33.5u 0 33.505u {vdd})
-Vsmp smp_src 0 pwl(0u {vdd} 7u {vdd} 7.005u 0 11u 0 11.005u {vdd} 19.5u {vdd} 19.505u 0 23.5u 0 23.505u {vdd} 32u {vdd} 32.005u 0 36u 0 36.005u {vdd})
-Erstb rstb_src 0 vol='vdd - v(rst_src)'
-Esel1b sel1b_src 0 vol='vdd - v(sel1_src)'
-Esel2b sel2b_src 0 vol='vdd - v(sel2_src)'
-Ecbab cbab_src 0 vol='vdd - v(cba_src)'
-Rrst rst_src rst 1k
-Rrstb rstb_src rstb 1k
-Rsel1 sel1_src sel1 1k
-Rsel1b sel1b_src sel1b 1k
-Rsel2 sel2_src sel2 1k
-Rsel2b sel2b_src sel2b 1k
-Rcba cba_src cba 1k
-Rcbab cbab_src cbab 1k
+* M3's charge alone. The second converts at x = 0 and the third at x = 0.9. The lines reach the core
+* through the macro's own level shifters and phase wiring, because the shifters' edges set how M3's
+* channel splits between the summing island and vs.
+Vddl vddl 0 {vddl}
+Vrst rst_src 0 pwl(0u {vddl} 4u {vddl} 4.005u 0 7.25u 0 7.255u {vddl} 8.25u {vddl} 8.255u 0 15.5u 0 15.505u {vddl} 16.5u {vddl} 16.505u 0 19.75u 0 19.755u {vddl} 20.75u {vddl} 20.755u 0 28u 0 28.005u {vddl} 29u {vddl} 29.005u 0 32.25u 0 32.255u {vddl} 33.25u {vddl} 33.255u 0)
+Vsel1 sel1_src 0 pwl(0u 0 3.25u 0 3.255u {vddl} 7.25u {vddl} 7.255u 0 15.75u 0 15.755u {vddl} 19.75u {vddl} 19.755u 0 28.25u 0 28.255u {vddl} 32.25u {vddl} 32.255u 0)
+Vsel2 sel2_src 0 pwl(0u 0 7.5u 0 7.505u {vddl} 15.5u {vddl} 15.505u 0 20u 0 20.005u {vddl} 28u {vddl} 28.005u 0 32.5u 0 32.505u {vddl})
+Vcba cba_src 0 pwl(0u 0 8.5u 0 8.505u {vddl} 15.75u {vddl} 15.755u 0 16.75u 0 16.755u {vddl} 20u {vddl} 20.005u 0 21u 0 21.005u {vddl} 28.25u {vddl} 28.255u 0 29.25u 0 29.255u {vddl} 32.5u {vddl} 32.505u 0 33.5u 0 33.505u {vddl})
+Vsmp smp_src 0 pwl(0u {vddl} 7u {vddl} 7.005u 0 11u 0 11.005u {vddl} 19.5u {vddl} 19.505u 0 23.5u 0 23.505u {vddl} 32u {vddl} 32.005u 0 36u 0 36.005u {vddl})
+Xlrst vdda vddl 0 rst_src rst rstb lshift
+Xlsel1 vdda vddl 0 sel1_src sel1 sel1b lshift
+Xlsel2 vdda vddl 0 sel2_src sel2 sel2b lshift
+Xlcba vdda vddl 0 cba_src cba cbab lshift
+Xlsmp vdda vddl 0 smp_src smp smpb lshift
 Vcbb cbb 0 0
 Vcbbb cbbb 0 {vdd}
+Xw_rst rst 0 cparasitic c=20f
+Xw_rstb rstb 0 cparasitic c=20f
+Xw_sel1 sel1 0 cparasitic c=20f
+Xw_sel1b sel1b 0 cparasitic c=20f
+Xw_sel2 sel2 0 cparasitic c=20f
+Xw_sel2b sel2b 0 cparasitic c=20f
+Xw_cba cba 0 cparasitic c=20f
+Xw_cbab cbab 0 cparasitic c=20f
 
 * CORE
 Xcore vdda 0 e1 e2 vs vg ibn1 0 rst rstb sel1 sel1b sel2 sel2b cba cbab cbb cbbb integrator
 
 * SENSOR AND C_V
 * x steps in the third conversion's C1 reset, while both sensor capacitors are shorted. C_V joins
-* vs through its input switch and holds its far side at V_OR, as OTA 2's summing node does.
+* vs through its input switch (the difference amplifier's devices) and holds its far side at V_OR, as
+* OTA 2's summing node does.
 Vx vx 0 pwl(0 0 28.1u 0 28.15u 0.9)
 Xsensor e1 e2 vs vx sensor cpe={cpe} cpcom=8p
-Ssmp vs cvb smp_src 0 input
-.model input sw(vt={vdd/2} vh=0.1 ron=500 roff=1e12)
+XMnv cvb smp vs 0 sg13_hv_nmos w=2u l=0.6u
+XMpv cvb smpb vs vdda sg13_hv_pmos w=6u l=0.5u
 XCv1 sumd cvb cap_cmim w=18.2u l=18.2u
 XCv2 sumd cvb cap_cmim w=18.2u l=18.2u
 XCv3 sumd cvb cap_cmim w=18.2u l=18.2u
