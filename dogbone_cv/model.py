@@ -10,7 +10,9 @@ The model leaves out:
 - slewing, the level shifters' edges and the changeover lines' overlap;
 - the mismatch of the two integrator paths, in the offset;
 - the correlation of flicker noise between the frozen samples, in the noise.
-The electrode parasitic enters through the fitted terms only at 0, 8 and 16 pF, read linearly between.
+The electrode parasitic enters through the fitted terms only at 0, 8 and 16 pF, read linearly between,
+and the reset fits run in the wide range, so the narrow range takes M3's charge, the residue and the
+settling with one C_B unit on the island where it has two.
 """
 
 import math
