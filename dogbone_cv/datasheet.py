@@ -744,7 +744,8 @@ def document(data, out):
         "- The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted "
         "on the integrator at 0, 8 and 16 pF per electrode and read linearly between them, in the wide range "
         "only. The model sweeps the shift at 50% of d0, but it is checked only as a full-scale shift in the "
-        "wide range.",
+        "wide range, and at 0 and 16 pF, two of the fit points, so the check covers the terms and not the "
+        "reading between fit points.",
         "- The nonlinearity, offset and noise columns have no transistor check in the model bench. The "
         "electrical rows above give the transistors' nonlinearity, offset and noise. The model's offset "
         "leaves out the mismatch of the two integrator paths, and its noise takes the frozen samples as "

@@ -7,7 +7,7 @@ Ideal converter (Integral C-V Converter for a Fully Differential Capacitive Pres
 The model leaves out:
 - ecom's parasitic, which it holds as a load of OTA 1 alone, so it gives no shift for it where the
   transistors show 0.3 to 0.7 mV;
-- slewing, the level shifters' edges and the changeover lines' overlap;
+- slewing, which the reset fits do not show at any corner;
 - the mismatch of the two integrator paths, in the offset;
 - the correlation of flicker noise between the frozen samples, in the noise.
 The electrode parasitic enters through the fitted terms only at 0, 8 and 16 pF, read linearly between,
@@ -167,9 +167,11 @@ def integrator_output(p, c_active, narrow, window_s=INTEGRATE_S, residue=(0.0, 0
     so the charge that the island's other capacitors keep for that move never reaches c_active (the
     finite-gain term), and what they held at the residue does. V_S then settles for window_s.
 
-    Left out: slewing (the fits show single-pole settling from 0.2 us after the step), any dependence
-    of M3's charge on V_S or on c_active, and a residue that depends on the displacement of the
-    conversion before, which the fits take at x = 0 before both their conversions.
+    Left out: slewing (the fits show single-pole settling from 0.2 us after the step), a second, slower
+    tail of under 0.4 mV that the fit at fast with no electrode parasitic shows 1 us after the step and
+    that is gone by the V_S1 sample, any dependence of M3's charge on V_S or on c_active, and a residue
+    that depends on the displacement of the conversion before, which the fits take at x = 0 before both
+    their conversions.
     """
     residue_sum, residue_m3 = residue
     q_dump = q_b(p, narrow) + at_parasitic(p, p.q_m3)
