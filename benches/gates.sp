@@ -161,10 +161,10 @@ let hl = 0.5*vecmax(v(valid))
 let period = 500n
 
 * CONVERSION STARTS
-* valid falls 24.5 T after its conversion's start; the windows below open T/4 ahead of each edge
+* valid falls 24 T after its conversion's start; the windows below open T/4 ahead of each edge
 meas tran valid_fall1 when v(valid)=$&hl fall=1 td=9u
 meas tran valid_fall2 when v(valid)=$&hl fall=2 td=9u
-let t0 = valid_fall1 - 24.5*period
+let t0 = valid_fall1 - 24*period
 
 * V_S1 SAMPLE AND VS MOVING
 * rstf opens at 7.5 T, smp at 8 T, then rst closes and sel1 opens at 8.5 T. rst may rise after sel1

@@ -29,8 +29,8 @@ READ_MARGIN_S = 20e-9
 # V_S1 from the C_B step to the C_F reset opening; V_S2 and V_D until V_D is read, since the
 # integrator holds V_S2 and the C_V input stays closed through difference and hold
 INTEGRATE_S = 5 * CYCLE_S
-HELD_S2_S = 13.5 * CYCLE_S - READ_MARGIN_S
-DIFFERENCE_S = 8.5 * CYCLE_S - READ_MARGIN_S
+HELD_S2_S = 13 * CYCLE_S - READ_MARGIN_S
+DIFFERENCE_S = 8 * CYCLE_S - READ_MARGIN_S
 SPAN = {"wide": 0.9, "narrow": 0.45}
 RESIDUE_X = [0.0, 0.9]       # displacements of the reset fits
 

@@ -82,13 +82,13 @@ meas tran vs_open1_0_v find v(vs) at=16.49u
 meas tran vs1_0_v find v(vs) at=19.24u
 meas tran sum_open2_0_v find v(xcore.sum) at=20.74u
 meas tran vs_open2_0_v find v(vs) at=20.74u
-meas tran vs2_0_v find v(vs) at=27.72u
+meas tran vs2_0_v find v(vs) at=27.47u
 meas tran sum_open1_9_v find v(xcore.sum) at=28.99u
 meas tran vs_open1_9_v find v(vs) at=28.99u
 meas tran vs1_9_v find v(vs) at=31.74u
 meas tran sum_open2_9_v find v(xcore.sum) at=33.24u
 meas tran vs_open2_9_v find v(vs) at=33.24u
-meas tran vs2_9_v find v(vs) at=40.22u
+meas tran vs2_9_v find v(vs) at=39.97u
 
 * INTEGRATE STEP
 * V_S2 at x = 0 and x = 0.9, 0.2, 0.3, 0.5 and 1 us after C_B steps (21 us and 33.5 us), before the
