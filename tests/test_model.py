@@ -84,8 +84,8 @@ def test_settling_of_a_slow_ota1():
 # SEQUENCE AND RESET
 def test_windows_follow_the_half_cycle_schedule():
     assert model.INTEGRATE_S == pytest.approx(2.5e-6)
-    assert model.HELD_S2_S == pytest.approx(6.75e-6 - 20e-9)
-    assert model.DIFFERENCE_S == pytest.approx(4.25e-6 - 20e-9)
+    assert model.HELD_S2_S == pytest.approx(6.5e-6 - 20e-9)
+    assert model.DIFFERENCE_S == pytest.approx(4.0e-6 - 20e-9)
 
 
 def test_summing_residue_reaches_vs_through_the_island():
