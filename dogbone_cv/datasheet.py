@@ -494,7 +494,7 @@ def wakeup_plot(wave, source):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, height_ratios=[3, 1])
     time = 1e6 * wave["time"]
     top.plot(time, wave["vd"], color="tab:blue", linewidth=0.8)
-    top.plot(1e6 * wave["reads"], wave["read_vd"], "o", color="tab:red", markersize=4, label="read at end of hold")
+    top.plot(1e6 * wave["reads"], wave["read_vd"], "o", color="tab:red", markersize=4, label="read at valid's fall")
     top.set_title("Wake-up at tt, 90% of d0, wide range")
     top.set_ylabel("V_D (V)")
     top.legend(loc="lower right")
@@ -619,7 +619,7 @@ def document(data, out):
     dogbone, integrator, crossings = runs["dogbone"], runs["integrator"], runs["crossings"]
     cycles = data["cycles"]
     conversion = sum(cycles[phase] for phase in PHASE_ORDER[2:])
-    first_read = SYNCHRONISER_CYCLES + cycles["WAKE"] + cycles["SETTLE"] + conversion
+    first_read = SYNCHRONISER_CYCLES + cycles["WAKE"] + cycles["SETTLE"] + conversion - 1  # valid falls a cycle before hold ends
     summary, terms = model_tables(models)
     area = integrator.report.get("figures", {}).get("integrator.area_um2")
     if isinstance(area, dict):
@@ -693,7 +693,7 @@ def document(data, out):
         "",
         "![transfer](datasheet/transfer.png)",
         "",
-        f"The transfer above reads V_D at the end of each hold from the transfer bench's raw files at tt, slow "
+        f"The transfer above reads V_D at each valid fall from the transfer bench's raw files at tt, slow "
         f"and fast ({EXTRACTED_CORE}, {dogbone.provenance}). The lower panel is the residual from each "
         "corner's best-fit line in percent of that corner's full scale.",
         "",
@@ -767,11 +767,11 @@ def document(data, out):
         "",
         f"A conversion takes {conversion} cycles ({conversion * 0.5:g} us at 2 MHz). en is synchronised by two "
         "flip-flops and must stay high for at least 2T to start a reading. Conversions repeat while en is high, "
-        "and range_sel is sampled at the start of each one. After the last hold, power down follows valid's "
-        "fall by T/2.",
+        "and range_sel is sampled at the start of each one. valid falls a cycle before hold ends, and no switch "
+        "moves until hold has ended. After the last hold, pd rises T/2 after the first switches move.",
         "",
-        f"V_D is valid while valid is high, for the {cycles['HOLD']} cycles of hold, and we read it at the end "
-        f"of hold (20 ns before valid falls in the benches). The first read comes {first_read} cycles after en "
+        f"V_D is valid while valid is high, for the first {cycles['HOLD'] - 1} cycles of hold, and for a cycle after "
+        f"valid falls. We read it at valid's fall (20 ns before it in the benches). The first read comes {first_read} cycles after en "
         f"rises ({first_read * 0.5:g} us), counting two for the synchroniser, and the wakeup row above gives "
         "the simulated time.",
         "",
@@ -789,7 +789,7 @@ def document(data, out):
         "than that. V_G sets the gain, and the gain is trimmed through V_G. V_OC trims the offset by half of "
         "V_OC - V_OR.",
         "- The figures hold for 5 pF on vd, the load of the benches.",
-        "- V_D must be read at the end of hold, while valid is high. The clock may stop only while busy is low.",
+        "- V_D must be read while valid is high or within T/2 of its fall. The clock may stop only while busy is low.",
         "",
         "## Layout",
         "",
