@@ -123,7 +123,7 @@ A third review read the landed netlists, layout scripts, model and sign-off logs
    * - The changeover lines make before they break at the 3.3 V gates (sel1 and sel1b overlap 3.7 ns at fs, -40 C, 3.0 V), and the V_S1 sample came after ecom had moved 2.5 mV.
      - low
      - The overlap stays only where a bench shows that it moves V_D by under 0.02% FS.
-     - gates bench of signoff/crossings.toml at fs and sf, -40 C, vddl 1.14 V, vdda 3.0 and 3.6 V.
+     - gates bench of signoff/crossings.toml at fs and sf, -40 C, vddl 1.14 V, vdda 3.0 and 3.6 V, against a reference copy whose halves break first: at most 0.066 mV of V_D (overlap_vd, 0.2 mV), so the overlap stays, and the gate order holds at every phase change (gate_order).
    * - A layout note says that e1 and e2 couple alike within 6 aF, but in the assembled core rst couples 0.364 fF to e1 and 0.220 fF to e2.
      - low
      - The note is corrected from the core's extraction, with the offset this gives (about 0.18 mV at V_D).
@@ -168,7 +168,7 @@ The plan's changes for the next work (three timing rules, the beta multiplier, e
    * - The C_F reset and the C_V input open on one edge, so below x of about 0.1 to 0.19 in the narrow range about 1 fC lands on C_V.
      - low
      - The C_V input opens T/2 after the C_F reset, both T/2 or more before vs moves.
-     - sequencer testbench, and the gate order figure of the gates bench.
+     - sequencer testbench, and gate_order of the gates bench (the C_F reset opens about 246 ns before the C_V input at the 3.3 V gates).
    * - Under the new rules the integrate window is 5T = 2.5 us, not 2.75 us.
      - low
      - Settling budget restated at 2.5 us with V_S1 at x = 0 as the sampled worst case.
