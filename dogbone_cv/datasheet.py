@@ -386,7 +386,7 @@ PINS = {
     "rst_n": ("input, vddl", "asynchronous reset, active low, forces power down"),
     "en": ("input, vddl", "enable, conversions repeat while it is high"),
     "range_sel": ("input, vddl", "0 for the wide range, 1 for the narrow range, sampled at each conversion's start"),
-    "valid": ("output, vddl", "high over the hold phase, while V_D may be read"),
+    "valid": ("output, vddl", "high over the first three cycles of hold, and V_D is read at its fall"),
     "busy": ("output, vddl", "high from wake to power down, and the clock may stop only while it is low"),
     "e1": ("analog", "sensor electrode of C1"),
     "e2": ("analog", "sensor electrode of C2"),

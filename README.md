@@ -14,31 +14,62 @@ dogbone-cv is a switched-capacitor capacitance-to-voltage front end on IHP SG13G
                                                    sensor
 ```
 
+## Sequence
+
+The sequencer runs from the 2 MHz clock (T = 500 ns) and moves each phase line on either clock edge from a half-cycle schedule. A conversion takes 25 cycles. The times below count cycles from the start of C1 reset, with the rising edges on whole numbers.
+
+| Time (T) | Lines | Why |
+|---|---|---|
+| 0 | M3 closes, C2's electrode switch opens | OTA 1 goes straight from C2 to unity feedback |
+| 0.5 | C_B bottoms to vss, e1 to the summing node, C_F reset and C_V input close, trim to V_OR | C_B moves charge only while M3 is closed |
+| 2 | M3 opens | |
+| 2.5 | C_B bottoms to vg | Q_B is dumped onto C1 |
+| 7.5 | C_F reset opens | V_S1 is sampled 5T after the C_B step |
+| 8 | C_V input opens | after the sample and before vs moves |
+| 8.5 | M3 closes, C1's electrode switch opens | |
+| 9 | C_B bottoms to vss, e2 to the summing node | |
+| 10.5, 11 | M3 opens, then C_B bottoms to vg | Q_B is dumped onto C2 |
+| 16 | C_V input closes, trim to V_OC | difference |
+| 21 | valid rises | |
+| 24 | valid falls | V_D is read here |
+| 25 | next conversion, or power down with pd rising at 25.5 | no line moves for a cycle after valid falls |
+
+OTA 1 therefore never runs without feedback, and V_D holds for a cycle after valid falls in back-to-back conversions as after the last one. The sequencer testbench checks these rules on every edge in both ranges, for back-to-back conversions, for en dropped at valid and around rst_n asserted mid-conversion. The changeover switches (sel1, sel2, cba, cbb and trim) take their true and complement halves from one level shifter, so the halves overlap for 2 to 5 ns at the 3.3 V gates. The gates bench shows that this moves V_D by at most 0.065 mV, under the 0.2 mV (0.02% FS) for which the overlap is allowed.
+
 ## Results
 
-The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from `make signoff` on 2026-12-23, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
+The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from `make signoff` on 2026-12-23, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. signoff labels every row of these configurations "on the schematic", also where the bench simulates the extracted core, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| full_scale_typ | 0.98 to 1.02 V | 1.0040 V | | | whole, extracted core | transfer |
-| full_scale | 0.85 to 1.15 V | 1.0040 V | 1.1046 V | 0.9047 V | whole, extracted core | transfer |
-| nonlinearity | 0.3 %FS | 0.012 | 0.038 | 0.016 | whole, extracted core | transfer |
-| sensitivity_ratio | 1.98 to 2.02 | 1.9971 | 1.9965 | 1.9965 | whole, extracted core | ranges |
-| wakeup | 30 us | 19.88 us | 19.88 us | 19.88 us | whole, extracted core | wakeup |
-| active_current | 500 uA | 388.7 uA | | | whole, extracted core | current |
-| sleep_current | 500 nA | | | 33.4 nA | whole, extracted core | current |
-| offset | 15 mV, mean and 3 sigma | 8.3 mV (30 samples) | | | whole, extracted core | offset |
-| parasitic_shift | 10 mV | 0.48 mV | 0.68 mV | 0.34 mV | whole, extracted core | parasitic |
-| noise (stretch) | 300 uV | 363.0 uV | 316.7 uV | 437.9 uV | whole, extracted core, frozen phases | noise |
-| phase_margin | 60 deg | 97.3 deg | 102.1 deg | 89.1 deg | bias, ota, intsw, cbarray schematics | loop |
-| bias_startup | 5 us | 0.98 us | 1.59 us | 1.15 us | bias and both OTAs, schematic | startup |
+| full_scale_typ | 0.98 to 1.02 V | 1.0032 V | | | whole, extracted core | transfer |
+| full_scale | 0.85 to 1.15 V | 1.0032 V | 1.1028 V | 0.9049 V | whole, extracted core | transfer |
+| nonlinearity | 0.3 %FS | 0.0034 | 0.0406 | 0.0006 | whole, extracted core | transfer |
+| sensitivity_ratio | 1.98 to 2.02 | 1.9977 | 1.9986 | 1.9969 | whole, extracted core | ranges |
+| wakeup | 30 us | 19.38 us | 19.38 us | 19.38 us | whole, extracted core | wakeup |
+| active_current | 500 uA | 391.3 uA | | | whole, extracted core | current |
+| sleep_current | 500 nA | | | 40.5 nA | whole, extracted core | current |
+| offset | 15 mV, mean and 3 sigma | 5.6 mV (mean 0.96 mV, 3 sigma 4.66 mV, 30 samples) | | | whole, extracted core | offset |
+| parasitic_shift | 10 mV | 0.054 mV | 0.037 mV | 0.073 mV | whole, extracted core | parasitic |
+| noise (stretch) | 300 uV | 383.8 uV | 334.0 uV | 461.7 uV | whole, extracted core, frozen phases | noise |
+| phase_margin | 60 deg | 98.1 deg | 101.0 deg | 94.0 deg | bias, ota, intsw, cbarray schematics | loop |
+| bias_startup | 5 us | 0.71 us | 1.74 us | 0.49 us | bias and both OTAs, schematic | startup |
 | sequencer_bench | 0 failures | 0 | | | rtl/sequencer.sv in Icarus | sequencer |
-| model_agreement | 0.5% | 0.069% | 0.061% | 0.144% | model against whole, extracted core | model |
+| model_agreement | 0.5% | 0.017% | 0.048% | 0.021% | model against whole, extracted core | model |
 | flow_violations | 0 | 0 | | | sequencer, stock flow | flow |
-| flow_setup_slack | at least 0 ns | 148.807 ns (slow library), 149.383 ns (fast) | | | sequencer, stock flow | flow |
-| flow_hold_slack | at least 0 ns | 0.396 ns (slow library), 0.136 ns (fast) | | | sequencer, stock flow | flow |
+| flow_setup_slack | at least 0 ns | 148.620 ns (least of the slow and fast libraries) | | | sequencer, stock flow | flow |
+| flow_hold_slack | at least 0 ns | 0.147 ns (least of the slow and fast libraries) | | | sequencer, stock flow | flow |
 
-The noise row is a stretch row and misses at every corner. OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md, the best that keeps every other figure at 317.3 uV at fast on the schematic. The one attempt that meets 300 uV at fast raises the nonlinearity at slow tenfold, to 0.141 %FS, so none is landed. It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
+These project rows of signoff/dogbone.toml guard the sequence and the model's parasitic term.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| vd_after_valid | 0.2 mV | 0.001 mV | 0.001 mV | 0.029 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
+| ota1_high | at most 2.6 V | 2.072 V | 2.076 V | 2.074 V | transfer, OTA 1's output from each electrode switch opening to the next M3 opening |
+| ota1_low | at least 0.8 V | 1.327 V | 1.261 V | 1.393 V | transfer, as above |
+| model_electrode_shift | 0.2 mV | 0.047 mV | 0.004 mV | 0.081 mV | model, model against transistors for the full-scale shift from 0 to 16 pF on each electrode |
+
+The noise row is a stretch row and misses at every corner. OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md. The beta-multiplier bias raised the estimate by about 5%, mostly through R_S's thermal noise (doc/failures/bias-spread.rst). It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
 ### The drawn core alone
 
@@ -46,66 +77,89 @@ signoff/integrator.toml judges the core by itself: zero DRC errors in the kit's 
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| core_nonlinearity | 0.3 %FS | 0.0023 | 0.0034 | 0.0026 |
+| core_nonlinearity | 0.3 %FS | 0.0023 | 0.0101 | 0.0007 |
 
-The core is 292.9 um by 107.0 um. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The first cut's extraction (`signoff extract`, before the OTA's driver was widened) gave 649 fF of wiring, 40 fF of it on the summing node.
+The core is 292.9 um by 107.0 um. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The OTA's output driver has 28 fingers of 14 um for the beta multiplier's fast current, and it grew to the left inside the same outline (doc/failures/ota-driver-fast-current.rst). The extraction gives 694 fF of wiring. In the assembled core rst couples 0.364 fF to e1 and 0.220 fF to e2, which is about 0.18 mV of offset at V_D (doc/failures/layout-first-cut.rst).
 
 ![integrator core layout](doc/integrator_layout.png)
 
 ### Crossings
 
-signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. It simulates the same netlists as signoff/dogbone.toml, and its figures come from the same CI run.
+signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. It simulates the same netlists as signoff/dogbone.toml, and its figures come from the same `make signoff` run.
 
-| Row | Limit | ss, res and cap bcs, -40 C, 3.6 V | ff, res and cap wcs, 125 C, 3.0 V | ff, bcs, 125 C, 3.0 V | sf, -40 C, vddl 1.14 V, 3.6 V |
+| Row | Limit | ss, res and cap bcs, -40 C, 3.6 V | ff, res and cap wcs, 125 C, 3.0 V | ff, bcs, 125 C, 3.0 V |
+|---|---|---|---|---|
+| nonlinearity | 0.3 %FS | 0.0005 | 0.0206 | 0.0063 |
+| phase_margin | 60 deg | 96.3 deg | 99.7 deg | |
+| bias_startup | 5 us | 1.03 us | 0.51 us | |
+| reference_current | 3.5 to 6.5 uA | 5.27 uA | 5.32 uA | |
+| integrate_crossover | at least 0.52 MHz | 5.79 MHz | 3.92 MHz | |
+| ota_gain | at least 80 dB | | | 81.1 dB |
+
+The integrate crossover is OTA 1's loop-gain crossover integrating at x = 0.9 with 16 pF on ecom. Its minimum lets a single pole settle the largest V_S step, k(1 + x) = 0.703 V, to 0.03% FS at V_D in the 2.5 us window. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
+
+The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V, where the shifters' rising and falling edges differ most. The gates bench runs the whole circuit beside a reference copy whose changeover halves have their own shifters and break 18 ns before they make. Gate order is the least margin, at vdda/2, of the C_F reset opening before the C_V input, the C_V input before vs moves, M3 closing with the electrode switch within its own shifter's skew, C_B returning to vss inside M3's closed time, and no gate moving in the T/2 after valid falls.
+
+| Row | Limit | sf, 3.6 V | sf, 3.0 V | fs, 3.6 V | fs, 3.0 V |
 |---|---|---|---|---|---|
-| nonlinearity | 0.3 %FS | 0.0019 | 0.088 | 0.026 | |
-| phase_margin | 60 deg | 96.5 deg | 95.6 deg | | |
-| bias_startup | 5 us | 1.02 us | 1.24 us | | |
-| reference_current | 3.5 to 6.5 uA | 6.32 uA | 3.74 uA | | |
-| level_shifter | 0 failures | | | | 0 |
+| level_shifter | 0 failures | 0 | | | |
+| gate_order | at least 0 ns | 0.22 ns | 0.15 ns | 0.27 ns | 0.22 ns |
+| overlap_vd | 0.2 mV | 0.064 mV | 0.023 mV | 0.065 mV | 0.029 mV |
 
-The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-22, each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. The first sweep found the OTA's gain at ff, 125 C, 3.0 V at 75.6 dB at 2.6 V out, under the 80 dB for which it is sized from 0.8 to 2.6 V, so its output driver was doubled (doc/failures/layout-first-cut.rst). Since then the sweep passes: start-up 0.98 to 1.26 us, ibn1 4.44 to 5.04 uA, phase margin at least 87.7 deg, OTA gain at least 82.3 dB, no level-shifter failure, and the core's nonlinearity under 0.011 %FS. The ff, 125 C, 3.0 V case is also a nonlinearity row of signoff/crossings.toml.
+Gate order is set everywhere by the M3 check, where rst's rising edge comes 0.15 to 0.27 ns inside its shifter's skew after the electrode switch's falling edge, because both lines leave the sequencer on one clock edge. The other orders have about 245 ns of margin. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
+
+The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-23, with the beta multiplier and the sequence as they are now: each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. Start-up took 0.44 to 1.02 us, phase margin was at least 93.7 deg, OTA 1's integrate crossover at least 4.40 MHz, OTA gain at least 81.1 dB, with no level-shifter failure and the core's nonlinearity under 0.0033 %FS. The sweep ended SIGNOFF FAIL on one row: ibn1 is 7.08 uA at ff, 125 C, 3.0 V against the 3.5 to 6.5 uA band that the sweep kept from the Vgs/R core. The beta multiplier's current goes as 1/(mu R_S^2) and is meant to rise there, while the rows on what the current sets hold, so that row stands in signoff/pending with its figure.
 
 ### Mismatch
 
-`make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-22, after the OTA driver change, at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N. It ended SIGNOFF PASS.
+`make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-23, with the beta multiplier and the sequence as they are now, at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N. It ended SIGNOFF PASS.
 
 | Row | Corner | Limit | Worst sample | Seed | Spread over 30 |
 |---|---|---|---|---|---|
-| bias_startup | slow | 5 us | 1.66 us | 24 | 1.52 to 1.66 us |
+| bias_startup | slow | 5 us | 2.03 us | 6 | 1.51 to 2.03 us |
 | level_shifter | sf, -40 C, vddl 1.14 V, vdda 3.6 V | 0 failures | 0 failures, pull-down margin 2.71 | 21 | margin 2.71 and up |
-| sensitivity_ratio | slow | 1.98 to 2.02 | 1.9950 | 25 | 1.9950 to 1.9975 |
+| sensitivity_ratio | slow | 1.98 to 2.02 | 1.9975 | 1 | 1.9975 to 1.9999 |
 
 ### Other runs
 
-- With 16 pF on each electrode at slow, the transfer gives 0.040 %FS of nonlinearity and 1.1006 V of full scale, against 0.038 %FS and 1.1046 V with 8 pF (`signoff sim signoff/dogbone.toml transfer --corner slow --at cpe=16e-12`, extracted core). The design holds at least 16 pF on each electrode.
-- V_D moves 0.004 mV in the last microsecond of hold at tt and 0.15 mV at fast (transfer, vd_hold_drift_mv, CI run). After the last conversion it moves 0.26 mV at tt and 0.21 mV at fast in the 20 ns after valid falls (current bench, vd_last_hold_change_mv), because power-down now follows valid's fall by T/2.
-- With vddl late, the bias and both OTAs draw 0.15 nA from vdda at tt and 12 nA at fast while vddl is absent (startup, idd_vddl_absent_ua, CI run).
-- OTA gain against output at slow, 3.0 V: at least 87.3 dB from 0.8 to 2.6 V out (`signoff sim signoff/dogbone.toml ota_gain --corner slow`, schematic).
-- The sequencer testbench gives one conversion for a 2T pulse on en and one for en dropped at valid, and fails when pd rises less than T/2 after valid falls.
-- No run log of the CI run's dogbone and crossings benches holds a transient operating point: every whole-circuit deck solves its operating point in the power-down state by gmin stepping.
+Transfer with 16 pF on each electrode, before the sequence and bias change (d84071c) and after it, each on the whole circuit with the extracted core. The after figures come from `signoff sim signoff/dogbone.toml transfer --corner slow --at cpe=16e-12` and `signoff sim signoff/crossings.toml transfer --corner ff_rwcs_hot --at cpe=16e-12`.
+
+| Case | Full scale, 8 pF | Full scale, 16 pF | Nonlinearity, 16 pF |
+|---|---|---|---|
+| slow, before | 1.1046 V | 1.1006 V | 0.040 %FS |
+| slow, after | 1.1028 V | 1.1021 V | 0.101 %FS |
+| ff, res and cap wcs, 125 C, 3.0 V, before | | 1.0954 V | 0.085 %FS |
+| ff, res and cap wcs, 125 C, 3.0 V, after | | 1.1033 V | 0.053 %FS |
+
+Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 mV from 8 to 16 pF, and it moves by -0.7 mV now. The nonlinearity with 16 pF at slow rose from 0.040 to 0.101 %FS. V_S1 now has 5T to settle where it had 5.5T, and this is the settling case that the budget names (V_S1 at x = 0, least feedback factor), although no run has separated the two effects. The design holds at least 16 pF on each electrode.
+
+- V_D moves 0.003 mV in the last microsecond before it is read at tt, 0.13 mV at slow and 0.15 mV at fast (transfer, vd_hold_drift_mv). At slow the largest residual from the line, 0.04 %FS, is the read at 90% of d0, the conversion with the largest V_D step (datasheet, transfer plot).
+- With vddl late, the bias and both OTAs draw 0.15 nA from vdda at tt and 14 nA at fast while vddl is absent (startup, idd_vddl_absent_ua).
+- No run log of the dogbone and crossings benches of the `make signoff` run holds a transient operating point. The whole-circuit decks start both summing nodes at 0 V, because at fast the solve fell back to a transient one once the OTA driver was widened (benches/include/frontend.inc).
 
 ### The model
 
-dogbone_cv/model.py is the converter's equations with the error terms that the blocks bring: OTA 1's and OTA 2's input error against output voltage (finite gain and its variation), the charge of each C_B unit and the charge that M3 leaves as it opens, the C_F reset's output step, C_V, C_F and C_T, the sensor parasitics through finite gain, settling in the integrate and difference windows, OTA 2's offset draws, and the noise that each switch traps. The model bench (`python3 -m dogbone_cv.fit`, benches/model/) fits these at each corner from block decks on sign-off's netlist: a DC servo sweep and AC of both OTAs on the bias block, the C_B units and M3 stepped into an ideal charge meter, one 0.5 pF unit, the C_F reset step, thirty OTA 2 instances under the kit's mismatch models, and the noise bench's frozen phases. In the same run it converts at 0 and 90% of d0 on the whole circuit with the extracted core, and prints the model's full-scale error against it.
+dogbone_cv/model.py is the converter's equations with the error terms that the blocks bring: OTA 1's and OTA 2's input error against output voltage, the charge of each C_B unit and the part of M3's charge left on the summing island, the reset residue at each M3 opening, the C_F reset's output step, C_V, C_F and C_T, the sensor parasitics through finite gain, OTA 1's settling fitted to its integrate step and OTA 2's in the difference window, OTA 2's offset draws, and the noise that each switch traps. The model bench (`python3 -m dogbone_cv.fit`, benches/model/) fits these at each corner from block decks on sign-off's netlist. The integrator with the macro's level shifters runs on the conversion schedule at 0, 8 and 16 pF on each electrode (benches/model/reset.sp), and the model reads its fits linearly between them. In the same run it converts at 0 and 90% of d0 on the whole circuit with the extracted core at 0, 8 and 16 pF on each electrode.
 
-| Corner | Model full scale | Transistors | model_agreement (limit 0.5%) |
-|---|---|---|---|
-| tt | 1.0046 V | 1.0039 V | 0.069% |
-| slow | 1.1039 V | 1.1046 V | 0.061% |
-| fast | 0.9057 V | 0.9044 V | 0.144% |
+| Corner | model_agreement (limit 0.5%) | Electrode shift, model | Electrode shift, transistors | model_electrode_shift (limit 0.2 mV) |
+|---|---|---|---|---|
+| tt | 0.017% | -0.416 mV | -0.463 mV | 0.047 mV |
+| slow | 0.048% | -0.835 mV | -0.839 mV | 0.004 mV |
+| fast | 0.021% | -0.330 mV | -0.411 mV | 0.081 mV |
 
-`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model bench at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. It took 107 s for CORNER=slow TEMP=-40 VDD=3.0, of which the sweep is under a second. On the tt fits it printed for the narrow range: full scale 1.00283 V, nonlinearity 0.0001 %FS, parasitic shift 0.0000 mV for ecom and 0.18 mV for each electrode, offset 1.24 mV mean and 5.82 mV 3 sigma, noise 363.0 uV. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives 0.3 to 0.7 mV. Two runs of the model's conversion deck at tt, x = 0.5, with the schematic core and 8 or 24 pF on ecom, show where that comes from. V_S1 is the same within 0.04 mV. V_S2, the larger step, slews for about 1 us and then settles with a time constant of about 0.27 us, far slower than the single pole at the OTA's unity-gain frequency that the model assumes, and with 24 pF it ends 0.43 mV higher. The model has neither the slewing nor this tail. Its offset leaves out the mismatch of the two integrator paths.
+The electrode shift is the full scale's change as both electrodes go from 0 to 16 pF with ecom at 8 pF. Slewing is not modelled, because OTA 1's integrate step settles with one time constant from 0.2 us on at every corner. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the row's figures above, and the datasheet says so beside each model column. Its offset leaves out the mismatch of the two integrator paths, and the reset fits run in the wide range only.
+
+`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model bench at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone with nothing built (after the venv step), `make model RANGE=narrow CORNER=tt` took 218 s of wall time beside other runs, and for the narrow range it printed: full scale 1.00216 V, nonlinearity 0.0010 %FS, parasitic shift 0.0000 mV for ecom and 0.30 mV for each electrode, offset 1.40 mV mean and 5.82 mV 3 sigma, noise 383.8 uV.
 
 ### Sequencer through the stock flow
 
-`make flow` (flow/run.sh) runs the stock OpenROAD-flow-scripts flow for ihp-sg13g2 on rtl/sequencer.sv at 2 MHz, through to a routed and filled design under build/flow. OpenSTA then reads the routed design with the flow's extracted parasitics, once with the slow and once with the fast library, each with a 5% derate, and every port has 20% of the period as its input or output delay. The design has 33 flip-flops and 176 cells in a 7105 um2 core. The flow bench prints the router's violation count and both slacks.
+`make flow` (flow/run.sh) runs the stock OpenROAD-flow-scripts flow for ihp-sg13g2 on rtl/sequencer.sv at 2 MHz, through to a routed and filled design under build/flow. OpenSTA then reads the routed design with the flow's extracted parasitics, once with the slow and once with the fast library, each with a 5% derate, and every port has 20% of the period as its input or output delay. Each phase line is the exclusive-or of a rising-edge and a falling-edge register, so a line can move on either edge and never glitches. The flow bench prints the router's violation count and both slacks.
 
 | Row | Limit | slow library | fast library |
 |---|---|---|---|
 | flow_violations | 0 | 0 | |
-| flow_setup_slack | at least 0 ns | 148.807 ns | 149.383 ns |
-| flow_hold_slack | at least 0 ns | 0.396 ns | 0.136 ns |
+| flow_setup_slack | at least 0 ns | 148.620 ns | 149.306 ns |
+| flow_hold_slack | at least 0 ns | 0.419 ns | 0.147 ns |
 
 ### Planted faults
 
@@ -113,17 +167,17 @@ Each is a patch that the sign-off faults check applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor drawn at a tenth of its length | phase_margin (54.0 deg at fast) |
+| tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor drawn at a tenth of its length | phase_margin |
 | tests/faults/open_sum_stub.patch | the switch network's sum stub stops 0.85 um short of the summing-node run | LVS of signoff/integrator.toml |
-| tests/faults/pd_without_hold.patch | power-down taken without its falling-edge hold | sequencer_bench (3 failures) |
-| tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line, so both units switch in the wide range | model_agreement (46.9% at tt, `signoff sim` of the model bench on a patched copy) |
+| tests/faults/pd_without_hold.patch | power-down takes all its lines on the first edge after the last hold, so C_B returns to vss on the edge that closes M3 | sequencer_bench (12 failures) |
+| tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line, so both units switch in the wide range | model_agreement |
 
 ## Blocks
 
 | Block | Ports | Notes |
 |---|---|---|
-| bias | vdda vss pd ibn1 ibn2 | Vgs/R reference with start-up latch, 5 uA and 3 uA. The plan's beta multiplier spreads by -24% and +45% over the corners. The Vgs/R core spreads +26% and -25% at the passives-against-transistors crossings, which are kept as rows. |
-| ota | vdda vss inp inn out ibias pd | two-stage Miller, NMOS input, 10 pF Cc in two halves, rppd nulling resistor; drawn inside the core |
+| bias | vdda vss pd ibn1 ibn2 | beta multiplier with a 1:4 NMOS pair, rppd R_S of about 31 kOhm and a start-up latch, 5 uA and 3 uA at tt; gm = 2(1 - 1/sqrt(K))/(n R_S) with n about 1.1, so the OTAs' unity-gain frequency follows 1/(R_S Cc) |
+| ota | vdda vss inp inn out ibias pd | two-stage Miller, NMOS input, 10 pF Cc in two halves, rppd nulling resistor, 28-finger output driver; drawn inside the core |
 | lshift, lshift_pd | vdda vddl vss in out outb | cross-coupled, lv input inverter; lshift_pd's outb rises while vddl is absent |
 | intsw | vdda vss e1 e2 sum vs rst rstb sel1 sel1b sel2 sel2b | transmission-gate switches and reset M3; drawn inside the core |
 | cbarray | vdda vss sum vg cba cbab cbb cbbb | two C_Bu units of 0.741 pF, each two halves, bottom-plate switched; drawn inside the core |
@@ -132,7 +186,7 @@ Each is a patch that the sign-off faults check applies to a copy of the project.
 | dogbone | vdda vddl vss e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l | analog top |
 | sequencer | clk rst_n en range_sel pd rst sel1 sel2 cba cbb rstf smp trim valid busy | rtl/sequencer.sv |
 
-The plan's analog top took pd_l from the sequencer. It takes on_l, driven by the sequencer's busy, which is exactly the inverse of pd. A logic side at 0 V (held in reset, or in an operating-point solve before the first event) then means power down, and the operating point converges there.
+The analog top takes on_l, driven by the sequencer's busy, which is exactly the inverse of pd. A logic side at 0 V (held in reset, or in an operating-point solve before the first event) then means power down.
 
 ## Set-up
 
@@ -140,45 +194,44 @@ Tools needed on the machine: ngspice 45 with its ivlng module, Icarus Verilog, t
 
 ```
 python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-export PATH=$PWD/build/venv/bin:$PATH           # the benches' scripts run as python3
-make sim CORNER=tt TEMP=27 VDD=3.3 RANGE=wide   # one wake-up and eleven conversions, nonlinearity and wake-up time
-make model RANGE=narrow CORNER=tt               # block fits, model against a transistor conversion, the model's sweeps
-make flow                                       # the sequencer through the stock OpenROAD flow
-make datasheet                                  # doc/datasheet.md and its plots from the last sign-off runs and the model
-.ci/run                                         # pytest tests, then signoff run on each configuration
+export PATH=$PWD/build/venv/bin:$PATH                # the benches' scripts run as python3
+make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide     # one wake-up and eleven conversions, nonlinearity and wake-up time
+make model RANGE=narrow CORNER=tt                    # block fits, model against transistor conversions, the model's sweeps
+make flow                                            # the sequencer through the stock OpenROAD flow
+make datasheet                                       # doc/datasheet.md and its plots from the last sign-off runs and the model
+.ci/run                                              # pytest tests, then signoff run on each configuration
 ```
 
-`make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it (10 s). `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core; on 2026-12-22 it printed 0.0115 %FS of nonlinearity and 19.88 us of wake-up in 438 s of wall time.
+`make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it. `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-Both range cases were run once on 2026-12-22 with the extracted core, each beside other runs on the 8 cores:
+Each other target of this page was typed once on its own fresh clone with nothing built, after the venv step, beside other runs on the 8 cores. `make layout` took 13 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 420 s and printed 0.0034 %FS of nonlinearity and 19.38 us of wake-up. `make flow` took 154 s and printed the slacks in the flow table. `make datasheet` took 237 s after `make signoff`, most of it the model bench at three corners, and wrote the committed doc/datasheet.md and its plots.
+
+Both range cases of the main command were typed on fresh clones of the commit before this README, with nothing built, after the venv step above (21 s), and ran side by side with `make signoff` on the 8 cores:
 
 | Command | nonlinearity | wake-up | full scale | Wall time |
 |---|---|---|---|---|
-| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | 0.038 %FS | 19.88 us | 1.1046 V | 367 s |
-| `make sim CORNER=fast TEMP=125 VDD=3.6 RANGE=narrow` | 0.0074 %FS | 19.88 us | 0.9034 V | 419 s |
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | 0.040 %FS | 19.38 us | 1.1028 V | 585 s |
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=narrow` | 0.029 %FS | 19.38 us | 1.1015 V | 580 s |
 
 ## Run times
 
-Each bench's time is the longest single run (one thread each ngspice run) in the folders of the `make signoff` run above, taken from the files' times, and its total over its corners and samples. The runs share 8 cores, and the whole `make signoff` took 19.6 min of wall time.
+Each bench's time is the longest single run (one thread each ngspice run) in the folders of the `make signoff` run above, from its command file to its last output, and its total over its corners and samples. That run shared the 8 cores with `make mismatch` and other runs, at a load of 15 to 18, so these times are two to three times those of a quiet machine. The whole `make signoff` took 50.6 min of wall time and 199 min of CPU.
 
 | Configuration | Bench | Longest run | Total |
 |---|---|---|---|
-| dogbone | transfer | 350 s (tt) | 17.3 min |
-| dogbone | ranges | 212 s | 10.3 min |
-| dogbone | wakeup | 149 s | 7.1 min |
-| dogbone | current | 129 s | 4.1 min |
-| dogbone | parasitic | 121 s | 5.9 min |
-| dogbone | model | 118 s (slow) | 5.8 min |
-| dogbone | offset | 57 s a sample | 24.4 min (30 samples) |
-| dogbone | flow | 56 s (two OpenROAD threads) | 0.9 min |
-| dogbone | startup | 23 s | 1.0 min |
-| dogbone | loop | 12 s | 0.5 min |
-| dogbone | noise | 11 s | 0.5 min |
-| crossings | transfer | 355 s | 16.7 min |
-| crossings | lshift, startup, loop | 49 s | 1.7 min |
+| dogbone | transfer | 1033 s (slow) | 50.8 min |
+| dogbone | ranges | 558 s (slow) | 27.6 min |
+| dogbone | wakeup | 414 s (fast) | 19.1 min |
+| dogbone | current | 387 s (tt) | 16.9 min |
+| dogbone | parasitic | 305 s (slow) | 15.1 min |
+| dogbone | model | 349 s (slow), up to three ngspice runs at once | 17.2 min |
+| dogbone | offset | 171 s a sample | 66.5 min (30 samples) |
+| dogbone | flow | 208 s (two OpenROAD threads) | 3.5 min |
+| dogbone | startup | 42 s | 2.0 min |
+| dogbone | loop, noise | 20 s | 1.8 min |
+| crossings | transfer | 948 s | 45.3 min |
+| crossings | gates | 972 s, two front ends | 63.5 min |
+| crossings | lshift, startup, loop, ota_gain | 93 s | 3.3 min |
 | integrator | core | 13 s | 0.6 min |
 
-The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 199 s. `make model` takes about 2 min (107 s for CORNER=slow TEMP=-40 VDD=3.0), `make models` about 2 min for the three corners side by side, and `make datasheet` about 2 min after `make signoff` (the models, and 2 s for the generator). Without the sign-off runs in build/signoff, `make datasheet` first runs `make signoff`, about 20 min.
-
-The last `.ci/run` on a clean clone (2026-12-23, at the commit that makes CI print signoff/pending) took 1193 s of wall time, and its figures equal those above. It ends SIGNOFF PASS for crossings, dogbone and integrator, and prints the noise row of signoff/pending first. In that clone, with build/venv on PATH, `make model RANGE=narrow` then took 99 s and `make datasheet` 105 s, and the datasheet and plots that it wrote were byte for byte the committed ones.
-
+The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies. The model bench now converts three times on the whole circuit at each corner, and the gates bench simulates two front ends, so the CI costs more CPU than before (CI_TIME_PLACEHOLDER).
