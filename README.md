@@ -134,6 +134,7 @@ Transfer with 16 pF on each electrode, before the sequence and bias change (d840
 Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 mV from 8 to 16 pF, and it moves by -0.7 mV now. The nonlinearity with 16 pF at slow rose from 0.040 to 0.101 %FS. V_S1 now has 5T to settle where it had 5.5T, and this is the settling case that the budget names (V_S1 at x = 0, least feedback factor), although no run has separated the two effects. The design holds at least 16 pF on each electrode.
 
 - V_D moves 0.003 mV in the last microsecond before it is read at tt, 0.13 mV at slow and 0.15 mV at fast (transfer, vd_hold_drift_mv). At slow the largest residual from the line, 0.04 %FS, is the read at 90% of d0, the conversion with the largest V_D step (datasheet, transfer plot).
+- The bias starts in 0.49 to 1.74 us from power-down release, in 0.48 to 0.73 us once a late vddl arrives, and in 0.34 to 1.63 us from a supply ramp with pd low, over tt, slow and fast (startup, start_pd_us, start_vddl_us and start_supply_us). In power down at fast, 125 C it draws 1.1 nA alone and 8.1 nA with both OTAs (bias_pd_na, idd_pd_na).
 - With vddl late, the bias and both OTAs draw 0.15 nA from vdda at tt and 14 nA at fast while vddl is absent (startup, idd_vddl_absent_ua).
 - No run log of the dogbone and crossings benches of the `make signoff` run holds a transient operating point. The whole-circuit decks start both summing nodes at 0 V, because at fast the solve fell back to a transient one once the OTA driver was widened (benches/include/frontend.inc).
 
@@ -215,23 +216,25 @@ Both range cases of the main command were typed on fresh clones of the commit be
 
 ## Run times
 
-Each bench's time is the longest single run (one thread each ngspice run) in the folders of the `make signoff` run above, from its command file to its last output, and its total over its corners and samples. That run shared the 8 cores with `make mismatch` and other runs, at a load of 15 to 18, so these times are two to three times those of a quiet machine. The whole `make signoff` took 50.6 min of wall time and 199 min of CPU.
+Each bench's time is the longest single run (one thread each ngspice run) in the folders of the last clean-clone `.ci/run` (2026-12-23, at 02ad4cf), from its command file to its last output, and its total over its corners and samples. The runs share the 8 cores.
 
 | Configuration | Bench | Longest run | Total |
 |---|---|---|---|
-| dogbone | transfer | 1033 s (slow) | 50.8 min |
-| dogbone | ranges | 558 s (slow) | 27.6 min |
-| dogbone | wakeup | 414 s (fast) | 19.1 min |
-| dogbone | current | 387 s (tt) | 16.9 min |
-| dogbone | parasitic | 305 s (slow) | 15.1 min |
-| dogbone | model | 349 s (slow), up to three ngspice runs at once | 17.2 min |
-| dogbone | offset | 171 s a sample | 66.5 min (30 samples) |
-| dogbone | flow | 208 s (two OpenROAD threads) | 3.5 min |
-| dogbone | startup | 42 s | 2.0 min |
-| dogbone | loop, noise | 20 s | 1.8 min |
-| crossings | transfer | 948 s | 45.3 min |
-| crossings | gates | 972 s, two front ends | 63.5 min |
-| crossings | lshift, startup, loop, ota_gain | 93 s | 3.3 min |
-| integrator | core | 13 s | 0.6 min |
+| dogbone | transfer | 356 s (slow) | 17.6 min |
+| dogbone | ranges | 200 s | 9.9 min |
+| dogbone | wakeup | 141 s | 7.0 min |
+| dogbone | current | 186 s | 7.3 min |
+| dogbone | parasitic | 185 s | 9.1 min |
+| dogbone | model | 243 s (slow), up to three ngspice runs at once | 11.8 min |
+| dogbone | offset | 54 s a sample | 23.4 min (30 samples) |
+| dogbone | flow | 145 s (two OpenROAD threads) | 2.4 min |
+| dogbone | startup | 31 s | 1.5 min |
+| dogbone | loop, noise | 14 s | 1.0 min |
+| crossings | transfer | 381 s | 18.1 min |
+| crossings | gates | 365 s, two front ends | 23.7 min |
+| crossings | lshift, startup, loop, ota_gain | 38 s | 1.3 min |
+| integrator | core | 12 s | 0.6 min |
 
-The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies. The model bench now converts three times on the whole circuit at each corner, and the gates bench simulates two front ends, so the CI costs more CPU than before (CI_TIME_PLACEHOLDER).
+The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 277 s. The model bench now converts three times on the whole circuit at each corner, and the gates bench simulates two front ends, so the CI costs more than before. The `make signoff` run that the figures above come from took 50.6 min of wall time, because it shared the cores with `make mismatch`.
+
+That clean-clone `.ci/run`, with an empty HOME and CI=true, took 1442 s of wall time and 160 min of CPU (user and sys), so a machine with 2 cores needs about 80 min of the 120 that CI has. It ended SIGNOFF PASS for crossings, dogbone and integrator, with the faults check passing 3 of 3 and 1 of 1, and every figure in its values.csv equals the one above. It prints signoff/pending first.
