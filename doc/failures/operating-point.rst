@@ -14,3 +14,12 @@ Fix:
 - The whole-circuit decks set rshunt to 1 TOhm. 100 TOhm was not enough under mismatch. A held node at 2 V moves by about 1 uV in a hold.
 
 The offset, current and transfer decks now solve the operating point by gmin stepping, with no fallback note.
+
+Fallback again at fast
+----------------------
+
+After the OTA's output driver was widened to 28 fingers, every whole-circuit deck at fast (ff, 125 C, 3.6 V) fell back to a transient operating point again, and signoff noted it on transfer, ranges, wakeup, current and parasitic. The transient solution had the summing node at -0.12 V and OTA 2's summing node at 0.30 V. A deck with the earlier extracted core converged, and one with the earlier bias or the earlier sequencer did not, so the new extraction tipped it.
+
+Cause: every logic line is 0 V before the first event, so M3 and the C_F reset are open in the operating point and both summing nodes float on junction leakage and rshunt alone.
+
+Fix: benches/include/frontend.inc sets .nodeset at 0 V on both summing nodes, where the power-down clamps hold them once the sequencer is reset. The fast operating point then converges directly, and no run log of the `make signoff` run or of the clean-clone CI run holds a transient operating point. The figures at slow did not move (full scale 1.10277 V before and after).

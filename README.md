@@ -205,7 +205,7 @@ make datasheet                                       # doc/datasheet.md and its 
 
 `make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it. `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-Each other target of this page was typed once on its own fresh clone with nothing built, after the venv step, beside other runs on the 8 cores. `make layout` took 13 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 420 s and printed 0.0034 %FS of nonlinearity and 19.38 us of wake-up. `make flow` took 154 s and printed the slacks in the flow table. `make datasheet` took 237 s after `make signoff`, most of it the model bench at three corners, and wrote the committed doc/datasheet.md and its plots.
+Each other target of this page was typed once on its own fresh clone with nothing built, after the venv step, beside other runs on the 8 cores. `make layout` took 13 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 420 s and printed 0.0034 %FS of nonlinearity and 19.38 us of wake-up. `make flow` took 154 s and printed the slacks in the flow table. In the working tree after `make signoff`, `make datasheet` took 237 s, most of it the model bench at three corners, and wrote the committed doc/datasheet.md and its plots. Typed on a fresh clone with nothing built (after the venv step), `make datasheet` first ran `make signoff`, which ended SIGNOFF PASS for all three configurations, and took 1571 s of wall time in all. The datasheet and plots it wrote were byte for byte the committed ones.
 
 Both range cases of the main command were typed on fresh clones of the commit before this README, with nothing built, after the venv step above (21 s), and ran side by side with `make signoff` on the 8 cores:
 
