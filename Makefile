@@ -16,7 +16,7 @@ space := $(empty) $(empty)
 narrow_wide = $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE is wide or narrow)))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at narrow=$(narrow_wide)
 
-.PHONY: all rtl seqbench flow sim model models datasheet layout extract crossings_sweep mismatch test pytest signoff clean
+.PHONY: all rtl seqbench flow sim model models datasheet layout extract crossings_sweep mismatch duty test pytest signoff clean
 
 all: rtl
 
@@ -103,7 +103,7 @@ extract: rtl build/layout/integrator.gds
 
 # RECORDED RUNS
 # outside CI, run once and recorded in the README
-crossings_sweep mismatch: rtl build/layout/integrator.gds
+crossings_sweep mismatch duty: rtl build/layout/integrator.gds
 	signoff run signoff/runs/$@.toml | tee build/$@.log
 
 # TESTS AND SIGN-OFF

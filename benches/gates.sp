@@ -143,7 +143,7 @@ Xw_ibn2 ibn2 vss cparasitic c=60f
 Xw_ecom ecom vss cparasitic c=40f
 .ends dogbone_reference
 
-.save v(vdda) v(valid) v(vd) v(ref_vd)
+.save v(vdda) v(valid) v(vd) v(ref_vd) v(e1) v(e2) v(ecom) v(xdut.xint.sum)
 + v(xdut.pd) v(xdut.rst) v(xdut.rstb) v(xdut.rstf) v(xdut.rstfb) v(xdut.smp) v(xdut.smpb)
 + v(xdut.sel1) v(xdut.sel1b) v(xdut.sel2) v(xdut.sel2b) v(xdut.cba) v(xdut.cbab)
 + v(xdut.cbb) v(xdut.cbbb) v(xdut.trim) v(xdut.trimb)
@@ -152,7 +152,7 @@ Xw_ecom ecom vss cparasitic c=40f
 + v(xref.cba_vg) v(xref.cbab_vg) v(xref.cba_vss) v(xref.cbab_vss)
 + v(xref.trim_voc) v(xref.trimb_voc) v(xref.trim_vor) v(xref.trimb_vor)
 .control
-tran 10n 34.7u
+tran 10n 35.2u
 
 * LEVELS
 * Every gate edge is taken where it crosses vdda/2, where the two outputs of a shifter cross.
@@ -166,10 +166,9 @@ meas tran valid_fall1 when v(valid)=$&hl fall=1 td=9u
 meas tran valid_fall2 when v(valid)=$&hl fall=2 td=9u
 let t0 = valid_fall1 - 24*period
 
-* V_S1 SAMPLE AND VS MOVING
-* rstf opens at 7.5 T, smp at 8 T, then rst closes and sel1 opens at 8.5 T. rst may rise after sel1
-* falls by no more than its own shifter's skew (rst rising less rstb falling), because both lines
-* leave the sequencer on one edge and a latch rises slower than it falls.
+* V_S1 SAMPLE, VS MOVING, MAKE BEFORE BREAK
+* rstf opens at 7.5 T, smp at 8 T, rst closes at 8.5 T and sel1 opens at 9 T. The M3 order is the
+* time from M3's later half turning on to the electrode switch's first half turning off.
 let sample_order_ns = 1e3
 let vs_order_ns = 1e3
 let m3_order_ns = 1e3
@@ -190,24 +189,26 @@ foreach at 7.25 32.25
   let vs_first = min(min(rst_up, rstb_down), min(sel_down, selb_up))
   let vs_order_ns = min(vs_order_ns, (vs_first - max(smp_down, smpb_up))*1e9)
   let skew = rst_up - rstb_down
-  let shifter_skew_ns = max(shifter_skew_ns, skew*1e9)
-  let m3_order_ns = min(m3_order_ns, (skew - (rst_up - sel_down))*1e9)
+  let shifter_skew_ns = max(shifter_skew_ns, abs(skew)*1e9)
+  let m3_order_ns = min(m3_order_ns, (min(sel_down, selb_up) - max(rst_up, rstb_down))*1e9)
 end
 
 * M3 AGAINST THE C2 ELECTRODE SWITCH
-* rst closes and sel2 opens at the start of the next conversion, 25 T
+* rst closes at the start of the next conversion, 25 T, and sel2 opens at 25.5 T
 foreach at 24.75 49.75
   let w = t0 + $at*period
   meas tran rst_up when v(xdut.rst)=$&h rise=1 td=$&w
   meas tran rstb_down when v(xdut.rstb)=$&h fall=1 td=$&w
   meas tran sel_down when v(xdut.sel2)=$&h fall=1 td=$&w
+  meas tran selb_up when v(xdut.sel2b)=$&h rise=1 td=$&w
   let skew = rst_up - rstb_down
-  let shifter_skew_ns = max(shifter_skew_ns, skew*1e9)
-  let m3_order_ns = min(m3_order_ns, (skew - (rst_up - sel_down))*1e9)
+  let shifter_skew_ns = max(shifter_skew_ns, abs(skew)*1e9)
+  let m3_order_ns = min(m3_order_ns, (min(sel_down, selb_up) - max(rst_up, rstb_down))*1e9)
 end
 
 * C_B TO VSS
 * only while M3 is closed: after it closes at 8.5 T and 25 T, and before it opens at 10.5 T and 27 T.
+* It returns on the edge that opens the finished electrode, 9 T and 25.5 T.
 * Unit B stays at vss in the wide range.
 let cb_order_ns = 1e3
 foreach at 8.25 24.75 33.25
@@ -243,6 +244,30 @@ end
 
 let gate_order_ns = min(min(min(sample_order_ns, vs_order_ns), min(m3_order_ns, cb_order_ns)), valid_quiet_ns)
 
+* FEEDBACK BY CONDUCTION
+* OTA 1 has feedback while the summing node reaches vs through a conducting half of M3, or of an
+* electrode switch's summing-node side and its sensor capacitor. A half conducts while its gate
+* overdrives the nearer of its two terminals by more than 1.3 V, above the hv NMOS threshold with
+* the body effect at 2 V on slow and cold. The figure is the total time with no conducting half
+* while the OTA is powered, from the first C1 reset on.
+let sum = v(xdut.xint.sum)
+let vs = v(ecom)
+let lo_m3 = (sum lt vs)*sum + (sum ge vs)*vs
+let hi_m3 = (sum lt vs)*vs + (sum ge vs)*sum
+let lo_e1 = (sum lt v(e1))*sum + (sum ge v(e1))*v(e1)
+let hi_e1 = (sum lt v(e1))*v(e1) + (sum ge v(e1))*sum
+let lo_e2 = (sum lt v(e2))*sum + (sum ge v(e2))*v(e2)
+let hi_e2 = (sum lt v(e2))*v(e2) + (sum ge v(e2))*sum
+let vt = 1.3
+let paths = (v(xdut.rst) - lo_m3 gt vt) + (hi_m3 - v(xdut.rstb) gt vt)
++ + (v(xdut.sel1) - lo_e1 gt vt) + (hi_e1 - v(xdut.sel1b) gt vt)
++ + (v(xdut.sel2) - lo_e2 gt vt) + (hi_e2 - v(xdut.sel2b) gt vt)
+let open = (paths lt 0.5)*(v(xdut.pd) lt h)
+let from = t0 - 0.25*period
+meas tran open_s integ open from=$&from to=35.1u
+let feedback_gap_ns = open_s*1e9
+meas tran fewest_paths min paths from=$&from to=35.1u
+
 * CHANGEOVER OVERLAP
 * At every crossing the later of a pair's two edges, less the earlier, is the time both halves conduct.
 * The reference's gap is the time from the opening half's last edge to the closing half's first.
@@ -252,7 +277,7 @@ let cba_overlap_ns = -1e3
 let trim_overlap_ns = -1e3
 let reference_gap_ns = 1e3
 
-foreach at 0.25 25.25
+foreach at 0.75 25.75
   let w = t0 + $at*period
   meas tran up when v(xdut.sel1)=$&h rise=1 td=$&w
   meas tran down when v(xdut.sel1b)=$&h fall=1 td=$&w
@@ -263,7 +288,7 @@ foreach at 0.25 25.25
   meas tran break_down when v(xref.sel1b_vs)=$&h fall=1 td=$&w
   let reference_gap_ns = min(reference_gap_ns, (min(make_up, make_down) - max(break_up, break_down))*1e9)
 end
-foreach at 8.25 33.25
+foreach at 8.75 33.75
   let w = t0 + $at*period
   meas tran down when v(xdut.sel1)=$&h fall=1 td=$&w
   meas tran up when v(xdut.sel1b)=$&h rise=1 td=$&w
@@ -275,7 +300,7 @@ foreach at 8.25 33.25
   let reference_gap_ns = min(reference_gap_ns, (min(make_up, make_down) - max(break_up, break_down))*1e9)
 end
 
-foreach at 8.75 33.75
+foreach at 9.25 34.25
   let w = t0 + $at*period
   meas tran up when v(xdut.sel2)=$&h rise=1 td=$&w
   meas tran down when v(xdut.sel2b)=$&h fall=1 td=$&w
@@ -286,7 +311,7 @@ foreach at 8.75 33.75
   meas tran break_down when v(xref.sel2b_vs)=$&h fall=1 td=$&w
   let reference_gap_ns = min(reference_gap_ns, (min(make_up, make_down) - max(break_up, break_down))*1e9)
 end
-foreach at 24.75 49.75
+foreach at 25.25 50.25
   let w = t0 + $at*period
   meas tran down when v(xdut.sel2)=$&h fall=1 td=$&w
   meas tran up when v(xdut.sel2b)=$&h rise=1 td=$&w
@@ -357,6 +382,7 @@ let overlap_vd_full_mv = abs(vd_full - ref_vd_full)*1e3
 let overlap_vd_mv = max(overlap_vd_zero_mv, overlap_vd_full_mv)
 
 print gate_order_ns sample_order_ns vs_order_ns m3_order_ns shifter_skew_ns cb_order_ns valid_quiet_ns
+print feedback_gap_ns fewest_paths
 print overlap_vd_mv overlap_vd_zero_mv overlap_vd_full_mv vd_zero vd_full
 print sel1_overlap_ns sel2_overlap_ns cba_overlap_ns trim_overlap_ns reference_gap_ns
 .endc

@@ -382,8 +382,8 @@ PINS = {
     "vdda": ("supply", "analog supply, 3.0 to 3.6 V"),
     "vddl": ("supply", "logic supply, 1.14 to 1.32 V"),
     "vss": ("supply", "ground of both supplies"),
-    "clk": ("input, vddl", "2 MHz clock"),
-    "rst_n": ("input, vddl", "asynchronous reset, active low, forces power down"),
+    "clk": ("input, vddl", "2 MHz clock, 40 to 60% duty"),
+    "rst_n": ("input, vddl", "asynchronous reset, active low, aborts a conversion and forces power down at once"),
     "en": ("input, vddl", "enable, conversions repeat while it is high"),
     "range_sel": ("input, vddl", "0 for the wide range, 1 for the narrow range, sampled at each conversion's start"),
     "valid": ("output, vddl", "high over the first three cycles of hold, and V_D is read at its fall"),
@@ -770,7 +770,7 @@ def document(data, out):
         "and range_sel is sampled at the start of each one. valid falls a cycle before hold ends, and no switch "
         "moves until hold has ended. After the last hold, pd rises T/2 after the first switches move.",
         "",
-        f"V_D is valid while valid is high, for the first {cycles['HOLD'] - 1} cycles of hold, and for a cycle after "
+        f"V_D is valid while valid is high, for the first {cycles['HOLD'] - 1} cycles of hold, and for T/2 after "
         f"valid falls. We read it at valid's fall (20 ns before it in the benches). The first read comes {first_read} cycles after en "
         f"rises ({first_read * 0.5:g} us), counting two for the synchroniser, and the wakeup row above gives "
         "the simulated time.",
@@ -790,6 +790,9 @@ def document(data, out):
         "V_OC - V_OR.",
         "- The figures hold for 5 pF on vd, the load of the benches.",
         "- V_D must be read while valid is high or within T/2 of its fall. The clock may stop only while busy is low.",
+        "- The switches move on both clock edges, so every T/2 of the sequence is one clock half. The clock's duty "
+        "must stay within 40 to 60%.",
+        "- rst_n is an abort. Every line goes to power down at once and vd is clamped, so V_D is not held.",
         "",
         "## Layout",
         "",

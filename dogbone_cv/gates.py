@@ -31,6 +31,7 @@ FIGURES = [
     "gate_order_ns", "sample_order_ns", "vs_order_ns", "m3_order_ns", "shifter_skew_ns", "cb_order_ns",
     "valid_quiet_ns", "overlap_vd_mv", "overlap_vd_zero_mv", "overlap_vd_full_mv",
     "sel1_overlap_ns", "sel2_overlap_ns", "cba_overlap_ns", "trim_overlap_ns", "reference_gap_ns",
+    "feedback_gap_ns", "fewest_paths",
 ]
 
 
@@ -102,6 +103,8 @@ def reference_cells(netlist, diffamp=decks.ROOT / "spice" / "diffamp.spice"):
 
 
 def main():
+    # a run at another clock duty comes from sign-off's parameter of that name
+    parameters = {"duty": os.environ["SIGNOFF_DUTY"]} if "SIGNOFF_DUTY" in os.environ else {}
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -111,7 +114,7 @@ def main():
     try:
         cells = folder / "cells_reference.spice"
         cells.write_text(Path(netlist).read_text() + "\n" + reference_cells(netlist))
-        values = decks.run(DECK, folder, header, cells)
+        values = decks.run(DECK, folder, header, cells, parameters=parameters)
         failed = [line for line in (folder / "gates.log").read_text().splitlines() if line.rstrip().endswith("failed!")]
         if failed:
             raise decks.SimulationError(f"gates: {failed[0].strip()}")

@@ -47,12 +47,12 @@ def transfer(folder, high):
 
 
 def ota1_swing(record, high):
-    """OTA 1's output between integrate phases, from an electrode switch opening to the next M3 opening."""
+    """OTA 1's output between integrate phases, from each M3 closing to the next M3 opening, which spans
+    the electrode changeover."""
     time = record["time"].real
-    opens = np.concatenate([measure.crossings(time, record[line].real, high / 2, rising=False)
-                            for line in ("v(sel1_l)", "v(sel2_l)")])
+    closes = measure.crossings(time, record["v(rst_l)"].real, high / 2, rising=True)
     m3_opens = measure.crossings(time, record["v(rst_l)"].real, high / 2, rising=False)
-    return measure.swing(time, record["v(ecom)"].real, opens, m3_opens)
+    return measure.swing(time, record["v(ecom)"].real, closes, m3_opens)
 
 
 def ranges(folder, high):

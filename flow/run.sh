@@ -44,24 +44,27 @@ fi
 echo "route_violations = $violations"
 
 # TIMING
+# each library at both ends of the accepted clock duty; every slack printed is judged
 for corner in slow fast; do
   case $corner in
     slow) liberty=sg13g2_stdcell_slow_1p08V_125C.lib ;;
     fast) liberty=sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
-  log=$work/sta/$corner.log
-  if ! FLOW_LIBERTY=$FLOW_HOME/platforms/ihp-sg13g2/lib/$liberty \
-      FLOW_ODB=$results/6_final.odb FLOW_SPEF=$results/6_final.spef \
-      FLOW_SDC=$root/flow/sequencer.sdc \
-      openroad -exit -no_init -threads 2 "$root/flow/sta.tcl" > "$log" 2>&1; then
-    tail -n 20 "$log" >&2
-    echo "error: timing at the $corner library failed, see $log" >&2
-    exit 1
-  fi
-  grep -E '^(setup|hold)_slack_ns = -?[0-9]' "$log" > "$work/sta/$corner.figures" || true
-  if [[ $(wc -l < "$work/sta/$corner.figures") -ne 2 ]]; then
-    echo "error: no setup and hold slack in $log" >&2
-    exit 1
-  fi
-  cat "$work/sta/$corner.figures"
+  for duty in 0.4 0.6; do
+    log=$work/sta/${corner}_$duty.log
+    if ! FLOW_LIBERTY=$FLOW_HOME/platforms/ihp-sg13g2/lib/$liberty \
+        FLOW_ODB=$results/6_final.odb FLOW_SPEF=$results/6_final.spef \
+        FLOW_SDC=$root/flow/sequencer.sdc CLOCK_DUTY=$duty \
+        openroad -exit -no_init -threads 2 "$root/flow/sta.tcl" > "$log" 2>&1; then
+      tail -n 20 "$log" >&2
+      echo "error: timing at the $corner library, duty $duty, failed, see $log" >&2
+      exit 1
+    fi
+    grep -E '^(setup|hold)_slack_ns = -?[0-9]' "$log" > "$work/sta/${corner}_$duty.figures" || true
+    if [[ $(wc -l < "$work/sta/${corner}_$duty.figures") -ne 2 ]]; then
+      echo "error: no setup and hold slack in $log" >&2
+      exit 1
+    fi
+    cat "$work/sta/${corner}_$duty.figures"
+  done
 done

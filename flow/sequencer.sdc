@@ -1,8 +1,12 @@
 current_design sequencer
 
 # CLOCK
+# Lines move on both edges, so each clock half is a path budget. The macro accepts 40 to 60%
+# duty; the flow builds at 40% and the timing script reads both ends through CLOCK_DUTY.
 set period 500.0
-create_clock -name clk -period $period [get_ports clk]
+set duty 0.4
+if {[info exists ::env(CLOCK_DUTY)]} { set duty $::env(CLOCK_DUTY) }
+create_clock -name clk -period $period -waveform [list 0 [expr {$duty * $period}]] [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 

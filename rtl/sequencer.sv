@@ -58,12 +58,13 @@ module sequencer (
 
     // HALF-CYCLE SCHEDULE
     // Line levels for the half cycle after a rising edge (late = 0) or a falling edge
-    // (late = 1). Where an integrate phase ends, M3 closes on the edge that opens the
-    // electrode switch, and every other line keeps its level for that half cycle, so
-    // C_B returns to vss only once M3 is closed. V_S1 is sampled by the C_F reset opening
-    // T/2 before the C_V input opens, which is T/2 before vs moves. valid falls a whole
-    // cycle before the next line moves, because T/2 at the 1.2 V side leaves the 3.3 V
-    // gates only the shifter's delay less valid's buffer delay of margin.
+    // (late = 1). Where an integrate phase ends, M3 closes T/2 before the electrode switch
+    // opens (make before break), and C_B returns to vss on the edge that opens it, so the
+    // summing node always has a path to vs and the island has 1.5T to settle before M3
+    // opens. V_S1 is sampled by the C_F reset opening T/2 before the C_V input opens, which
+    // is T/2 before vs moves. valid falls a whole cycle before the next line moves, because
+    // T/2 at the 1.2 V side leaves the 3.3 V gates only the shifter's delay less valid's
+    // buffer delay of margin.
     function automatic lines_t schedule(phase_t phase, logic [2:0] cycle, logic late,
                                         logic narrow, lines_t held);
         lines_t l;
@@ -78,8 +79,6 @@ module sequencer (
                 else begin
                     l       = held;
                     l.rst   = 1'b1;
-                    l.sel1  = 1'b0;
-                    l.sel2  = 1'b0;
                     l.valid = 1'b0;
                 end
 
@@ -93,12 +92,10 @@ module sequencer (
                     l       = held;
                     l.pd    = 1'b0;
                     l.rst   = 1'b1;
-                    l.sel1  = 1'b0;
-                    l.sel2  = 1'b0;
                     l.valid = 1'b0;
                 end else begin
                     l.rst  = 1'b1;
-                    l.sel1 = 1'b1;
+                    l.sel1 = cycle != 3'd0;
                     l.rstf = 1'b1;
                     l.smp  = 1'b1;
                 end
@@ -117,12 +114,13 @@ module sequencer (
                     l.cba  = 1'b1;
                     l.cbb  = narrow;
                 end else if (cycle == 3'd0) begin
-                    l.rst = 1'b1;
-                    l.cba = 1'b1;
-                    l.cbb = narrow;
+                    l.rst  = 1'b1;
+                    l.sel1 = 1'b1;
+                    l.cba  = 1'b1;
+                    l.cbb  = narrow;
                 end else begin
                     l.rst  = 1'b1;
-                    l.sel2 = 1'b1;
+                    l.sel2 = late;
                 end
 
             C2_INTEGRATE: begin

@@ -18,10 +18,22 @@ module sequencer_tb;
     logic pd, rst, sel1, sel2, cba, cbb, rstf, smp, trim, valid, busy;
 
     int failures = 0;
+    real duty = 0.5;
+    real duties [3] = '{0.5, 0.4, 0.6};  // the clock's accepted duty range and its middle
 
     sequencer dut (.*);
 
-    always #(T / 2) clk = ~clk;
+    // CLOCK
+    // Lines move on both edges, so every T/2 of the schedule is one clock half, and the
+    // rules below are held to the shorter half.
+    always begin
+        #((1.0 - duty) * T) clk = 1'b1;
+        #(duty * T) clk = 1'b0;
+    end
+
+    function automatic realtime half();
+        half = (duty < 0.5 ? duty : 1.0 - duty) * T;
+    endfunction
 
     task automatic fail(string message);
         failures++;
@@ -41,7 +53,7 @@ module sequencer_tb;
     // EDGE TIMES
     realtime clock_edge = NEVER;
     realtime rst_rise = NEVER, rst_fall = NEVER;
-    realtime sel1_fall = NEVER, sel2_fall = NEVER;
+    realtime sel1_fall = NEVER, sel2_fall = NEVER, cb_fall = NEVER;
     realtime rstf_fall = NEVER, smp_rise = NEVER, smp_fall = NEVER;
     realtime valid_fall = NEVER;
 
@@ -50,6 +62,7 @@ module sequencer_tb;
     always @(negedge rst) rst_fall = $realtime;
     always @(negedge sel1) sel1_fall = $realtime;
     always @(negedge sel2) sel2_fall = $realtime;
+    always @(negedge cba or negedge cbb) cb_fall = $realtime;
     always @(negedge rstf) rstf_fall = $realtime;
     always @(posedge smp) smp_rise = $realtime;
     always @(negedge smp) smp_fall = $realtime;
@@ -80,7 +93,7 @@ module sequencer_tb;
     // been low for T/2.
     always @(negedge smp) if (running()) begin
         #(TOLERANCE);
-        if (rstf === 1'b0 && !since(rstf_fall, T / 2))
+        if (rstf === 1'b0 && !since(rstf_fall, half()))
             fail($sformatf("smp opened %0.1f ns after rstf", $realtime - rstf_fall));
     end
 
@@ -92,15 +105,16 @@ module sequencer_tb;
 
     always @({rst, sel1, sel2, cba, cbb}) if (running()) begin
         #(TOLERANCE);
-        if (smp === 1'b0 && rstf === 1'b0 && !since(smp_fall, T / 2))
+        if (smp === 1'b0 && rstf === 1'b0 && !since(smp_fall, half()))
             fail($sformatf("vs moved %0.1f ns after smp opened", $realtime - smp_fall));
-        if (smp === 1'b1 && rstf === 1'b0 && (valid_fall < smp_rise || !since(valid_fall, T / 2)))
+        if (smp === 1'b1 && rstf === 1'b0 && (valid_fall < smp_rise || !since(valid_fall, half())))
             fail("vs moved while V_D was held");
     end
 
     // RULE 2: FEEDBACK
-    // M3 closes on the edge that opens the electrode switch, opens only with an electrode
-    // switch closed and C_B at vss, and C_B returns to vss only T/2 after M3 has closed.
+    // M3 closes T/2 before the electrode switch of the finished phase opens, and C_B returns
+    // to vss on the edge that opens it. M3 opens only with an electrode switch closed, C_B
+    // at vss and at least 1.5T after C_B's return, so the island has settled.
     always @({pd, rst, sel1, sel2}) if (running()) begin
         #(TOLERANCE);
         if (pd === 1'b0 && rst !== 1'b1 && sel1 !== 1'b1 && sel2 !== 1'b1)
@@ -109,44 +123,49 @@ module sequencer_tb;
 
     always @(negedge sel1 or negedge sel2) if (running()) begin
         #(TOLERANCE);
-        if (rst !== 1'b1 || rst_rise < $realtime - 2 * TOLERANCE)
-            fail("an electrode switch opened without M3 closing on the same edge");
+        if (rst !== 1'b1 || !since(rst_rise, half()))
+            fail($sformatf("an electrode switch opened %0.1f ns after M3 closed",
+                           $realtime - rst_rise));
     end
 
     always @(negedge rst) if (running()) begin
         #(TOLERANCE);
         if (sel1 !== 1'b1 && sel2 !== 1'b1) fail("M3 opened with no electrode switch closed");
         if (cba !== 1'b0 || cbb !== 1'b0) fail("M3 opened with C_B off vss");
+        if (!since(cb_fall, T + half()))
+            fail($sformatf("M3 opened %0.1f ns after C_B returned to vss", $realtime - cb_fall));
     end
 
     always @(negedge cba or negedge cbb) if (running()) begin
         #(TOLERANCE);
-        if (rst !== 1'b1 || !since(rst_rise, T / 2))
+        if (rst !== 1'b1 || !since(rst_rise, half()))
             fail($sformatf("C_B returned to vss %0.1f ns after M3 closed", $realtime - rst_rise));
+        if ($realtime - sel1_fall > 2 * TOLERANCE && $realtime - sel2_fall > 2 * TOLERANCE)
+            fail("C_B returned to vss on an edge that opened no electrode switch");
     end
 
     always @(posedge cba or posedge cbb) if (running()) begin
         #(TOLERANCE);
-        if (rst !== 1'b0 || !since(rst_fall, T / 2))
+        if (rst !== 1'b0 || !since(rst_fall, half()))
             fail($sformatf("C_B stepped %0.1f ns after M3 opened", $realtime - rst_fall));
     end
 
     // BREAK BEFORE MAKE
     always @(posedge sel1) if (running()) begin
         #(TOLERANCE);
-        if (sel2 !== 1'b0 || !since(sel2_fall, T / 2)) fail("sel1 closed within T/2 of sel2");
+        if (sel2 !== 1'b0 || !since(sel2_fall, half())) fail("sel1 closed within T/2 of sel2");
     end
 
     always @(posedge sel2) if (running()) begin
         #(TOLERANCE);
-        if (sel1 !== 1'b0 || !since(sel1_fall, T / 2)) fail("sel2 closed within T/2 of sel1");
+        if (sel1 !== 1'b0 || !since(sel1_fall, half())) fail("sel2 closed within T/2 of sel1");
     end
 
     // RULE 3: OUTPUT HOLD
     // No line moves while valid is high or in the T/2 after it falls.
     always @({pd, rst, sel1, sel2, cba, cbb, rstf, smp, trim}) if (running()) begin
         #(TOLERANCE);
-        if (valid === 1'b1 || !since(valid_fall, T / 2))
+        if (valid === 1'b1 || !since(valid_fall, half()))
             fail($sformatf("a line moved %0.1f ns after valid fell", $realtime - valid_fall));
     end
 
@@ -163,7 +182,7 @@ module sequencer_tb;
 
     always @(clk) begin
         logic [9:0] sample;
-        #(0.4 * T);
+        #(0.8 * half());
         sample = {pd, rst, sel1, sel2, cba, cbb, rstf, smp, trim, valid};
         if (rst_n === 1'b1 && busy !== ~pd) fail("busy is not the inverse of pd");
         if (run_count > 0 && run_vector[run_count - 1] === sample) begin
@@ -193,21 +212,23 @@ module sequencer_tb;
         expected_count++;
     endtask
 
-    // The first half cycle of the next phase keeps C_B, smp and trim, as M3 closes.
+    // The first half cycle of the next phase keeps every line but M3, which closes.
     task automatic expect_conversion(logic narrow);
-        expect_run(C1_RESET_V, 3);
+        expect_run(10'b0100001100, 1);
+        expect_run(C1_RESET_V, 2);
         expect_run(10'b0010001100, 1);
         expect_run({5'b00101, narrow, 4'b1100}, 10);
         expect_run({5'b00101, narrow, 4'b0100}, 1);
         expect_run({5'b00101, narrow, 4'b0000}, 1);
-        expect_run({5'b01001, narrow, 4'b0000}, 1);
-        expect_run(10'b0101000000, 3);
+        expect_run({5'b01101, narrow, 4'b0000}, 1);
+        expect_run(10'b0100000000, 1);
+        expect_run(10'b0101000000, 2);
         expect_run(10'b0001000000, 1);
         expect_run({5'b00011, narrow, 4'b0000}, 10);
         expect_run({5'b00011, narrow, 4'b0110}, 10);
         expect_run({5'b00011, narrow, 4'b0111}, 6);
         expect_run({5'b00011, narrow, 4'b0110}, 2);
-        expect_run({5'b01001, narrow, 4'b0110}, 1);
+        expect_run({5'b01011, narrow, 4'b0110}, 1);
     endtask
 
     task automatic expect_wake();
@@ -249,80 +270,86 @@ module sequencer_tb;
     initial begin
         realtime en_rise;
 
-        // reset from power-up
-        #1 rst_n = 1'b0;
-        #1 watch_unknown = 1'b1;
-        check_power_down("reset asserted");
-        repeat (3) @(posedge clk);
-        #(0.3 * T) rst_n = 1'b1;
-        repeat (4) @(posedge clk);
-        check_power_down("reset released");
+        foreach (duties[pass]) begin
+            duty = duties[pass];
+            range_sel = 1'b0;
+            $display("clock duty %0.0f%%", 100.0 * duty);
 
-        // 2T pulse on en
-        clear_runs();
-        #137 en = 1'b1;
-        en_rise = $realtime;
-        #(2 * T) en = 1'b0;
-        wait_power_down();
-        expect_wake();
-        expect_conversion(1'b0);
-        expect_run(POWER_DOWN_V, 0);
-        compare_runs("2T pulse");
-        if (valid_pulses != 1) fail($sformatf("2T pulse gave %0d conversions", valid_pulses));
-        $display("enable to valid = %0.1f ns, to end of hold = %0.1f ns",
-                 valid_rise - en_rise, valid_rise + 4 * T - en_rise);
-        if (valid_rise + 4 * T - en_rise > 40 * T)
-            fail("first output later than 40 cycles after en");
+            // reset from power-up
+            #1 rst_n = 1'b0;
+            #1 watch_unknown = 1'b1;
+            check_power_down("reset asserted");
+            repeat (3) @(posedge clk);
+            #(0.3 * T) rst_n = 1'b1;
+            repeat (4) @(posedge clk);
+            check_power_down("reset released");
 
-        // en dropped when valid rises
-        clear_runs();
-        #211 en = 1'b1;
-        @(posedge valid) #20 en = 1'b0;
-        wait_power_down();
-        expect_wake();
-        expect_conversion(1'b0);
-        expect_run(POWER_DOWN_V, 0);
-        compare_runs("en dropped at valid");
-        if (valid_pulses != 1) fail($sformatf("en dropped at valid gave %0d conversions", valid_pulses));
+            // 2T pulse on en
+            clear_runs();
+            #137 en = 1'b1;
+            en_rise = $realtime;
+            #(2 * T) en = 1'b0;
+            wait_power_down();
+            expect_wake();
+            expect_conversion(1'b0);
+            expect_run(POWER_DOWN_V, 0);
+            compare_runs("2T pulse");
+            if (valid_pulses != 1) fail($sformatf("2T pulse gave %0d conversions", valid_pulses));
+            $display("enable to valid = %0.1f ns, to end of hold = %0.1f ns",
+                     valid_rise - en_rise, valid_rise + 4 * T - en_rise);
+            if (valid_rise + 4 * T - en_rise > 40 * T)
+                fail("first output later than 40 cycles after en");
 
-        // en held, range changed inside each conversion
-        clear_runs();
-        range_sel = 1'b1;
-        #53 en = 1'b1;
-        @(posedge cba) #(3 * T) range_sel = 1'b0;
-        @(posedge valid);
-        @(posedge cba) #(3 * T) range_sel = 1'b1;
-        @(posedge valid);
-        @(posedge sel2) range_sel = 1'b0;
-        @(posedge valid) #20 en = 1'b0;
-        wait_power_down();
-        expect_wake();
-        expect_conversion(1'b1);
-        expect_conversion(1'b0);
-        expect_conversion(1'b1);
-        expect_run(POWER_DOWN_V, 0);
-        compare_runs("en held, range per conversion");
-        if (valid_pulses != 3) fail($sformatf("en held gave %0d conversions, not 3", valid_pulses));
+            // en dropped when valid rises
+            clear_runs();
+            #211 en = 1'b1;
+            @(posedge valid) #20 en = 1'b0;
+            wait_power_down();
+            expect_wake();
+            expect_conversion(1'b0);
+            expect_run(POWER_DOWN_V, 0);
+            compare_runs("en dropped at valid");
+            if (valid_pulses != 1) fail($sformatf("en dropped at valid gave %0d conversions", valid_pulses));
 
-        // rst_n asserted in C1 integrate, then a narrow conversion after its release
-        clear_runs();
-        range_sel = 1'b1;
-        en = 1'b1;
-        @(posedge sel1) #(2.3 * T) rst_n = 1'b0;
-        #1 check_power_down("rst_n in conversion");
-        en = 1'b0;
-        repeat (2) @(posedge clk);
-        #(0.6 * T) rst_n = 1'b1;
-        repeat (6) @(posedge clk);
-        check_power_down("power down after rst_n");
-        clear_runs();
-        en = 1'b1;
-        #(2 * T) en = 1'b0;
-        wait_power_down();
-        expect_wake();
-        expect_conversion(1'b1);
-        expect_run(POWER_DOWN_V, 0);
-        compare_runs("conversion after rst_n");
+            // en held, range changed inside each conversion
+            clear_runs();
+            range_sel = 1'b1;
+            #53 en = 1'b1;
+            @(posedge cba) #(3 * T) range_sel = 1'b0;
+            @(posedge valid);
+            @(posedge cba) #(3 * T) range_sel = 1'b1;
+            @(posedge valid);
+            @(posedge sel2) range_sel = 1'b0;
+            @(posedge valid) #20 en = 1'b0;
+            wait_power_down();
+            expect_wake();
+            expect_conversion(1'b1);
+            expect_conversion(1'b0);
+            expect_conversion(1'b1);
+            expect_run(POWER_DOWN_V, 0);
+            compare_runs("en held, range per conversion");
+            if (valid_pulses != 3) fail($sformatf("en held gave %0d conversions, not 3", valid_pulses));
+
+            // rst_n asserted in C1 integrate, then a narrow conversion after its release
+            clear_runs();
+            range_sel = 1'b1;
+            en = 1'b1;
+            @(posedge sel1) #(2.3 * T) rst_n = 1'b0;
+            #1 check_power_down("rst_n in conversion");
+            en = 1'b0;
+            repeat (2) @(posedge clk);
+            #(0.6 * T) rst_n = 1'b1;
+            repeat (6) @(posedge clk);
+            check_power_down("power down after rst_n");
+            clear_runs();
+            en = 1'b1;
+            #(2 * T) en = 1'b0;
+            wait_power_down();
+            expect_wake();
+            expect_conversion(1'b1);
+            expect_run(POWER_DOWN_V, 0);
+            compare_runs("conversion after rst_n");
+        end
 
         // sign-off judges the count; only a bench that cannot finish exits non-zero
         $display("failures = %0d", failures);
@@ -330,7 +357,7 @@ module sequencer_tb;
     end
 
     initial begin
-        #1ms;
+        #3ms;
         fail("timeout");
         $display("failures = %0d", failures);
         $fatal(1, "sequencer bench timed out");

@@ -1,5 +1,5 @@
 * The deck gives the sources en_src, range_src and vx, and may change cpe, cpcom and voc.
-.param cpe=8p cpcom=8p voc=1.4
+.param cpe=8p cpcom=8p voc=1.4 duty=0.5
 .include ../../spice/integrator.spice
 .include ../../spice/diffamp.spice
 .include ../../spice/dogbone.spice
@@ -34,8 +34,8 @@ Roc voc_src voc 1k
 Coc voc 0 20p
 
 * CLOCK, RESET, ENABLE, RANGE
-* 2 MHz with 5 ns edges through 1 kOhm into a gate load
-Vclk clk_src 0 pulse(0 {vddl} 0 5n 5n 245n 500n)
+* 2 MHz with 5 ns edges through 1 kOhm into a gate load, high for duty of the period at half swing
+Vclk clk_src 0 pulse(0 {vddl} 0 5n 5n {duty*500n - 5n} 500n)
 Rclk clk_src clk 1k
 Cclk clk 0 20f
 Vrstn rstn_src 0 pwl(0 0 0.8u 0 0.805u {vddl})

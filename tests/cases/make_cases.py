@@ -30,8 +30,8 @@ def record(outputs, displacements, logic_high=1.2, en_at=1e-6, first_read=20e-6)
         steps["v(vd)"].append((start, output))
         steps["v(vx)"].append((start, x))
         steps["v(valid)"] += [(start + 21 * PERIOD, logic_high), (start + 24.5 * PERIOD, 0.0)]
-        steps["v(sel1_l)"] += [(start + 0.5 * PERIOD, logic_high), (start + 8.5 * PERIOD, 0.0)]
-        steps["v(sel2_l)"] += [(start + 9 * PERIOD, logic_high), (start + 25 * PERIOD, 0.0)]
+        steps["v(sel1_l)"] += [(start + PERIOD, logic_high), (start + 9 * PERIOD, 0.0)]
+        steps["v(sel2_l)"] += [(start + 9.5 * PERIOD, logic_high), (start + 25.5 * PERIOD, 0.0)]
         steps["v(rst_l)"] += [(start + 2 * PERIOD, 0.0), (start + 8.5 * PERIOD, logic_high),
                               (start + 10.5 * PERIOD, 0.0), (start + 25 * PERIOD, logic_high)]
         steps["v(ecom)"] += [(start + 2.5 * PERIOD, integrator_output(C0 / (1 - x))), (start + 8.5 * PERIOD + 10e-9, V_G),

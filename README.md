@@ -20,19 +20,21 @@ The sequencer runs from the 2 MHz clock (T = 500 ns) and moves each phase line o
 
 | Time (T) | Lines | Why |
 |---|---|---|
-| 0 | M3 closes, C2's electrode switch opens | OTA 1 goes straight from C2 to unity feedback |
-| 0.5 | C_B bottoms to vss, e1 to the summing node, C_F reset and C_V input close, trim to V_OR | C_B moves charge only while M3 is closed |
-| 2 | M3 opens | |
+| 0 | M3 closes | make before break: C2 stays OTA 1's feedback until M3 conducts |
+| 0.5 | C2's electrode switch opens, C_B bottoms to vss, C_F reset and C_V input close, trim to V_OR | C_B moves charge only while M3 is closed |
+| 1 | e1 to the summing node | break before make between the electrode switches |
+| 2 | M3 opens | the island has had 1.5T since the C_B step |
 | 2.5 | C_B bottoms to vg | Q_B is dumped onto C1 |
 | 7.5 | C_F reset opens | V_S1 is sampled 5T after the C_B step |
 | 8 | C_V input opens | after the sample and before vs moves |
-| 8.5 | M3 closes, C1's electrode switch opens | |
-| 9 | C_B bottoms to vss, e2 to the summing node | |
+| 8.5 | M3 closes | |
+| 9 | C1's electrode switch opens, C_B bottoms to vss | |
+| 9.5 | e2 to the summing node | |
 | 10.5, 11 | M3 opens, then C_B bottoms to vg | Q_B is dumped onto C2 |
 | 16 | C_V input closes, trim to V_OC | difference |
 | 21 | valid rises | |
 | 24 | valid falls | V_D is read here |
-| 25 | next conversion, or power down with pd rising at 25.5 | no line moves for a cycle after valid falls |
+| 25 | next conversion, or power down: M3 closes, and pd rises with the other lines at 25.5 | no line moves for a cycle after valid falls |
 
 OTA 1 therefore never runs without feedback, and V_D holds for a cycle after valid falls in back-to-back conversions as after the last one. The sequencer testbench checks these rules on every edge in both ranges, for back-to-back conversions, for en dropped at valid and around rst_n asserted mid-conversion. The changeover switches (sel1, sel2, cba, cbb and trim) take their true and complement halves from one level shifter, so the halves overlap for 2 to 5 ns at the 3.3 V gates. The gates bench shows that this moves V_D by at most 0.065 mV, under the 0.2 mV (0.02% FS) for which the overlap is allowed.
 
