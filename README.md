@@ -36,7 +36,7 @@ The sequencer runs from the 2 MHz clock (T = 500 ns) and moves each phase line o
 | 24 | valid falls | V_D is read here |
 | 25 | next conversion, or power down: M3 closes, and pd rises with the other lines at 25.5 | no line moves for a cycle after valid falls |
 
-OTA 1 therefore never runs without feedback, and V_D holds for a cycle after valid falls in back-to-back conversions as after the last one. The sequencer testbench checks these rules on every edge in both ranges, for back-to-back conversions, for en dropped at valid and around rst_n asserted mid-conversion. The changeover switches (sel1, sel2, cba, cbb and trim) take their true and complement halves from one level shifter, so the halves overlap for 2 to 5 ns at the 3.3 V gates. The gates bench shows that this moves V_D by at most 0.065 mV, under the 0.2 mV (0.02% FS) for which the overlap is allowed.
+The summing node therefore always has a conducting path to vs, through M3 or through the finished electrode switch and its sensor capacitor, and V_D holds for T/2 after valid falls in back-to-back conversions as after the last one. Lines move on both clock edges, so every T/2 above is one clock half, and the macro accepts a clock duty of 40 to 60%. rst_n is an abort: every line goes to power down at once and V_D is not held. The sequencer testbench checks these rules on every edge in both ranges, for back-to-back conversions, for en dropped at valid and around rst_n asserted mid-conversion, each at 50, 40 and 60% duty. The changeover switches (sel1, sel2, cba, cbb and trim) take their true and complement halves from one level shifter, so the halves overlap for 2 to 5 ns at the 3.3 V gates. The gates bench shows that this moves V_D by at most 0.065 mV, under the 0.2 mV (0.02% FS) for which the overlap is allowed.
 
 ## Results
 
