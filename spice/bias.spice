@@ -13,9 +13,23 @@ XR1 nr vss vss rppd w=1u l=29.5u b=3 ; about 31 kOhm, 2.5 uA at tt
 XMp1 vn vp vdda vdda sg13_hv_pmos w=5u l=4u ng=5 ; long for supply rejection
 XMp2 vp vp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
 
+* OUTPUT FILTER
+* A replica branch at twice the core current drives the low-pass to the output mirrors' gates. R_S's
+* and the core's wideband noise stay out of the OTAs, and the mirrors' drains go into the OTAs' own
+* diodes, so no output swing reaches vpf. The filter hangs on vq and not on vp, because at vp its
+* charge held the core near zero current after the start-up latch let go (6.5 us at tt with 2 pF).
+XMn3 vq vn nq vss sg13_hv_nmos w=32u l=1.5u ng=8 ; 2x Mn2, at Mn2's drain voltage
+XR3a nq vss vss rppd w=1u l=29.5u b=3 ; two copies of R1, so the replica carries twice the core current
+XR3b nq vss vss rppd w=1u l=29.5u b=3
+XMp3 vq vq vdda vdda sg13_hv_pmos w=10u l=4u ng=10 ; 2x Mp2, so vq sits at vp
+* tau is 0.29 us with the mirrors' gates and 0.35 us with res and cap at wcs, so vpf settles to 1%
+* of the current inside the start-up time. 5 uA slews C by 1 V in 0.6 us.
+XRf vq vpf vss rppd w=1u l=56.6u b=5 ; 90 kOhm
+XCf vpf vdda cap_cmim w=44.7u l=44.7u ; 3 pF, to vdda so vsg holds on supply steps
+
 * OUTPUT MIRRORS
-XMo1 ibn1 vp vdda vdda sg13_hv_pmos w=10u l=4u ng=10 ; 2x core
-XMo2 ibn2 vp vdda vdda sg13_hv_pmos w=6u l=4u ng=6 ; 1.2x core
+XMo1 ibn1 vpf vdda vdda sg13_hv_pmos w=10u l=4u ng=10 ; 1x replica
+XMo2 ibn2 vpf vdda vdda sg13_hv_pmos w=6u l=4u ng=6 ; 0.6x replica
 
 * START-UP
 * A zero-current latch: x is high while the core is dead and pulls vp down
@@ -31,11 +45,15 @@ XMny y x vss vss sg13_hv_nmos w=0.3u l=10u
 * POWER DOWN
 * y is pulled low so that the latch is armed when pd falls.
 XMpdp vp pdb vdda vdda sg13_hv_pmos w=1u l=0.5u
+XMpdq vq pdb vdda vdda sg13_hv_pmos w=1u l=0.5u
 XMpdn vn pd vss vss sg13_hv_nmos w=1u l=0.6u
 XMpdy y pd vss vss sg13_hv_nmos w=1u l=0.6u
 
 * WIRING
 Xw_vp vp vss cparasitic c=10f
+Xw_vq vq vss cparasitic c=10f
+Xw_nq nq vss cparasitic c=12f
+Xw_vpf vpf vss cparasitic c=10f
 Xw_vn vn vss cparasitic c=8f
 Xw_nr nr vss cparasitic c=12f
 Xw_x x vss cparasitic c=5f
