@@ -7,7 +7,8 @@ dogbone-cv output noise, narrow range: .noise of the real front end in each froz
 
 * NARROW RANGE AT ZERO DISPLACEMENT
 * C_B is both units, each electrode and ecom carry 8 pF, and G_D = 1.5.
-.param cb=1.48p c0=4p cpe=8p cpcom=8p cv=3p cf=2p ct=1p gd=1.5
+.param cb=1.48p c0=4p cpe=8p cpcom=8p cv=3p cf=2p ct=1p gd=1.5 x=0
+.param c1={c0/(1 - x)} c2={c0/(1 + x)}
 .csparam cb={cb} c0={c0} cpe={cpe} cv={cv} cf={cf} ct={ct} gd={gd}
 
 * SUPPLIES
@@ -45,7 +46,7 @@ Xdut vdda vddl 0 e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l r
 
 * SENSOR AND NEXT STAGE
 Xsensor e1 e2 ecom vx sensor cpe={cpe} cpcom={cpcom}
-Vx vx 0 0
+Vx vx 0 {x}
 Cload vd 0 5p
 
 * OPERATING POINT
@@ -59,11 +60,19 @@ Rdc3 xdut.xdiff.sumd vd 1G noisy=0
 * FROZEN CHARGES
 * Each probe is a noiseless B source that weights node voltages into the charge that a switch
 * traps when it opens, divided by the capacitor that later holds it.
-* Summing island (summing node, e1 and C_B top plates) when M3 opens, over C0. The bottom-plate
-* net names are those of the extracted core.
-Bm3 m3q 0 V = ((cb/2)*(2*v(xdut.xint.sum) - v(xdut.xint.xcb_bota) - v(xdut.xint.xcb_botb)) + cpe*v(e1) + c0*(v(e1) - v(ecom)))/c0
+* Summing island (summing node, active electrode and C_B top plates) when M3 opens, over the active
+* sensor capacitor. The bottom-plate net names are those of the extracted core.
+Bm3a m3a 0 V = ((cb/2)*(2*v(xdut.xint.sum) - v(xdut.xint.xcb_bota) - v(xdut.xint.xcb_botb)) + cpe*v(e1) + c1*(v(e1) - v(ecom)))/c1
+Bm3b m3b 0 V = ((cb/2)*(2*v(xdut.xint.sum) - v(xdut.xint.xcb_bota) - v(xdut.xint.xcb_botb)) + cpe*v(e2) + c2*(v(e2) - v(ecom)))/c2
 * OTA 2 summing node when the C_F reset opens, over C_F
 Brstf rstfq 0 V = ((cv + ct + cf)*v(xdut.xdiff.sumd) - cv*v(xdut.xdiff.cvb) - cf*v(vd) - ct*v(xdut.xdiff.ctb))/cf
+
+* SIGNS
+* .noise gives each device's output power in a phase, not its sign. A noisy 1e15 Ohm resistor from
+* a net to ground and another from it to vg give |Y_n|^2 and |Y_n - Y_vg|^2, where Y is the
+* transimpedance from a current into a net to the probe. Together with vg's own resistor they give
+* Re(Y_n Y_vg*), and an AC run gives the sign of Y_vg. Their noise is about 1e-9 of the total.
+.include include/references.inc
 
 * IDEAL KT/C
 * An RC of each sampled capacitor integrates to exactly kT/C at the corner temperature.
@@ -77,45 +86,81 @@ Ck3 k3 0 {cv + ct + cf}
 
 .control
 
-* C1 RESET
-* M3 closed, e1 on the summing node, C_B bottoms at vss, C_F reset, C_V tracking vs
-noise v(m3q) Vg_src dec 20 1 10G
-
-* END OF C1 INTEGRATE
-* M3 open, C_B bottoms at vg, C_F reset still closed with C_V on vs
-alterparam rstv=0
-alterparam cbv=1
-reset
-noise v(rstfq) Vg_src dec 20 1 10G
-
-* HOLD
-* after C2: e2 on the summing node, M3 and the C_F reset open, C_V on vs
-alterparam selv=0
-alterparam rstfv=0
-reset
-noise v(vd) Vg_src dec 20 1 10G
-
+* IDEAL KT/C
 noise v(k1) Vk dec 20 1 10G
 noise v(k2) Vk dec 20 1 10G
 noise v(k3) Vk dec 20 1 10G
 
-* INTEGRATED NOISE
-* each noise run adds a spectrum plot and an integrated plot, in order
-let vn_m3 = noise2.onoise_total
-let vn_rstf = noise4.onoise_total
-let vn_hold = noise6.onoise_total
-let kt_sum = noise8.onoise_total
-let kt_cv = noise10.onoise_total
-let kt_cf = noise12.onoise_total
+* FROZEN PHASES
+* Each phase writes its per-device spectra and the V_G transfer of its probe for the weighting,
+* first at x = 0 and then at x = 0.45. Each noise run adds a spectrum plot and an integrated plot.
+* C1 reset: M3 closed, e1 on the summing node, C_B bottoms at vss, C_F reset, C_V tracking vs
+* End of C1 integrate: M3 open, C_B bottoms at vg, C_F reset still closed with C_V on vs
+* C2 reset: e2 on the summing node, M3 closed, C_B bottoms at vss, C_F reset open
+* Hold after C2: M3 and the C_F reset open, C_B bottoms at vg, C_V on vs
+* C_V stays on vs in C2 reset, where the sequence opens it, to keep a DC path on cvb.
+foreach xs 0 45
+  if $xs = 45
+    alterparam x=0.45
+  end
+  alterparam rstv=1
+  alterparam selv=1
+  alterparam cbv=0
+  alterparam rstfv=1
+  reset
+  noise v(m3a) Vg_src dec 20 1 10G 1
+  setplot previous
+  write noise_x{$xs}_reset1.raw
+  ac dec 20 1 10G
+  write ac_x{$xs}_reset1.raw v(m3a)
 
-* REFERRED TO THE OUTPUT
-* The M3 charge lands on C0 and moves V_S by Q/C0, once for C1 and once for C2, and V_D follows
-* G_D (V_S1 - V_S2). The C_F reset charge lands on C_F, and it carries OTA 1's noise at vs as
-* sampled on C_V. The hold figure is V_D as read, with OTA 1 at vs through G_D.
-let ota1_uv = 1e6 * vn_m3 * sqrt(2) * gd
+  alterparam rstv=0
+  alterparam cbv=1
+  reset
+  noise v(rstfq) Vg_src dec 20 1 10G 1
+  setplot previous
+  write noise_x{$xs}_integrate1.raw
+  ac dec 20 1 10G
+  write ac_x{$xs}_integrate1.raw v(rstfq)
+
+  alterparam rstv=1
+  alterparam selv=0
+  alterparam cbv=0
+  alterparam rstfv=0
+  reset
+  noise v(m3b) Vg_src dec 20 1 10G 1
+  setplot previous
+  write noise_x{$xs}_reset2.raw
+  ac dec 20 1 10G
+  write ac_x{$xs}_reset2.raw v(m3b)
+
+  alterparam rstv=0
+  alterparam cbv=1
+  reset
+  noise v(vd) Vg_src dec 20 1 10G 1
+  setplot previous
+  write noise_x{$xs}_hold.raw
+  ac dec 20 1 10G
+  write ac_x{$xs}_hold.raw v(vd)
+end
+
+* INTEGRATED NOISE, X = 0
+let kt_sum = noise2.onoise_total
+let kt_cv = noise4.onoise_total
+let kt_cf = noise6.onoise_total
+let vn_m3 = noise8.onoise_total
+let vn_rstf = noise10.onoise_total
+let vn_m3b = noise12.onoise_total
+let vn_hold = noise14.onoise_total
+
+* SAMPLES TAKEN AS INDEPENDENT
+* The M3 charge lands on the active capacitor and moves V_S by Q/C, once for C1 and once for C2,
+* and V_D follows G_D (V_S1 - V_S2). The C_F reset charge lands on C_F, and it carries OTA 1's
+* noise at vs as sampled on C_V. The hold figure is V_D as read, with OTA 1 at vs through G_D.
+* The post-processing weights the same samples by their spacing (dogbone_cv.noise).
+let ota1_uv = 1e6 * gd * sqrt(vn_m3^2 + vn_m3b^2)
 let ota2_uv = 1e6 * vn_rstf
 let hold_uv = 1e6 * vn_hold
-let noise_uv = sqrt(ota1_uv^2 + ota2_uv^2 + hold_uv^2)
 
 * IDEAL FLOORS
 * kT/C of each sampling with a noiseless amplifier, printed for comparison. The real switches
@@ -123,7 +168,7 @@ let noise_uv = sqrt(ota1_uv^2 + ota2_uv^2 + hold_uv^2)
 let ktc_sum_uv = 1e6 * kt_sum * (cb + cpe + c0) / c0 * sqrt(2) * gd
 let ktc_cv_uv = 1e6 * kt_cv * cv / cf
 let ktc_cf_uv = 1e6 * kt_cf * (cv + ct + cf) / cf
-print noise_uv ota1_uv ota2_uv hold_uv ktc_sum_uv ktc_cv_uv ktc_cf_uv
-print vn_m3 vn_rstf vn_hold
+print ota1_uv ota2_uv hold_uv ktc_sum_uv ktc_cv_uv ktc_cf_uv
+print vn_m3 vn_m3b vn_rstf vn_hold
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, raw
+from . import measure, noise as noise_estimate, raw
 
 LOGIC_HIGH = {"tt": 1.2, "slow": 1.14, "fast": 1.32}
 
@@ -95,7 +95,32 @@ def parasitic(folder, high):
     return {"shift_mv": 1e3 * abs(after - before)}
 
 
-BENCHES = {"transfer": transfer, "ranges": ranges, "wakeup": wakeup, "offset": offset, "parasitic": parasitic}
+def noise(folder, high):
+    """Output noise of the narrow range at x = 0 and 0.45, with the frozen samples weighted by their
+    spacing (noise_uv, noise_x45_uv) and taken as independent."""
+    devices, grounds = noise_estimate.terminals((folder / "cells.spice").read_text() + (folder / "run.sp").read_text())
+    references = noise_estimate.reference_resistors(devices)
+    probes = {"reset1": "v(m3a)", "integrate1": "v(rstfq)", "reset2": "v(m3b)", "hold": "v(vd)"}
+    figures = {}
+    for case, label in (("x0", ""), ("x45", "_x45")):
+        phases, frequency = {}, None
+        for phase, probe in probes.items():
+            frequency_here, spectra, gain = noise_estimate.read_phase(
+                folder / f"noise_{case}_{phase}.raw", folder / f"ac_{case}_{phase}.raw", probe)
+            if frequency is not None and not np.allclose(frequency, frequency_here):
+                raise noise_estimate.NoiseError(f"{phase}: frequencies differ between phases")
+            frequency = frequency_here
+            phases[phase] = noise_estimate.signed_amplitudes(spectra, gain, devices, grounds, references)
+        weighted, independent, unsigned = noise_estimate.estimate(frequency, phases, GAIN_DIFFERENCE)
+        figures[f"noise{label}_uv"] = 1e6 * np.sqrt(weighted)
+        figures[f"noise{label}_independent_uv"] = 1e6 * np.sqrt(independent)
+        figures[f"noise{label}_unsigned_pct"] = 100 * unsigned
+    return figures
+
+
+GAIN_DIFFERENCE = 1.5  # G_D = C_V / C_F
+
+BENCHES = {"transfer": transfer, "ranges": ranges, "wakeup": wakeup, "offset": offset, "parasitic": parasitic, "noise": noise}
 
 
 def main(argv):
@@ -105,7 +130,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[0]](folder, logic_high())
-    except (raw.RawError, measure.MeasureError, OSError, KeyError) as error:
+    except (raw.RawError, measure.MeasureError, noise_estimate.NoiseError, OSError, KeyError) as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1
     return print_figures(argv[0], figures)
