@@ -67,11 +67,22 @@ Bm3b m3b 0 V = ((cb/2)*(2*v(xdut.xint.sum) - v(xdut.xint.xcb_bota) - v(xdut.xint
 * OTA 2 summing node when the C_F reset opens, over C_F
 Brstf rstfq 0 V = ((cv + ct + cf)*v(xdut.xdiff.sumd) - cv*v(xdut.xdiff.cvb) - cf*v(vd) - ct*v(xdut.xdiff.ctb))/cf
 
+* WEIGHTING
+* The samples are about 11 us apart at most, so low-frequency noise in them is correlated. The
+* post-processing adds each device's samples into V_D with their signed gains: -G_D at the C1 M3
+* opening (2T), -1 at the C_F reset opening (7.5T), +G_D at the C2 M3 opening (10.5T) and +1 at the
+* read (24T), T = 500 ns. With a_i(f) the gain times the signed root of the device's spectrum in
+* that phase, its variance is the integral of |sum_i a_i(f) exp(j 2 pi f t_i)|^2 df. The
+* independent sum is printed beside it. Below about 300 Hz the 1 GOhm resistors bend the transfers
+* of the open phases, which leaves about 4 uV more than the sampled circuit at tt.
+
 * SIGNS
 * .noise gives each device's output power in a phase, not its sign. A noisy 1e15 Ohm resistor from
 * a net to ground and another from it to vg give |Y_n|^2 and |Y_n - Y_vg|^2, where Y is the
 * transimpedance from a current into a net to the probe. Together with vg's own resistor they give
-* Re(Y_n Y_vg*), and an AC run gives the sign of Y_vg. Their noise is about 1e-9 of the total.
+* Re(Y_n Y_vg*), and the AC run of each phase gives the sign of Y_vg. The resistors' own noise is
+* left out of the estimate. A device on a net without them counts as independent, and such devices
+* may carry at most 1% of the noise.
 .include include/references.inc
 
 * IDEAL KT/C
