@@ -77,12 +77,13 @@ Brstf rstfq 0 V = ((cv + ct + cf)*v(xdut.xdiff.sumd) - cv*v(xdut.xdiff.cvb) - cf
 * of the open phases, which leaves about 4 uV more than the sampled circuit at tt.
 
 * SIGNS
-* .noise gives each device's output power in a phase, not its sign. A noisy 1e15 Ohm resistor from
+* .noise gives each device's output power in a phase, not its sign. A noisy 1e12 Ohm resistor from
 * a net to ground and another from it to vg give |Y_n|^2 and |Y_n - Y_vg|^2, where Y is the
 * transimpedance from a current into a net to the probe. Together with vg's own resistor they give
 * Re(Y_n Y_vg*), and the AC run of each phase gives the sign of Y_vg. The resistors' own noise is
 * left out of the estimate. A device on a net without them counts as independent, and such devices
-* may carry at most 1% of the noise.
+* may carry at most 1% of the noise. At 1e15 Ohm the hold phase's operating point at slow fell onto
+* the rail, because the nets that only the schematic or only the extraction has were left floating.
 .include include/references.inc
 
 * IDEAL KT/C
