@@ -55,7 +55,7 @@ Cload vd 0 5p
 Rdc1 e1 ecom 1G noisy=0
 Rdc2 e2 ecom 1G noisy=0
 Rdc3 xdut.xdiff.sumd vd 1G noisy=0
-.nodeset v(ecom)=2.0 v(xdut.xint.sum)=2.0 v(e1)=2.0 v(e2)=2.0
+.nodeset v(ecom)=2.0 v(xdut.xint.sum)=2.0 v(e1)=2.0 v(e2)=2.0 v(vd)=1.4 v(xdut.xdiff.sumd)=1.4 v(xdut.xdiff.cvb)=2.0
 
 * FROZEN CHARGES
 * Each probe is a noiseless B source that weights node voltages into the charge that a switch

@@ -262,4 +262,16 @@ def read_phase(noise_path, ac_path, probe):
     for name, vector in noise_plot.items():
         if name.startswith("onoise_") and not np.all(np.isfinite(vector.real)):
             raise NoiseError(f"{noise_path}: {name} is not a number")
-    return frequency, noise_plot, ac_plot[probe]
+    if "inoise_spectrum" not in noise_plot:
+        raise NoiseError(f"{noise_path}: no input-referred spectrum")
+
+    # Each analysis solves its own operating point, and the open phases have a second, railed one.
+    # The noise run's V_G gain must be the AC run's, or the sign would come from another circuit.
+    gain = ac_plot[probe]
+    noise_gain = noise_plot["onoise_spectrum"].real / noise_plot["inoise_spectrum"].real
+    for check in (1e3, 100e3):
+        index = int(np.argmin(abs(frequency - check)))
+        if not math.isclose(noise_gain[index], abs(gain[index]), rel_tol=0.02):
+            raise NoiseError(f"{noise_path}: V_G gain {noise_gain[index]:.4g} against {abs(gain[index]):.4g} "
+                             f"in the AC run at {frequency[index]:.3g} Hz; the operating points differ")
+    return frequency, noise_plot, gain

@@ -155,6 +155,7 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
 
     # a truncated spectrum file
     plot = plot_for((-5.0, 1.0), 2.0, (1e-8, 2e-8))
+    plot["inoise_spectrum"] = plot["onoise_spectrum"] / abs(gain)
     write_raw(tmp_path / "noise.raw", plot, "Noise Spectral Density Curves", complex_values=False)
     write_raw(tmp_path / "ac.raw", {"frequency": FREQUENCY + 0j, "v(out)": gain}, "AC Analysis")
     frequency, _, transfer = noise.read_phase(tmp_path / "noise.raw", tmp_path / "ac.raw", "v(out)")
@@ -163,9 +164,15 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
     (tmp_path / "noise.raw").write_bytes(whole[: len(whole) // 2])
     with pytest.raises(raw.RawError):
         noise.read_phase(tmp_path / "noise.raw", tmp_path / "ac.raw", "v(out)")
+    write_raw(tmp_path / "noise.raw", plot, "Noise Spectral Density Curves", complex_values=False)
     with pytest.raises(noise.NoiseError):
-        write_raw(tmp_path / "noise.raw", plot, "Noise Spectral Density Curves", complex_values=False)
         noise.read_phase(tmp_path / "noise.raw", tmp_path / "ac.raw", "v(vd)")
+
+    # a noise run whose operating point is not the AC run's
+    plot["inoise_spectrum"] = 3 * plot["inoise_spectrum"]
+    write_raw(tmp_path / "noise.raw", plot, "Noise Spectral Density Curves", complex_values=False)
+    with pytest.raises(noise.NoiseError):
+        noise.read_phase(tmp_path / "noise.raw", tmp_path / "ac.raw", "v(out)")
 
 
 def test_unsigned_devices_are_capped():
