@@ -8,14 +8,15 @@ ota loop gain in each feedback configuration, through the real switches and the 
 * OTA 1 WITH THE INTEGRATOR SWITCHES
 * Switch gates are held at their on or off levels. In reset M3 is closed and both C_B bottoms sit at
 * vss. In integrate M3 is open and C_B bottoms sit at vg, unit B only in the narrow range. C1 is the
-* active capacitor, and C2 is shorted to ecom. C_V of the difference amplifier tracks ecom.
-.subckt ota1loop vdda vg inj x=0 reset=1 narrow=0 cpcom=16p
+* active capacitor at second=0 and C2 at second=1, and the idle one is shorted to ecom. C_V of the
+* difference amplifier tracks ecom.
+.subckt ota1loop vdda vg inj x=0 reset=1 narrow=0 second=0 cpe=8p cpcom=16p
 Xbias vdda 0 0 ibn1 ibn2 bias
 XMd2 ibn2 ibn2 0 0 sg13_hv_nmos w=4u l=2u ; OTA 2's mirror diode
 Xota vdda 0 vg inn vs ibn1 0 ota
 Xsw vdda 0 e1 e2 sum vs rst rstb sel1 sel1b sel2 sel2b intsw
 Xcb vdda 0 sum vg cba cbab cbb cbbb cbarray
-Xsensor e1 e2 vs vx sensor cpe=8p cpcom={cpcom}
+Xsensor e1 e2 vs vx sensor cpe={cpe} cpcom={cpcom}
 Vx vx 0 {x}
 XCv1 vs sumd cap_cmim w=18.2u l=18.2u
 XCv2 vs sumd cap_cmim w=18.2u l=18.2u
@@ -26,10 +27,10 @@ XCv6 vs sumd cap_cmim w=18.2u l=18.2u
 Vsumd sumd 0 1.4
 Vrst rst 0 {reset*vdd}
 Vrstb rstb 0 {(1 - reset)*vdd}
-Vsel1 sel1 0 {vdd}
-Vsel1b sel1b 0 0
-Vsel2 sel2 0 0
-Vsel2b sel2b 0 {vdd}
+Vsel1 sel1 0 {(1 - second)*vdd}
+Vsel1b sel1b 0 {second*vdd}
+Vsel2 sel2 0 {second*vdd}
+Vsel2b sel2b 0 {(1 - second)*vdd}
 Vcba cba 0 {(1 - reset)*vdd}
 Vcbab cbab 0 {reset*vdd}
 Vcbb cbb 0 {(1 - reset)*narrow*vdd}
@@ -74,9 +75,9 @@ Va inj 0 dc 0 ac 1
 
 * LOOPS
 * One OTA 1 loop and one OTA 2 loop at a time, set by alterparam, because the operating point of
-* all nine together does not converge.
-.param x=0 reset=1 narrow=0 cpcom=16p reset2=0
-X1 vdda vg inj ota1loop x={x} reset={reset} narrow={narrow} cpcom={cpcom}
+* all of them together does not converge.
+.param x=0 reset=1 narrow=0 second=0 cpe=8p cpcom=16p reset2=0
+X1 vdda vg inj ota1loop x={x} reset={reset} narrow={narrow} second={second} cpe={cpe} cpcom={cpcom}
 X2 vdda vor inj ota2loop reset={reset2}
 
 .control
@@ -84,21 +85,27 @@ save x1.sum x1.inn x2.sum x2.inn
 set worst = 1000
 
 * CONFIGURATIONS
-* OTA 2 is in its reset loop in the second run and in the difference loop in the others.
-set names = ( reset_x0 reset_x09 reset_light integrate_x0 integrate_x09 integrate_narrow_x0 integrate_narrow_x09 )
-set xs = ( 0 0.9 0 0 0.9 0 0.9 )
-set resets = ( 1 1 1 0 0 0 0 )
-set narrows = ( 0 0 0 0 0 1 1 )
-set cpcoms = ( 16p 16p 0 16p 16p 16p 16p )
-set resets2 = ( 0 1 0 0 0 0 0 )
-set names2 = ( diff diff_reset diff diff diff diff diff )
+* OTA 2 is in its reset loop in the second run and in the difference loop in the others. The last
+* three are the loops that the sampled outputs settle in, with 16 pF on ecom and on each electrode:
+* C1 at x = 0 for V_S1 and C2 at x = 0.9 for V_S2, then C2 again with the transfer bench's 8 pF.
+set names = ( reset_x0 reset_x09 reset_light integrate_x0 integrate_x09 integrate_narrow_x0 integrate_narrow_x09 settle_s1 settle_s2 settle_s2_8p )
+set xs = ( 0 0.9 0 0 0.9 0 0.9 0 0.9 0.9 )
+set resets = ( 1 1 1 0 0 0 0 0 0 0 )
+set narrows = ( 0 0 0 0 0 1 1 0 0 0 )
+set seconds = ( 0 0 0 0 0 0 0 0 1 1 )
+set cpes = ( 8p 8p 8p 8p 8p 8p 8p 16p 16p 8p )
+set cpcoms = ( 16p 16p 0 16p 16p 16p 16p 16p 16p 16p )
+set resets2 = ( 0 1 0 0 0 0 0 0 0 0 )
+set names2 = ( diff diff_reset diff diff diff diff diff diff diff diff )
 
 let run = 1
-while run <= 7
+while run <= 10
   set index = "$&run"
   alterparam x = $xs[$index]
   alterparam reset = $resets[$index]
   alterparam narrow = $narrows[$index]
+  alterparam second = $seconds[$index]
+  alterparam cpe = $cpes[$index]
   alterparam cpcom = $cpcoms[$index]
   alterparam reset2 = $resets2[$index]
   reset
@@ -115,15 +122,35 @@ while run <= 7
     let gain = t$loop
     let magnitude = db(gain)
     let phase = 180 + cph(gain)*180/pi
-    meas ac fc when magnitude=0 fall=last
+    * The first fall through 0 dB is the crossover. An extracted OTA's loop gain comes back over
+    * 0 dB between about 150 and 850 MHz, and its last fall lies there.
+    meas ac fc when magnitude=0 fall=1
     meas ac pm find phase at=fc
+
+    * CLOSED-LOOP POLE
+    * The nulling resistor's zero lifts the crossover above the closed-loop pole that a step settles
+    * with, by about a quarter in integrate. The settling error follows 1/(1 + T), whose phase falls
+    * from 90 to 45 degrees at that pole.
+    let error = 1/(1 + gain)
+    let error_phase = cph(error)*180/pi
+    meas ac fp when error_phase=45 fall=1
     let fc_mhz = fc*1e-6
-    strcmp other $name integrate_x09
+    let fp_mhz = fp*1e-6
+    strcmp other $name settle_s1
     if $other = 0
-      set settling = "$&fc_mhz"
+      set settling1 = "$&fp_mhz"
+    end
+    strcmp other $name settle_s2
+    if $other = 0
+      set settling2 = "$&fp_mhz"
+    end
+    strcmp other $name diff
+    if $other = 0
+      set difference = "$&fp_mhz"
     end
     echo "pm_$name = $&pm"
     echo "crossover_mhz_$name = $&fc_mhz"
+    echo "pole_mhz_$name = $&fp_mhz"
     let low = min(pm, $worst)
     set worst = "$&low"
   end
@@ -131,8 +158,11 @@ while run <= 7
 end
 
 * FIGURES
+* Each bandwidth is the closed-loop pole of its loop, so the settling time constant is 1/(2 pi f).
 let phase_margin_deg = $worst
-let integrate_crossover_mhz = $settling
-print phase_margin_deg integrate_crossover_mhz
+let integrate_bandwidth_mhz = $settling1
+let integrate2_bandwidth_mhz = $settling2
+let difference_bandwidth_mhz = $difference
+print phase_margin_deg integrate_bandwidth_mhz integrate2_bandwidth_mhz difference_bandwidth_mhz
 .endc
 .end
