@@ -735,8 +735,8 @@ def document(data, out):
         "Every column of the two tables above is the model's alone. Only two of its figures are checked against "
         "the transistors, both by the model bench on the whole circuit with the extracted core: the full scale "
         "at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from "
-        "0 to 16 pF with ecom at 8 pF (row model_electrode_shift). The parasitic bench measures ecom's shift "
-        "on the transistors as well.",
+        "4 to 12 pF with ecom at 8 pF, in each range (row model_electrode_shift, the worse of the two). The "
+        "parasitic bench measures ecom's shift on the transistors as well.",
         "",
         difference_table(models, dogbone, data["parasitic"]),
         "",
@@ -744,9 +744,8 @@ def document(data, out):
         "where the parasitic bench gives the shift in the second column. Use the transistors' figure.",
         "- The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted "
         "on the integrator at 0, 8 and 16 pF per electrode and read linearly between them, in the wide range "
-        "only. The model sweeps the shift at 50% of d0, but it is checked only as a full-scale shift in the "
-        "wide range, and at 0 and 16 pF, two of the fit points, so the check covers the terms and not the "
-        "reading between fit points.",
+        "only. The check at 4 and 12 pF lies between the fit points and covers the narrow range as well, but "
+        "only as a full-scale shift, while the model sweeps the shift at 50% of d0.",
         "- The nonlinearity, offset and noise columns have no transistor check in the model bench. The "
         "electrical rows above give the transistors' nonlinearity, offset and noise. The model's offset "
         "leaves out the mismatch of the two integrator paths, and its noise takes the frozen samples as "

@@ -20,7 +20,8 @@ DECKS = decks.ROOT / "benches" / "model"
 UNIT = ("18.2u", "18.2u")   # the unit that charges.sp measures
 GROUPS = {"c_v": ("sumd", "cvb"), "c_f": ("sumd", "vd"), "c_t": ("sumd", "ctb")}
 RESET_CPE = (0.0, 8e-12, 16e-12)   # electrode parasitics of the reset fits
-SHIFT_CPE = (0.0, 16e-12)          # electrode parasitics of the two transistor conversions
+SHIFT_CPE = (4e-12, 12e-12)        # electrode parasitics of the shift check, between the fit points
+RANGES = ("wide", "narrow")
 SIMULATIONS = 3                    # ngspice runs at once, one thread each
 
 
@@ -138,18 +139,53 @@ def subfolder(folder, deck, c_pe):
     return path
 
 
-def transistor_full_scale(folder, header, netlist, high, c_pe=None):
-    """Second conversion at x = 0 and third at 0.9, wide range, on the whole circuit, with the bench's
-    electrode parasitic or c_pe on each electrode."""
-    if c_pe is not None:
-        folder = subfolder(folder, "conversion", c_pe)
-    decks.run(DECKS / "conversion.sp", folder, header, netlist, parameters={} if c_pe is None else {"cpe": c_pe})
+def transistor_full_scale(folder, header, netlist, high):
+    """Second conversion at x = 0 and third at 0.9, wide range, on the whole circuit with the bench's
+    8 pF on each electrode."""
+    decks.run(DECKS / "conversion.sp", folder, header, netlist)
     _, _, output, displacement = post.conversions(raw.last(Path(folder) / "conversion.raw"), high)
     if len(output) < 3:
         raise measure.MeasureError(f"the conversion deck finished {len(output)} conversions, not 3")
     if abs(displacement[1]) > 1e-6 or abs(displacement[2] - 0.9) > 1e-6:
         raise measure.MeasureError("the second and third reads are not at 0 and 0.9 of d0")
     return output[2] - output[1], output[1]
+
+
+def range_full_scales(record, high):
+    """Full scale of each range from shift.sp's record: wide from the reads at 0 and 0.9 of d0, then
+    narrow from the reads at 0 and 0.45, each range told by whether unit B's line switched."""
+    time, instants, output, displacement = post.conversions(record, high)
+    if len(output) < 5:
+        raise measure.MeasureError(f"the shift deck finished {len(output)} conversions, not 5")
+    instants, output, displacement = instants[-4:], output[-4:], displacement[-4:]
+    if np.max(np.abs(displacement - [0.0, 0.9, 0.0, 0.45])) > 1e-6:
+        raise measure.MeasureError("the shift deck's reads are not at 0, 0.9, 0 and 0.45 of d0")
+    cbb = record["v(cbb_l)"].real
+    starts = np.concatenate(([instants[0] - 12.5e-6], instants[:-1]))
+    narrow = [cbb[(time > start) & (time <= end)].max(initial=0.0) > high / 2 for start, end in zip(starts, instants)]
+    if narrow != [False, False, True, True]:
+        raise measure.MeasureError("the shift deck's first two reads are not wide and its last two not narrow")
+    return {"wide": output[1] - output[0], "narrow": output[3] - output[2]}
+
+
+def transistor_range_full_scales(folder, header, netlist, high, c_pe):
+    """Full scale of each range on the whole circuit with c_pe on each electrode."""
+    folder = subfolder(folder, "shift", c_pe)
+    decks.run(DECKS / "shift.sp", folder, header, netlist, parameters={"cpe": c_pe})
+    return range_full_scales(raw.last(folder / "shift.raw"), high)
+
+
+def model_shifts(p):
+    """The model's full-scale shift in each range as both electrodes go from SHIFT_CPE[0] to SHIFT_CPE[1]."""
+    return {name: model.full_scale(model._with(p, c_pe=SHIFT_CPE[1]), name == "narrow")
+            - model.full_scale(model._with(p, c_pe=SHIFT_CPE[0]), name == "narrow") for name in RANGES}
+
+
+def shift_error(modelled, measured):
+    """Largest magnitude over the ranges of the model's shift less the transistors'."""
+    if set(modelled) != set(RANGES) or set(measured) != set(RANGES):
+        raise measure.MeasureError("the electrode shift needs both ranges from the model and the transistors")
+    return abs(measure.worst_magnitude([modelled[name] - measured[name] for name in RANGES]))
 
 
 def main():
@@ -161,19 +197,21 @@ def main():
         print(f"error: model: sign-off's environment lacks {error}", file=sys.stderr)
         return 2
     try:
-        # the three conversions are the longest decks, so they start first
+        # the transistor conversions are the longest decks, so they start first
         with ThreadPoolExecutor(SIMULATIONS) as pool:
             high = post.logic_high()
-            conversions = [pool.submit(transistor_full_scale, folder, header, netlist, high, c_pe)
-                           for c_pe in (None, *SHIFT_CPE)]
+            shifts = [pool.submit(transistor_range_full_scales, folder, header, netlist, high, c_pe) for c_pe in SHIFT_CPE]
+            conversion = pool.submit(transistor_full_scale, folder, header, netlist, high)
             p = block_parameters(folder, header, netlist, temp_c, pool)
-            (transistor, zero), (bare, _), (loaded, _) = [job.result() for job in conversions]
+            transistor, zero = conversion.result()
+            bare, loaded = [job.result() for job in shifts]
         predicted = model.full_scale(p)
-        shift_model = model.full_scale(model._with(p, c_pe=SHIFT_CPE[1])) - model.full_scale(model._with(p, c_pe=SHIFT_CPE[0]))
+        shift_model = model_shifts(p)
+        shift_transistor = {name: loaded[name] - bare[name] for name in RANGES}
+        shift_worst = shift_error(shift_model, shift_transistor)
     except (decks.SimulationError, raw.RawError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    shift_transistor = loaded - bare
     context = {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in ("corner", "process", "temp", "vdd")}
     (folder / "model_parameters.json").write_text(json.dumps({"context": context, "parameters": p.as_dict()}, indent=1))
     figures = {
@@ -182,10 +220,11 @@ def main():
         "full_scale_transistor_v": transistor,
         "zero_model_v": model.conversion(p, 0.0),
         "zero_transistor_v": zero,
-        "electrode_shift_error_mv": 1e3 * abs(shift_model - shift_transistor),
-        "electrode_shift_model_mv": 1e3 * shift_model,
-        "electrode_shift_transistor_mv": 1e3 * shift_transistor,
+        "electrode_shift_error_mv": 1e3 * shift_worst,
     }
+    for name in RANGES:
+        figures[f"electrode_shift_{name}_model_mv"] = 1e3 * shift_model[name]
+        figures[f"electrode_shift_{name}_transistor_mv"] = 1e3 * shift_transistor[name]
     return post.print_figures("model", figures)
 
 

@@ -12,7 +12,8 @@ The model leaves out:
 - the correlation of flicker noise between the frozen samples, in the noise.
 The electrode parasitic enters through the fitted terms only at 0, 8 and 16 pF, read linearly between,
 and the reset fits run in the wide range, so the narrow range takes M3's charge, the residue and the
-settling with one C_B unit on the island where it has two.
+settling with one C_B unit on the island where it has two. The model bench checks the shift from 4 to
+12 pF in both ranges, and the narrow one is where the model is furthest from the transistors.
 """
 
 import math

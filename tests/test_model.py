@@ -250,3 +250,70 @@ def test_unknown_parameter_is_refused():
 def test_inline_reaches_the_project_by_the_given_path():
     text = decks.inline(decks.ROOT / "benches" / "model" / "conversion.sp", ["integrator"], root="../..")
     assert '"../../build/rtl/sequencer.vvp"' in text and "$ROOT" not in text
+
+
+# ELECTRODE SHIFT CHECK
+def shift_record(wide=(1.40, 2.40), narrow=(1.40, 2.39), displacement=(0.0, 0.0, 0.9, 0.0, 0.45),
+                 narrow_reads=(3, 4), high=1.2):
+    """Five conversions 12.5 us apart, read at valid's fall, with unit B's line pulsing in narrow ones."""
+    time = np.arange(0, 72.5e-6, 10e-9)
+    falls = 21.5e-6 + 12.5e-6 * np.arange(5)
+    outputs = [1.40, *wide, *narrow]
+    valid, vd, vx, cbb = (np.zeros_like(time) for _ in range(4))
+    for index, fall in enumerate(falls):
+        conversion = (time > fall - 12.5e-6) & (time <= fall + 0.25e-6)
+        vd[conversion], vx[conversion] = outputs[index], displacement[index]
+        valid[(time > fall - 1.5e-6) & (time < fall)] = high
+        if index in narrow_reads:
+            cbb[(time > fall - 9e-6) & (time < fall - 6.5e-6)] = high
+    return {"time": time + 0j, "v(valid)": valid + 0j, "v(vd)": vd + 0j, "v(vx)": vx + 0j, "v(cbb_l)": cbb + 0j}
+
+
+def test_range_full_scales_of_a_known_record():
+    found = fit.range_full_scales(shift_record(), 1.2)
+    assert found["wide"] == pytest.approx(1.00, abs=1e-9)
+    assert found["narrow"] == pytest.approx(0.99, abs=1e-9)
+
+
+def test_range_full_scales_refuse_swapped_ranges():
+    with pytest.raises(measure.MeasureError):
+        fit.range_full_scales(shift_record(narrow_reads=(1, 2)), 1.2)
+
+
+def test_range_full_scales_refuse_wrong_displacements():
+    with pytest.raises(measure.MeasureError):
+        fit.range_full_scales(shift_record(displacement=(0.0, 0.0, 0.45, 0.0, 0.9)), 1.2)
+
+
+def test_range_full_scales_refuse_a_truncated_run():
+    record = {name: values[:5000] for name, values in shift_record().items()}
+    with pytest.raises(measure.MeasureError):
+        fit.range_full_scales(record, 1.2)
+
+
+def test_shift_error_takes_the_worse_range_in_both_orders():
+    measured = {"wide": -0.4e-3, "narrow": -0.3e-3}
+    assert fit.shift_error({"wide": -0.5e-3, "narrow": 0.0}, measured) == pytest.approx(0.3e-3, rel=1e-9)
+    assert fit.shift_error({"wide": -0.7e-3, "narrow": -0.2e-3}, measured) == pytest.approx(0.3e-3, rel=1e-9)
+
+
+def test_shift_error_needs_both_ranges():
+    with pytest.raises(measure.MeasureError):
+        fit.shift_error({"wide": 0.0}, {"wide": 0.0, "narrow": 0.0})
+
+
+def test_model_shifts_read_between_the_fit_points():
+    q = [0.0, 8e-15, 32e-15]   # M3's charge at 0, 8 and 16 pF: 4e-15 at 4 pF, 20e-15 at 12 pF
+    p = model.ideal(reset_cpe=[0.0, 8e-12, 16e-12], q_m3=q)
+    ideal = model.ideal()
+    shifts = fit.model_shifts(p)
+    assert fit.SHIFT_CPE == (4e-12, 12e-12)
+    assert shifts["wide"] == pytest.approx(model.full_scale(ideal) * 16e-15 / ideal.q_unit_a, rel=1e-9)
+    q_narrow = ideal.q_unit_a + ideal.q_unit_b
+    assert shifts["narrow"] == pytest.approx(model.full_scale(ideal, True) * 16e-15 / q_narrow, rel=1e-9)
+
+
+def test_shift_deck_takes_the_electrode_parasitic():
+    text = decks.inline(decks.ROOT / "benches" / "model" / "shift.sp", ["integrator"])
+    assert ".param cpe=4e-12 cpcom=8p voc=1.4" in decks.set_parameters(text, {"cpe": 4e-12})
+    assert "write shift.raw" in text and "v(cbb_l)" in text
