@@ -129,7 +129,7 @@ while run <= 10
 
     * CLOSED-LOOP POLE
     * The nulling resistor's zero lifts the crossover above the closed-loop pole that a step settles
-    * with, by about a quarter in integrate. The settling error follows 1/(1 + T), whose phase falls
+    * with, by 7 to 28% in integrate. The settling error follows 1/(1 + T), whose phase falls
     * from 90 to 45 degrees at that pole.
     let error = 1/(1 + gain)
     let error_phase = cph(error)*180/pi
