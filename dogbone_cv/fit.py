@@ -77,7 +77,7 @@ def reset_parameters(fits, parasitics, p):
     becomes an effective unity-gain frequency with the model's own feedback factor at x = 0."""
     ugf = []
     for fit, c_pe in zip(fits, parasitics):
-        c_others = model.c_b(p, False) + c_pe + p.c_sum_extra
+        c_others = model.c_island(p) + c_pe
         beta = p.c0 / (p.c0 + c_others)
         ugf.append(1 / (2 * np.pi * fit["tau_s"] * beta))
     changes = {"reset_cpe": list(parasitics), "q_m3": [fit["q_m3"] for fit in fits], "ugf1_hz": ugf,

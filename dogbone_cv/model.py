@@ -12,8 +12,8 @@ The model leaves out:
 - the correlation of flicker noise between the frozen samples, in the noise.
 The electrode parasitic enters through the fitted terms only at 0, 8 and 16 pF, read linearly between,
 and the reset fits run in the wide range, so the narrow range takes M3's charge, the residue and the
-settling with one C_B unit on the island where it has two. The model bench checks the shift from 4 to
-12 pF in both ranges, and the narrow one is where the model is furthest from the transistors.
+settling time constant from the wide range. The model bench checks the shift from 4 to 12 pF in both
+ranges, and the narrow one is where the model is furthest from the transistors.
 """
 
 import math
@@ -157,6 +157,12 @@ def c_b(p, narrow):
     return q_b(p, narrow) / p.v_g
 
 
+def c_island(p):
+    """Capacitance on the summing island besides the active electrode's parasitic: both C_B units,
+    whose top plates sit on it in either range, and the extra capacitance."""
+    return c_b(p, True) + p.c_sum_extra
+
+
 def integrator_output(p, c_active, narrow, window_s=INTEGRATE_S, residue=(0.0, 0.0)):
     """V_S after integration onto c_active.
 
@@ -176,7 +182,7 @@ def integrator_output(p, c_active, narrow, window_s=INTEGRATE_S, residue=(0.0, 0
     """
     residue_sum, residue_m3 = residue
     q_dump = q_b(p, narrow) + at_parasitic(p, p.q_m3)
-    c_others = c_b(p, narrow) + p.c_pe + p.c_sum_extra
+    c_others = c_island(p) + p.c_pe
     v_reset = follower_level(p.v_g, p.ota1_out, p.ota1_error)
     v_open = v_reset + residue_sum
     v_s = v_reset - q_dump / c_active

@@ -46,7 +46,7 @@ def test_finite_gain_of_ota1():
     gain, c_active = 1e3, 4e-12
     out = np.linspace(0, 3.3, 34)
     p = model.ideal(ota1_out=out.tolist(), ota1_error=((out - 2.0) / gain).tolist())
-    c_others = p.q_unit_a / p.v_g + p.c_pe
+    c_others = (p.q_unit_a + p.q_unit_b) / p.v_g + p.c_pe
     step = model.integrator_output(p, c_active, False) - model.follower_level(p.v_g, p.ota1_out, p.ota1_error)
     expected = -p.q_unit_a / (c_active + (c_active + c_others) / gain)
     assert step == pytest.approx(expected, rel=1e-6)
@@ -75,10 +75,19 @@ def test_reset_offset_adds_once():
 def test_settling_of_a_slow_ota1():
     p = model.ideal(ugf1_hz=1e6)
     c1, _ = model.sensor(p, 0.0)
-    beta = c1 / (c1 + p.q_unit_a / p.v_g + p.c_pe)
+    beta = c1 / (c1 + (p.q_unit_a + p.q_unit_b) / p.v_g + p.c_pe)
     left = math.exp(-2 * math.pi * 1e6 * beta * model.INTEGRATE_S)
     step = model.integrator_output(p, c1, False) - p.v_g
     assert step == pytest.approx(-model.gain_k(p) * (1 - left), rel=1e-9)
+
+
+def test_both_ranges_settle_with_one_pole():
+    # both C_B units sit on the summing island in either range, so only the step doubles
+    p = model.ideal(ugf1_hz=1e6)
+    c1, _ = model.sensor(p, 0.0)
+    wide = model.integrator_output(p, c1, False) - model.integrator_output(model.ideal(), c1, False)
+    narrow = model.integrator_output(p, c1, True) - model.integrator_output(model.ideal(), c1, True)
+    assert narrow == pytest.approx(2 * wide, rel=1e-9) and wide > 0
 
 
 # SEQUENCE AND RESET
@@ -91,7 +100,7 @@ def test_windows_follow_the_half_cycle_schedule():
 def test_summing_residue_reaches_vs_through_the_island():
     p = model.ideal()
     c_active = 4e-12
-    c_others = p.q_unit_a / p.v_g + p.c_pe
+    c_others = (p.q_unit_a + p.q_unit_b) / p.v_g + p.c_pe
     base = model.integrator_output(p, c_active, False)
     moved = model.integrator_output(p, c_active, False, residue=(1e-3, 0.0))
     assert moved - base == pytest.approx(-1e-3 * c_others / c_active, rel=1e-9)
@@ -156,7 +165,7 @@ def test_reset_parameters_give_the_pole_back_at_x_zero():
     p = fit.reset_parameters([{"q_m3": 1e-15, "tau_s": 200e-9, "fraction": 0.7, "residue_sum_c1": [0, 0],
                                "residue_m3_c1": [0, 0], "residue_sum_c2": [0, 0], "residue_m3_c2": [0, 0]}],
                              [8e-12], model.ideal())
-    beta = p.c0 / (p.c0 + p.q_unit_a / p.v_g + 8e-12)
+    beta = p.c0 / (p.c0 + (p.q_unit_a + p.q_unit_b) / p.v_g + 8e-12)
     assert 1 / (2 * math.pi * p.ugf1_hz[0] * beta) == pytest.approx(200e-9, rel=1e-12)
 
 
