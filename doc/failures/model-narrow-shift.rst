@@ -3,15 +3,16 @@ Model's electrode shift in the narrow range
 
 The model bench compared the model's electrode-parasitic shift with the transistors' at 0 and 16 pF, two of the three parasitics at which the reset terms are fitted, and in the wide range only. It now compares the full-scale shift as both electrodes go from 4 to 12 pF, between the fit points, in both ranges. Two whole-circuit runs of five conversions each (wide at 0 and 0.9 of d0, then narrow at 0 and 0.45, benches/model/shift.sp) replace the two three-conversion runs at 0 and 16 pF.
 
-At tt the wide range agrees and the narrow range does not:
+The wide range agrees within 0.05 mV at every corner. The narrow range did not:
 
-======  =====================  ===========  ===========  ==========
-Range   Shift, 4 to 12 pF      Model        Transistors  Difference
-======  =====================  ===========  ===========  ==========
-wide    full scale, 0 to 90%   -0.170 mV    -0.156 mV    0.015 mV
-narrow  full scale, 0 to 45%   -0.245 mV    -0.038 mV    0.207 mV
-======  =====================  ===========  ===========  ==========
+======  ==========================  ==========================  ===========
+Corner  Narrow shift, model         Narrow shift, transistors   Difference
+======  ==========================  ==========================  ===========
+tt      -0.245 mV                   -0.038 mV                   0.207 mV
+slow    -0.838 mV                   +0.631 mV                   1.469 mV
+fast    -0.144 mV                   -0.106 mV                   0.038 mV
+======  ==========================  ==========================  ===========
 
-The row's 0.2 mV is missed by the narrow range. The model's narrow shift is made of OTA 1's settling (-0.094 mV), finite gain (-0.083 mV), the reset residues (-0.050 mV) and M3's charge (-0.017 mV). Every one of these is fitted in the wide range and applied to the narrow range's twice larger step with unit B's charge added, so the settling term, a single pole fitted to the wide range's 0.37 V step at x = 0, doubles with the step where the transistors show no such growth.
+At tt the model's narrow shift was made of OTA 1's settling (-0.094 mV), finite gain (-0.083 mV), the reset residues (-0.050 mV) and M3's charge (-0.017 mV). The settling term was three times the wide range's, where only the step doubles, because the model put unit B's top plate on the summing island in the narrow range alone, while it sits there in both ranges. With both units on the island in either range the narrow difference at tt falls to 0.175 mV.
 
-Fix, not yet made: fit the reset terms in the narrow range as well (reset.sp with unit B switching), at the cost of three more integrator runs a corner, or fit the settling to the V_S1 sample itself rather than to the early part of the V_S2 step.
+At slow the transistors' narrow shift has the other sign and is four times the model's size. There V_S2 reaches about 0.82 V at 45% of d0, at the lower end of OTA 1's 0.8 to 2.6 V swing, and the reset terms that the model takes from the wide range are not fitted there. Fitting the reset terms in the narrow range as well (reset.sp with unit B switching, three more integrator runs a corner) is the next step, and is not yet made.
