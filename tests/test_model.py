@@ -46,7 +46,7 @@ def test_finite_gain_of_ota1():
     gain, c_active = 1e3, 4e-12
     out = np.linspace(0, 3.3, 34)
     p = model.ideal(ota1_out=out.tolist(), ota1_error=((out - 2.0) / gain).tolist())
-    c_others = p.q_unit_a / p.v_g + p.c_pe
+    c_others = (p.q_unit_a + p.q_unit_b) / p.v_g + p.c_pe
     step = model.integrator_output(p, c_active, False) - model.follower_level(p.v_g, p.ota1_out, p.ota1_error)
     expected = -p.q_unit_a / (c_active + (c_active + c_others) / gain)
     assert step == pytest.approx(expected, rel=1e-6)
@@ -75,10 +75,19 @@ def test_reset_offset_adds_once():
 def test_settling_of_a_slow_ota1():
     p = model.ideal(ugf1_hz=1e6)
     c1, _ = model.sensor(p, 0.0)
-    beta = c1 / (c1 + p.q_unit_a / p.v_g + p.c_pe)
+    beta = c1 / (c1 + (p.q_unit_a + p.q_unit_b) / p.v_g + p.c_pe)
     left = math.exp(-2 * math.pi * 1e6 * beta * model.INTEGRATE_S)
     step = model.integrator_output(p, c1, False) - p.v_g
     assert step == pytest.approx(-model.gain_k(p) * (1 - left), rel=1e-9)
+
+
+def test_both_ranges_settle_with_one_pole():
+    # both C_B units sit on the summing island in either range, so only the step doubles
+    p = model.ideal(ugf1_hz=1e6)
+    c1, _ = model.sensor(p, 0.0)
+    wide = model.integrator_output(p, c1, False) - model.integrator_output(model.ideal(), c1, False)
+    narrow = model.integrator_output(p, c1, True) - model.integrator_output(model.ideal(), c1, True)
+    assert narrow == pytest.approx(2 * wide, rel=1e-9) and wide > 0
 
 
 # SEQUENCE AND RESET
@@ -91,7 +100,7 @@ def test_windows_follow_the_half_cycle_schedule():
 def test_summing_residue_reaches_vs_through_the_island():
     p = model.ideal()
     c_active = 4e-12
-    c_others = p.q_unit_a / p.v_g + p.c_pe
+    c_others = (p.q_unit_a + p.q_unit_b) / p.v_g + p.c_pe
     base = model.integrator_output(p, c_active, False)
     moved = model.integrator_output(p, c_active, False, residue=(1e-3, 0.0))
     assert moved - base == pytest.approx(-1e-3 * c_others / c_active, rel=1e-9)
@@ -156,7 +165,7 @@ def test_reset_parameters_give_the_pole_back_at_x_zero():
     p = fit.reset_parameters([{"q_m3": 1e-15, "tau_s": 200e-9, "fraction": 0.7, "residue_sum_c1": [0, 0],
                                "residue_m3_c1": [0, 0], "residue_sum_c2": [0, 0], "residue_m3_c2": [0, 0]}],
                              [8e-12], model.ideal())
-    beta = p.c0 / (p.c0 + p.q_unit_a / p.v_g + 8e-12)
+    beta = p.c0 / (p.c0 + (p.q_unit_a + p.q_unit_b) / p.v_g + 8e-12)
     assert 1 / (2 * math.pi * p.ugf1_hz[0] * beta) == pytest.approx(200e-9, rel=1e-12)
 
 
@@ -250,3 +259,70 @@ def test_unknown_parameter_is_refused():
 def test_inline_reaches_the_project_by_the_given_path():
     text = decks.inline(decks.ROOT / "benches" / "model" / "conversion.sp", ["integrator"], root="../..")
     assert '"../../build/rtl/sequencer.vvp"' in text and "$ROOT" not in text
+
+
+# ELECTRODE SHIFT CHECK
+def shift_record(wide=(1.40, 2.40), narrow=(1.40, 2.39), displacement=(0.0, 0.0, 0.9, 0.0, 0.45),
+                 narrow_reads=(3, 4), high=1.2):
+    """Five conversions 12.5 us apart, read at valid's fall, with unit B's line pulsing in narrow ones."""
+    time = np.arange(0, 72.5e-6, 10e-9)
+    falls = 21.5e-6 + 12.5e-6 * np.arange(5)
+    outputs = [1.40, *wide, *narrow]
+    valid, vd, vx, cbb = (np.zeros_like(time) for _ in range(4))
+    for index, fall in enumerate(falls):
+        conversion = (time > fall - 12.5e-6) & (time <= fall + 0.25e-6)
+        vd[conversion], vx[conversion] = outputs[index], displacement[index]
+        valid[(time > fall - 1.5e-6) & (time < fall)] = high
+        if index in narrow_reads:
+            cbb[(time > fall - 9e-6) & (time < fall - 6.5e-6)] = high
+    return {"time": time + 0j, "v(valid)": valid + 0j, "v(vd)": vd + 0j, "v(vx)": vx + 0j, "v(cbb_l)": cbb + 0j}
+
+
+def test_range_full_scales_of_a_known_record():
+    found = fit.range_full_scales(shift_record(), 1.2)
+    assert found["wide"] == pytest.approx(1.00, abs=1e-9)
+    assert found["narrow"] == pytest.approx(0.99, abs=1e-9)
+
+
+def test_range_full_scales_refuse_swapped_ranges():
+    with pytest.raises(measure.MeasureError):
+        fit.range_full_scales(shift_record(narrow_reads=(1, 2)), 1.2)
+
+
+def test_range_full_scales_refuse_wrong_displacements():
+    with pytest.raises(measure.MeasureError):
+        fit.range_full_scales(shift_record(displacement=(0.0, 0.0, 0.45, 0.0, 0.9)), 1.2)
+
+
+def test_range_full_scales_refuse_a_truncated_run():
+    record = {name: values[:5000] for name, values in shift_record().items()}
+    with pytest.raises(measure.MeasureError):
+        fit.range_full_scales(record, 1.2)
+
+
+def test_shift_error_takes_the_worse_range_in_both_orders():
+    measured = {"wide": -0.4e-3, "narrow": -0.3e-3}
+    assert fit.shift_error({"wide": -0.5e-3, "narrow": 0.0}, measured) == pytest.approx(0.3e-3, rel=1e-9)
+    assert fit.shift_error({"wide": -0.7e-3, "narrow": -0.2e-3}, measured) == pytest.approx(0.3e-3, rel=1e-9)
+
+
+def test_shift_error_needs_both_ranges():
+    with pytest.raises(measure.MeasureError):
+        fit.shift_error({"wide": 0.0}, {"wide": 0.0, "narrow": 0.0})
+
+
+def test_model_shifts_read_between_the_fit_points():
+    q = [0.0, 8e-15, 32e-15]   # M3's charge at 0, 8 and 16 pF: 4e-15 at 4 pF, 20e-15 at 12 pF
+    p = model.ideal(reset_cpe=[0.0, 8e-12, 16e-12], q_m3=q)
+    ideal = model.ideal()
+    shifts = fit.model_shifts(p)
+    assert fit.SHIFT_CPE == (4e-12, 12e-12)
+    assert shifts["wide"] == pytest.approx(model.full_scale(ideal) * 16e-15 / ideal.q_unit_a, rel=1e-9)
+    q_narrow = ideal.q_unit_a + ideal.q_unit_b
+    assert shifts["narrow"] == pytest.approx(model.full_scale(ideal, True) * 16e-15 / q_narrow, rel=1e-9)
+
+
+def test_shift_deck_takes_the_electrode_parasitic():
+    text = decks.inline(decks.ROOT / "benches" / "model" / "shift.sp", ["integrator"])
+    assert ".param cpe=4e-12 cpcom=8p voc=1.4" in decks.set_parameters(text, {"cpe": 4e-12})
+    assert "write shift.raw" in text and "v(cbb_l)" in text
