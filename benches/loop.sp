@@ -86,20 +86,21 @@ set worst = 1000
 
 * CONFIGURATIONS
 * OTA 2 is in its reset loop in the second run and in the difference loop in the others. The last
-* three are the loops that the sampled outputs settle in, with 16 pF on ecom and on each electrode:
-* C1 at x = 0 for V_S1 and C2 at x = 0.9 for V_S2, then C2 again with the transfer bench's 8 pF.
-set names = ( reset_x0 reset_x09 reset_light integrate_x0 integrate_x09 integrate_narrow_x0 integrate_narrow_x09 settle_s1 settle_s2 settle_s2_8p )
-set xs = ( 0 0.9 0 0 0.9 0 0.9 0 0.9 0.9 )
-set resets = ( 1 1 1 0 0 0 0 0 0 0 )
-set narrows = ( 0 0 0 0 0 1 1 0 0 0 )
-set seconds = ( 0 0 0 0 0 0 0 0 1 1 )
-set cpes = ( 8p 8p 8p 8p 8p 8p 8p 16p 16p 8p )
-set cpcoms = ( 16p 16p 0 16p 16p 16p 16p 16p 16p 16p )
-set resets2 = ( 0 1 0 0 0 0 0 0 0 0 )
-set names2 = ( diff diff_reset diff diff diff diff diff diff diff diff )
+* four are the loops that the sampled outputs settle in, with 16 pF on ecom: C1 at x = 0 for V_S1
+* and C2 at x = 0.9 for V_S2, with the specification's 8 pF on each electrode for the rows, then
+* with 16 pF on each electrode, printed only.
+set names = ( reset_x0 reset_x09 reset_light integrate_x0 integrate_x09 integrate_narrow_x0 integrate_narrow_x09 settle_s1 settle_s2 settle_s1_16p settle_s2_16p )
+set xs = ( 0 0.9 0 0 0.9 0 0.9 0 0.9 0 0.9 )
+set resets = ( 1 1 1 0 0 0 0 0 0 0 0 )
+set narrows = ( 0 0 0 0 0 1 1 0 0 0 0 )
+set seconds = ( 0 0 0 0 0 0 0 0 1 0 1 )
+set cpes = ( 8p 8p 8p 8p 8p 8p 8p 8p 8p 16p 16p )
+set cpcoms = ( 16p 16p 0 16p 16p 16p 16p 16p 16p 16p 16p )
+set resets2 = ( 0 1 0 0 0 0 0 0 0 0 0 )
+set names2 = ( diff diff_reset diff diff diff diff diff diff diff diff diff )
 
 let run = 1
-while run <= 10
+while run <= 11
   set index = "$&run"
   alterparam x = $xs[$index]
   alterparam reset = $resets[$index]
