@@ -173,3 +173,45 @@ The plan's changes for the next work (three timing rules, the beta multiplier, e
      - low
      - Settling budget restated at 2.5 us with V_S1 at x = 0 as the sampled worst case.
      - transfer at every corner in CI, the transfer at slow with 16 pF on each electrode (README), and the crossover row of signoff/crossings.toml.
+
+Review of the reset-first sequence and the beta multiplier
+----------------------------------------------------------
+
+The sequencer, the gates bench, the bias, the model's new terms and the documents were read, and the gates deck and the bias start-up were run at added corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - gate_order's M3 check reduced to the skew of two shifters and checked an order that moves nothing, while the electrode switch's PMOS turned off 4.63 ns after M3's PMOS turned on at sf, -40 C, 3.0 V.
+     - medium
+     - M3 closes T/2 before the finished electrode switch opens, and C_B returns to vss on the edge that opens it. The gates bench judges feedback by conduction.
+     - sequencer testbench (make before break, C_B's return edge, 1.5T of island settling); feedback_gap row of signoff/crossings.toml at the four cross corners (0 ns); gate_order's M3 order is now the make-before-break margin, about 247 ns at sf, -40 C, 3.0 V.
+   * - Lines move on both clock edges, so windows and reset lengths follow the clock's duty, and only 50% was stated or run.
+     - medium
+     - The macro accepts 40 to 60% duty, stated in the datasheet and timed at both ends by the flow bench.
+     - sequencer testbench at 50, 40 and 60%; flow bench at 0.4 and 0.6 duty on both libraries; `make duty` (gates at sf, -40 C, 3.0 V and transfer at slow, each at 40 and 60%), recorded in the README.
+   * - integrate_crossover measured OTA 1 on C1 at x = 0.9, the fastest loop, for a reason about V_S2, and took the extracted OTA's last 0 dB crossing.
+     - medium
+     - The loop bench measures V_S1's loop (C1 at x = 0) and V_S2's loop (C2 at x = 0.9) with 16 pF on ecom, and prints each closed-loop pole from the first fall through 0 dB.
+     - integrate_bandwidth, integrate2_bandwidth and difference_bandwidth rows in signoff/dogbone.toml and signoff/crossings.toml. With 16 pF on each electrode V_S1's loop misses its 5T window at slow (printed only; note on integrate settling).
+   * - model_electrode_shift compared at the reset fits' own points, in the wide range only.
+     - medium
+     - Compared from 4 to 12 pF on each electrode, in both ranges.
+     - model_electrode_shift; the narrow range misses at slow and stands in signoff/pending.
+   * - The noise row missed at every corner; the earlier bias filter sat on the OTA's sink gate; the estimate summed samples 11.5 us apart as independent.
+     - medium
+     - A replica-driven bias filter between the core and the output mirrors, and samples weighted by their spacing, are landed. The lower-noise OTA was drawn in the core and simulated in a separate tree (note on output noise, last section), and is not landed yet.
+     - noise bench at every corner in CI, with the independent sum and x = 0.45 printed beside it (stretch row, in signoff/pending); startup at every corner and crossing.
+   * - The datasheet gave two V_D hold times after valid falls and did not say that rst_n drops valid and clamps vd at once.
+     - low
+     - One hold figure, T/2 after valid falls; rst_n documented as an abort.
+     - vd_after_valid row; the sequencer testbench's rst_n case.
+
+Review of the converter and temperature plan
+--------------------------------------------
+
+Finding 34 of that review bears on the front end: the bias filter's time constant must leave the start-up row its margin. The filter is 90 kOhm and 3 pF (0.29 us, 0.35 us with res and cap at wcs), driven by a replica of the core branch so that the core's own node carries no added load. It is covered by bias_startup at every corner and crossing and by the start-up under mismatch at slow. The converter findings are for the converter's own work.

@@ -71,7 +71,7 @@ These project rows of signoff/dogbone.toml guard the sequence and the model's pa
 | ota1_low | at least 0.8 V | 1.327 V | 1.261 V | 1.393 V | transfer, as above |
 | model_electrode_shift | 0.2 mV | 0.047 mV | 0.004 mV | 0.081 mV | model, model against transistors for the full-scale shift from 0 to 16 pF on each electrode |
 
-The noise row is a stretch row and misses at every corner. OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md. The beta-multiplier bias raised the estimate by about 5%, mostly through R_S's thermal noise (doc/failures/bias-spread.rst). It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
+The noise row is a stretch row, and the figures above miss at every corner. The bias block now low-passes its output mirrors' gates and the noise bench weights the frozen samples by their spacing, which gave 324.9, 277.8 and 393.4 uV at tt, slow and fast before the sequence change (doc/noise-attempts.md, last section). OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md. The beta-multiplier bias raised the estimate by about 5%, mostly through R_S's thermal noise (doc/failures/bias-spread.rst). It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
 ### The drawn core alone
 
@@ -95,20 +95,23 @@ signoff/crossings.toml keeps as rows the crossings of the specification's ranges
 | phase_margin | 60 deg | 96.3 deg | 99.7 deg | |
 | bias_startup | 5 us | 1.03 us | 0.51 us | |
 | reference_current | 3.5 to 6.5 uA | 5.27 uA | 5.32 uA | |
-| integrate_crossover | at least 0.52 MHz | 5.79 MHz | 3.92 MHz | |
+| integrate_bandwidth | at least 0.48 MHz | 1.005 MHz | 0.629 MHz | |
+| integrate2_bandwidth | at least 0.24 MHz | 0.652 MHz | 0.410 MHz | |
+| difference_bandwidth | at least 0.33 MHz | 0.780 MHz | 0.500 MHz | |
 | ota_gain | at least 80 dB | | | 81.1 dB |
 
-The integrate crossover is OTA 1's loop-gain crossover integrating at x = 0.9 with 16 pF on ecom. Its minimum lets a single pole settle the largest V_S step, k(1 + x) = 0.703 V, to 0.03% FS at V_D in the 2.5 us window. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
+The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures, the feedback gap and the new gate order come from the clean-clone `.ci/run` of fa1c0ad (crossings ended SIGNOFF PASS); the rest of this page is from the earlier `make signoff` run until the next one. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
 
 The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V, where the shifters' rising and falling edges differ most. The gates bench runs the whole circuit beside a reference copy whose changeover halves have their own shifters and break 18 ns before they make. Gate order is the least margin, at vdda/2, of the C_F reset opening before the C_V input, the C_V input before vs moves, M3 closing with the electrode switch within its own shifter's skew, C_B returning to vss inside M3's closed time, and no gate moving in the T/2 after valid falls.
 
 | Row | Limit | sf, 3.6 V | sf, 3.0 V | fs, 3.6 V | fs, 3.0 V |
 |---|---|---|---|---|---|
 | level_shifter | 0 failures | 0 | | | |
-| gate_order | at least 0 ns | 0.22 ns | 0.15 ns | 0.27 ns | 0.22 ns |
-| overlap_vd | 0.2 mV | 0.064 mV | 0.023 mV | 0.065 mV | 0.029 mV |
+| gate_order | at least 0 ns | 245.26 ns | 245.57 ns | 245.28 ns | 246.96 ns |
+| feedback_gap | at most 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
+| overlap_vd | 0.2 mV | 0.062 mV | 0.020 mV | 0.062 mV | 0.024 mV |
 
-Gate order is set everywhere by the M3 check, where rst's rising edge comes 0.15 to 0.27 ns inside its shifter's skew after the electrode switch's falling edge, because both lines leave the sequencer on one clock edge. The other orders have about 245 ns of margin. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
+Gate order is now about 245 ns everywhere, because M3 closes T/2 before the electrode switch opens. The feedback gap is the time in which the summing node has no conducting half of M3 or of an electrode switch's summing-node side, with a half taken as conducting above 1.3 V of overdrive. `make duty` (signoff/runs/duty.toml) ran once on c96bba9 and ended SIGNOFF PASS: at 40 and 60% duty the transfer at slow gave 0.0159 and 0.0158 %FS and a full scale of 1.1025 V, and the gates bench at sf, -40 C, 3.0 V gave a gate order of 195.6 and 196.8 ns, no feedback gap and 0.021 and 0.019 mV of overlap. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
 
 The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-23, with the beta multiplier and the sequence as they are now: each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. Start-up took 0.44 to 1.02 us, phase margin was at least 93.7 deg, OTA 1's integrate crossover at least 4.40 MHz, OTA gain at least 81.1 dB, with no level-shifter failure and the core's nonlinearity under 0.0033 %FS. The sweep ended SIGNOFF FAIL on one row: ibn1 is 7.08 uA at ff, 125 C, 3.0 V against the 3.5 to 6.5 uA band that the sweep kept from the Vgs/R core. The beta multiplier's current goes as 1/(mu R_S^2) and is meant to rise there, while the rows on what the current sets hold, so that row stands in signoff/pending with its figure.
 

@@ -64,3 +64,24 @@ The bias filter removes the bias block's noise from the reset loop, and with it 
 No attempt meets the 300 uV row at every corner without costing another figure. Attempt 3 is the best clean one, at 257.4, 222.0 and 317.3 uV, which meets the row at tt and slow and misses it by 17 uV at fast. It keeps the active current at 444.8 uA against 500 uA and the phase margin at 87.8 deg or more, and the nonlinearity at slow improves. Its costs are 56 uA, about 6,700 um2 of MIM in each OTA, a 15% lower crossover, and a redrawn core, since the OTA and the switch network are both in it.
 
 The bias filter closes the last 22 uV at fast but costs a factor of ten in nonlinearity. To recover it, the filtered node would need much more capacitance than the sink's gate-drain capacitance, or the sink would need its own filtered reference. We did not try either. A bench that weights the frozen samples by their spacing, so that the correlated low-frequency noise cancels as it does in V_S1 - V_S2, would also lower every figure. On the present design, moving the DC poles to a few kHz alone takes 32 uV off the fast figure, more than the remaining 17 uV.
+
+## Weighted samples, the bias filter and the lower-noise OTA
+
+The bench now weights each device's frozen samples by their spacing. Every device's spectrum in each frozen phase comes from .noise, and its sign comes from 1e12 Ohm reference resistors on each net together with an AC run of V_G. The samples enter V_D with gains of -G_D at the C1 M3 opening (2T), -1 at the C_F reset opening (7.5T), +G_D at the C2 M3 opening (10.5T) and +1 at the read (24T). The variance is the integral of |sum a_i(f) exp(j 2 pi f t_i)|^2 df, so OTA 1's low-frequency noise cancels in V_S1 - V_S2 as its offset does. The bench prints the independent sum beside the weighted one, and x = 0.45 beside x = 0.
+
+The bias block filters its output mirrors' gates with 90 kOhm and 3 pF (0.29 us), driven by a replica of the core branch. A filter on the core's PMOS gate itself held the core near zero current after start-up (13.5 us at tt with 10 pF), and it stays away from the OTAs' sink gates, where the earlier attempt broke the transfer.
+
+The OTA of attempt 3 was drawn in the core, with DRC and LVS clean (43 devices, 18 ports, 292.92 um by 153.04 um, 830.7 fF of wiring), and simulated in a separate tree merged with everything else in this section. It is not landed yet, because its whole sign-off run did not fit in the session. Cc is 20 pF as two halves of two 5 pF plates, the tail is 56 um / 2 um in 14 fingers, the input pair 4 x 27 um / 1.5 um, the nulling resistor 2 um / 25 um (about 3.3 kOhm) and the loads 14 um / 3 um, with the driver unchanged. It departs from attempt 3 in two ways. The sink has 35 fingers, so the active current is 438.9 uA at tt, and the sum-side PMOS of the electrode switches stays at 12 um, because at half size C1's reset at x = 0.9 did not settle at slow (0.162 %FS of nonlinearity on the extracted core).
+
+| Case | tt | slow | fast |
+|---|---|---|---|
+| earlier design, independent | 384.6 | 334.7 | 462.7 |
+| earlier design, bias filter, independent | 361.1 | 311.9 | 439.4 |
+| earlier design, weighted | 350.8 | 303.1 | 419.2 |
+| earlier design, bias filter, weighted | 324.9 | 277.8 | 393.4 |
+| lower-noise OTA, no bias filter, independent | 278.8 | 245.1 | 339.0 |
+| lower-noise OTA, bias filter, weighted | not run | 205.9 | 293.4 |
+| lower-noise OTA, bias filter, independent | | 219.9 | 315.7 |
+| lower-noise OTA, bias filter, weighted, x = 0.45 | | 219.4 | 310.4 |
+
+Each figure comes from `signoff sim signoff/dogbone.toml noise --corner CORNER` on the extracted core, the first four rows and the lower-noise OTA without the filter before the make-before-break sequence, the last three after it. With the lower-noise OTA, its phase margin was at least 94.2 deg, nonlinearity at slow 0.045 %FS and OTA gain 81.1 dB at ff, 125 C, 3.0 V, all before the sequence change. The DC resistors bend the open phases' transfers below about 300 Hz, which leaves about 4 uV in the weighted figure at tt. With the lower-noise OTA the noise bench needs OTA 2's summing node set to V_OR in its solve, because at slow it otherwise fell back to a transient operating point and read OTA 2's term 25% low without an error.
