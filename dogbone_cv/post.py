@@ -52,6 +52,10 @@ def ota1_swing(record, high):
     time = record["time"].real
     closes = measure.crossings(time, record["v(rst_l)"].real, high / 2, rising=True)
     m3_opens = measure.crossings(time, record["v(rst_l)"].real, high / 2, rising=False)
+
+    # rst_l rises as reset is released, with ecom still clamped in power down
+    if len(m3_opens):
+        closes = closes[closes > m3_opens[0]]
     return measure.swing(time, record["v(ecom)"].real, closes, m3_opens)
 
 

@@ -143,3 +143,13 @@ def test_swing_without_a_closed_window_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.swing(time, np.ones(11), [0.5e-6], [0.2e-6])
+
+
+def test_ota1_swing_skips_the_reset_release_in_power_down():
+    # rst_l rises at 1 us as reset is released, while ecom is still clamped at 0 V
+    time = np.linspace(0, 8e-6, 801)
+    rst = np.where((time > 1e-6) & (time < 3e-6) | (time > 5e-6) & (time < 6e-6), 1.2, 0.0)
+    ecom = np.where(time < 2e-6, 0.0, 2.0)
+    ecom[(time > 5.4e-6) & (time < 5.6e-6)] = 1.5
+    record = {"time": time.astype(complex), "v(rst_l)": rst.astype(complex), "v(ecom)": ecom.astype(complex)}
+    assert post.ota1_swing(record, 1.2) == (pytest.approx(1.5), pytest.approx(2.0))
