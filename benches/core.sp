@@ -15,7 +15,7 @@ XMd2 ibn2 ibn2 0 0 sg13_hv_nmos w=4u l=2u ; OTA 2's mirror diode
 * Each integrate window starts at t0 + 4k us: M3 opens, C_B's bottom plate steps to vg 50 ns later
 * and returns at 3 us, when the active electrode breaks; M3 and the other electrode make 50 ns after.
 * C1 is active in even windows and C2 in odd ones.
-.param t0=3u
+.param t0=7u
 Vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
 Vrst rst_src 0 pulse({vdd} 0 {t0} 5n 5n 3.05u 4u)
 Vrstb rstb_src 0 pulse(0 {vdd} {t0} 5n 5n 3.05u 4u)
@@ -54,16 +54,16 @@ Vsumd sumd 0 1.4
 
 .save v(vs)
 .control
-tran 10n 27u
+tran 10n 31u
 
 * INTEGRATOR OUTPUTS
 * read 10 ns before the active electrode breaks
-meas tran vs1_0 find v(vs) at=5.99u
-meas tran vs2_0 find v(vs) at=9.99u
-meas tran vs1_1 find v(vs) at=13.99u
-meas tran vs2_1 find v(vs) at=17.99u
-meas tran vs1_2 find v(vs) at=21.99u
-meas tran vs2_2 find v(vs) at=25.99u
+meas tran vs1_0 find v(vs) at=9.99u
+meas tran vs2_0 find v(vs) at=13.99u
+meas tran vs1_1 find v(vs) at=17.99u
+meas tran vs2_1 find v(vs) at=21.99u
+meas tran vs1_2 find v(vs) at=25.99u
+meas tran vs2_2 find v(vs) at=29.99u
 
 * LINEARITY
 * V_S1 - V_S2 = 2kx; for three equally spaced points the best-fit line leaves
