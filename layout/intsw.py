@@ -15,8 +15,8 @@ PSD = (14, 0)
 AXIS = 10.3
 PITCH = 2.8  # device centre to device centre
 COLUMN = 0.93  # centre diffusion to outer diffusion column
-NMOS_Y = 2.2  # bottom of the 2 um NMOS fingers
-PMOS_Y = 8.5  # bottom of the 6 um PMOS fingers
+NMOS_Y = 2.2  # bottom of a 2 um NMOS finger; the 1 um fingers of the 2 um devices start 1 um higher
+PMOS_Y = 8.5  # bottom of the PMOS fingers (3 um or 6 um)
 ELECTRODE_BAR = 1.45
 SUM_BAR = 15.0
 VS_BAR = 15.6
@@ -89,21 +89,22 @@ def half(cell, layout, side, electrode, select, select_b):
     sense = AXIS + side * PITCH  # to sum
     common = AXIS + 2 * side * PITCH  # to vs
 
-    # sum switch: sum in the middle, electrode outside
-    nmos(cell, layout, sense, 4.0, 0.6, select, sense + side * 0.49)
+    # sum switch: sum in the middle, electrode outside; half-size NMOS, full-size PMOS
+    low = nmos(cell, layout, sense, 2.0, 0.6, select, sense + side * 0.49)
     pmos(cell, layout, sense, 12.0, 0.5, select_b, sense - side * 0.44)
 
-    # vs switch: vs in the middle, electrode outside
-    nmos(cell, layout, common, 4.0, 0.6, select_b, common + side * 0.49)
-    pmos(cell, layout, common, 12.0, 0.5, select, common - side * 0.44)
+    # vs switch: vs in the middle, electrode outside; both halves half size
+    nmos(cell, layout, common, 2.0, 0.6, select_b, common + side * 0.49)
+    pmos(cell, layout, common, 6.0, 0.5, select, common - side * 0.44)
 
-    # diffusion columns
+    # diffusion columns, with the NMOS vias in the middle of their 1 um fingers
+    n_via = low + 0.5
     for x in (sense - COLUMN, sense + COLUMN, common - COLUMN, common + COLUMN):
-        column(cell, x, NMOS_VIA, ELECTRODE_BAR, PMOS_VIA)
+        column(cell, x, n_via, ELECTRODE_BAR, PMOS_VIA)
         kit.via(cell, 2, 3, x, ELECTRODE_BAR)
-    column(cell, sense, NMOS_VIA, NMOS_VIA, SUM_BAR)
+    column(cell, sense, n_via, n_via, SUM_BAR)
     kit.via(cell, 2, 3, sense, SUM_BAR)
-    column(cell, common, NMOS_VIA, NMOS_VIA, VS_BAR)
+    column(cell, common, n_via, n_via, VS_BAR)
     kit.via(cell, 2, 3, common, VS_BAR)
 
     # electrode bar and pad at the bottom edge

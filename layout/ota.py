@@ -10,7 +10,7 @@ THICK_OXIDE = (44, 0)
 PSD = (14, 0)
 
 WIDTH = 164.0
-HEIGHT = 90.2
+HEIGHT = 136.2
 
 # ROW HEIGHTS
 Y_RAIL = 0.6  # ptap under the vss rail
@@ -20,6 +20,8 @@ Y_INPUT = 13.6
 Y_LOAD = 25.2
 Y_NTAP = 40.4
 Y_CAP = 43.6
+Y_CAP2 = Y_CAP + 46.0  # second row of Cc plates
+INPUT_END = 104.0  # right end of the input row's substrate tie
 
 # CHANNEL LINES BETWEEN THE NMOS AND PMOS ROWS (Metal2)
 Y_INN = 19.4
@@ -121,14 +123,14 @@ def draw(layout, labels=True):
     port(3, "vss", 0.0, 0.0, WIDTH, 1.6)
     for x in range(6, 160, 8):
         kit.via(cell, 1, 3, x, Y_RAIL + 0.39, columns=2)
-    kit.place(cell, kit.pcell(layout, "ptap1", w="66.6u", l="0.78u"), 2.6, Y_TIE)
-    kit.rect(cell, kit.METAL[1], 2.6, Y_TIE, 69.2, Y_TIE + 0.78)
+    kit.place(cell, kit.pcell(layout, "ptap1", w=f"{INPUT_END - 2.6:.1f}u", l="0.78u"), 2.6, Y_TIE)
+    kit.rect(cell, kit.METAL[1], 2.6, Y_TIE, INPUT_END, Y_TIE + 0.78)
     tie_y = Y_TIE + 0.39
-    kit.via(cell, 1, 3, 68.5, tie_y, columns=2)
-    vline(cell, 3, 68.5, tie_y, 0.8, width=0.6)
+    kit.via(cell, 1, 3, INPUT_END - 0.7, tie_y, columns=2)
+    vline(cell, 3, INPUT_END - 0.7, tie_y, 0.8, width=0.6)
 
     # OUTPUT SINK
-    sink = Device(cell, "nmosHV", 288, 4, 36, 3.0, Y_SINK, "top")
+    sink = Device(cell, "nmosHV", 280, 4, 35, 3.0, Y_SINK, "top")
     ibias_y = sink.gate_bar(strap_from=0.25)
     sink_bus = Y_SINK + 4.0
     hline(cell, 2, sink.strips[1], WIDTH - 0.45, sink_bus, width=0.8)
@@ -145,16 +147,16 @@ def draw(layout, labels=True):
 
     # INPUT PAIR, COMMON CENTROID
     tail_bus, o1_bus, d1_bus = Y_INPUT + 1.2, Y_INPUT + 2.4, Y_INPUT + 3.6
-    o1_riser, d1_riser = 35.4, 36.2
+    o1_riser, d1_riser = 37.0, 37.8
     left_dummy = Device(cell, "nmosHV", 4.5, 1.5, 1, 3.0, Y_INPUT, "top")
     dummy(left_dummy, tie_y)
     pair = []
     x = 5.9
     for name in "ABBA":
-        device = Device(cell, "nmosHV", 13.5, 1.5, 3, x, Y_INPUT, "top")
+        device = Device(cell, "nmosHV", 27, 1.5, 6, x, Y_INPUT, "top")
         device.name = name
         pair.append(device)
-        x = device.left + 5.94 + 0.7
+        x = device.right + 0.7
     right_dummy = Device(cell, "nmosHV", 4.5, 1.5, 1, x, Y_INPUT, "top")
     dummy(right_dummy, tie_y)
     for device in pair:
@@ -163,10 +165,11 @@ def draw(layout, labels=True):
         target = Y_INP if device.name == "A" else Y_INN
         vline(cell, 1, riser, strap_y, target, width=0.2)
         kit.via(cell, 1, 2, riser, target)
-        for index in (0, 2):
-            device.tap(index, tail_bus)
-        for index in (1, 3):
-            device.tap(index, o1_bus if device.name == "A" else d1_bus)
+        for index in range(len(device.strips)):
+            if index % 2:
+                device.tap(index, o1_bus if device.name == "A" else d1_bus)
+            else:
+                device.tap(index, tail_bus)
     a_risers = [device.gate_middle() for device in pair if device.name == "A"]
     b_risers = [device.gate_middle() for device in pair if device.name == "B"]
     hline(cell, 2, 0.3, max(a_risers), Y_INP)
@@ -175,12 +178,12 @@ def draw(layout, labels=True):
     kit.via(cell, 2, 3, 0.6, Y_INN)
     port(3, "inp", 0.0, Y_INP - 0.6, 1.2, Y_INP + 0.6)
     port(3, "inn", 0.0, Y_INN - 0.6, 1.2, Y_INN + 0.6)
-    hline(cell, 2, pair[0].strips[1], o1_riser + 0.15, o1_bus, width=BUS)
-    hline(cell, 2, pair[1].strips[1], d1_riser + 0.15, d1_bus, width=BUS)
+    hline(cell, 2, pair[0].strips[1], max(o1_riser + 0.15, pair[3].strips[-2] + 0.1), o1_bus, width=BUS)
+    hline(cell, 2, pair[1].strips[1], max(d1_riser + 0.15, pair[2].strips[-2] + 0.1), d1_bus, width=BUS)
 
     # TAIL AND REFERENCE MIRROR
-    tail = Device(cell, "nmosHV", 28, 2, 7, 37.5, Y_INPUT, "top")
-    reference = Device(cell, "nmosHV", 4, 2, 1, 55.5, Y_INPUT, "top")
+    tail = Device(cell, "nmosHV", 56, 2, 14, right_dummy.right + 1.3, Y_INPUT, "top")
+    reference = Device(cell, "nmosHV", 4, 2, 1, tail.right + 0.95, Y_INPUT, "top")
     strap_y = tail.gate_bar(strap_to=reference.strips[1] + 0.08)
     reference.gate_bar(strap_from=reference.gates[0][0], strap_to=reference.strips[1] + 0.08)
     for index in range(len(tail.strips)):
@@ -191,12 +194,13 @@ def draw(layout, labels=True):
     reference.extend(0, tie_y)
     reference.extend(1, strap_y)
     hline(cell, 2, pair[0].strips[0], tail.strips[-1], tail_bus, width=BUS)
-    vline(cell, 1, 46.0, strap_y, Y_IBIAS, width=0.2)
-    kit.via(cell, 1, 2, 46.0, Y_IBIAS)
+    tail_riser = tail.gate_middle()
+    vline(cell, 1, tail_riser, strap_y, Y_IBIAS, width=0.2)
+    kit.via(cell, 1, 2, tail_riser, Y_IBIAS)
 
     # POWER-DOWN NMOS
-    pd_reference = Device(cell, "nmosHV", 1, 0.6, 1, 59.5, Y_INPUT, "top")
-    pd_inverter = Device(cell, "nmosHV", 0.5, 0.6, 1, 62.0, Y_INPUT, "top")
+    pd_reference = Device(cell, "nmosHV", 1, 0.6, 1, reference.left + 4.0, Y_INPUT, "top")
+    pd_inverter = Device(cell, "nmosHV", 0.5, 0.6, 1, reference.left + 6.5, Y_INPUT, "top")
     for device in (pd_reference, pd_inverter):
         strap_y = device.gate_bar()
         device.extend(0, tie_y)
@@ -208,7 +212,7 @@ def draw(layout, labels=True):
     vline(cell, 3, ibias_riser, ibias_y, Y_IBIAS)
     kit.via(cell, 1, 3, ibias_riser, ibias_y, columns=2)
     kit.via(cell, 2, 3, ibias_riser, Y_IBIAS)
-    hline(cell, 2, 46.0, ibias_riser, Y_IBIAS)
+    hline(cell, 2, tail_riser, ibias_riser, Y_IBIAS)
     pdb_riser = pd_inverter.strips[1]
     pd_inverter.tap(1, Y_INPUT + 0.25, top=3, columns=2)
     vline(cell, 3, pdb_riser, Y_INPUT + 0.25, Y_PDB)
@@ -216,7 +220,7 @@ def draw(layout, labels=True):
     hline(cell, 2, 0.3, pd_inverter.gate_middle(), Y_PD)
     kit.via(cell, 2, 3, 0.6, Y_PD)
     port(3, "pd", 0.0, Y_PD - 0.6, 1.2, Y_PD + 0.6)
-    kit.rect(cell, THICK_OXIDE, 2.4, Y_INPUT - 0.52, 64.0, Y_INPUT + 4.5 + 0.96)
+    kit.rect(cell, THICK_OXIDE, 2.4, Y_INPUT - 0.52, pd_inverter.right + 1.9, Y_INPUT + 4.5 + 0.96)
 
     # PMOS LOADS, COMMON CENTROID
     vdda_y = Y_NTAP + 0.5
@@ -224,10 +228,10 @@ def draw(layout, labels=True):
     loads = []
     x = 3.0
     for name in "DABBAD":
-        device = Device(cell, "pmosHV", 7, 1, 1, x, Y_LOAD, "bottom")
+        device = Device(cell, "pmosHV", 14, 3, 1, x, Y_LOAD, "bottom")
         device.name = name
         loads.append(device)
-        x += 2.3
+        x = device.right + 0.62
     for device in loads:
         if device.name == "D":
             dummy(device, vdda_y)
@@ -247,9 +251,9 @@ def draw(layout, labels=True):
     hline(cell, 2, loads[2].strips[1], o1_riser + 0.15, load_o1, width=BUS)
 
     # POWER-DOWN PMOS
-    pd_load = Device(cell, "pmosHV", 1, 0.5, 1, 18.0, Y_LOAD, "bottom")
-    pd_driver = Device(cell, "pmosHV", 1, 0.5, 1, 20.0, Y_LOAD, "bottom")
-    pd_bar = Device(cell, "pmosHV", 0.5, 0.5, 1, 22.0, Y_LOAD, "bottom")
+    pd_load = Device(cell, "pmosHV", 1, 0.5, 1, x + 1.2, Y_LOAD, "bottom")
+    pd_driver = Device(cell, "pmosHV", 1, 0.5, 1, x + 3.2, Y_LOAD, "bottom")
+    pd_bar = Device(cell, "pmosHV", 0.5, 0.5, 1, x + 5.2, Y_LOAD, "bottom")
     for device, line in ((pd_load, Y_PDB), (pd_driver, Y_PDB), (pd_bar, Y_PD)):
         strap_y = device.gate_bar()
         device.extend(0, vdda_y)
@@ -274,7 +278,7 @@ def draw(layout, labels=True):
 
     # OUTPUT DRIVER
     # Grown leftwards over the stage 1 risers, which stay on Metal3, so its right edge and the well stay put.
-    driver = Device(cell, "pmosHV", 392, 1, 28, 29.72, Y_LOAD, "bottom")
+    driver = Device(cell, "pmosHV", 392, 1, 28, pd_bar.right + 1.2, Y_LOAD, "bottom")
     strap_y = driver.gate_bar()
     driver_bus = Y_LOAD + 3.0
     out_riser = 71.5
@@ -283,15 +287,17 @@ def draw(layout, labels=True):
             driver.tap(index, driver_bus)
         else:
             driver.extend(index, vdda_y)
-    hline(cell, 2, driver.strips[1], out_riser + 0.15, driver_bus, width=BUS)
-    vline(cell, 1, 53.0, strap_y, Y_O1, width=0.2)
-    kit.via(cell, 1, 2, 53.0, Y_O1)
+    hline(cell, 2, driver.strips[1], max(out_riser + 0.15, driver.strips[-2] + 0.1), driver_bus, width=BUS)
+    driver_riser = driver.gate_middle()
+    vline(cell, 1, driver_riser, strap_y, Y_O1, width=0.2)
+    kit.via(cell, 1, 2, driver_riser, Y_O1)
 
     # VDDA RAIL AND WELL
-    kit.place(cell, kit.pcell(layout, "ntap1", w="66.5u", l="1u"), 2.5, Y_NTAP)
+    well_right = round(driver.right + 0.74, 2)
+    kit.place(cell, kit.pcell(layout, "ntap1", w=f"{driver.right + 0.34 - 2.5:.2f}u", l="1u"), 2.5, Y_NTAP)
     kit.rect(cell, kit.METAL[1], 2.5, Y_NTAP, 162.8, Y_NTAP + 1.0)
-    kit.rect(cell, kit.NWELL, 2.2, Y_LOAD - 0.62, 69.4, Y_NTAP + 1.24)
-    kit.rect(cell, PSD, 2.82, Y_LOAD - 0.4, driver.right + 0.1, driver.top + 0.2)
+    kit.rect(cell, kit.NWELL, 2.2, Y_LOAD - 0.62, well_right, Y_NTAP + 1.24)
+    kit.rect(cell, PSD, 2.82, Y_LOAD - 0.4, driver.right + 0.1, driver.top + 0.62)
     kit.rect(cell, THICK_OXIDE, 2.4, Y_LOAD - 0.96, driver.right + 0.5, driver.top + 0.32)
     strap_x = 162.3
     kit.via(cell, 1, 3, strap_x, vdda_y, columns=2)
@@ -299,22 +305,24 @@ def draw(layout, labels=True):
     port(3, "vdda", 0.0, HEIGHT - 1.4, WIDTH, HEIGHT)
 
     # NULLING RESISTOR
-    # Drawn straight, so the PCell's l of 50u is the drawn length.
+    # Drawn straight, so the PCell's l of 25u is the drawn length.
     resistor_y = Y_LOAD + 1.0
-    kit.place(cell, kit.pcell(layout, "rppd", w="2u", l="50u"), 126.5, resistor_y, rotation=90)
-    o1_end, cz_end = 76.22, 126.78
+    kit.place(cell, kit.pcell(layout, "rppd", w="2u", l="25u"), 126.5, resistor_y, rotation=90)
+    o1_end, cz_end = 101.22, 126.78
     kit.via(cell, 1, 2, o1_end, resistor_y + 1.0, rows=2)
     vline(cell, 2, o1_end, resistor_y + 1.0, Y_O1, width=0.3)
     hline(cell, 2, o1_riser, o1_end, Y_O1)
     kit.via(cell, 1, 3, cz_end, resistor_y + 1.0, rows=2)
 
-    # COMPENSATION CAPACITOR, TWO HALVES IN PARALLEL
-    # Top plates (TopMetal1) on cz, bottom plates (Metal5) on out.
-    half = kit.pcell(layout, "cmim", w="76u", l="44.2u")
-    kit.place(cell, half, 3.0, Y_CAP)
-    kit.place(cell, half, 80.8, Y_CAP)
-    kit.rect(cell, kit.METAL[5], 79.0, Y_CAP - 0.6, 81.0, Y_CAP + 44.8)
-    kit.rect(cell, kit.METAL[6], 78.0, Y_CAP + 20.0, 82.0, Y_CAP + 24.0)
+    # COMPENSATION CAPACITOR, FOUR PLATES IN PARALLEL
+    # Top plates (TopMetal1) on cz, bottom plates (Metal5) on out; one Metal5 and one TopMetal1 spine join all four.
+    plate = kit.pcell(layout, "cmim", w="76u", l="44.2u")
+    for y in (Y_CAP, Y_CAP2):
+        kit.place(cell, plate, 3.0, y)
+        kit.place(cell, plate, 80.8, y)
+        kit.rect(cell, kit.METAL[6], 78.0, y + 20.0, 82.0, y + 24.0)
+    kit.rect(cell, kit.METAL[5], 79.0, Y_CAP - 0.6, 81.0, Y_CAP2 + 44.8)
+    kit.rect(cell, kit.METAL[6], 78.0, Y_CAP + 20.0, 82.0, Y_CAP2 + 24.0)
     island_y = Y_NTAP + 1.6
     vline(cell, 3, cz_end, resistor_y + 1.0, island_y)
     kit.via(cell, 3, 5, cz_end, island_y, columns=2)

@@ -44,9 +44,9 @@ Xw_vd vd vss cparasitic c=20f
 * OTA 2 WIRING
 * The ota cell is drawn and carries no wire loads, so OTA 2's port nets get the wiring that the
 * extraction of the drawn cell gives (out includes the Cc bottom plate). Its inner nets stay unloaded.
-Xw_ota_inp vor vss cparasitic c=13f
-Xw_ota_inn sumd vss cparasitic c=11f
-Xw_ota_out vd vss cparasitic c=124f
-Xw_ota_ibias ibias vss cparasitic c=191f
-Xw_ota_pd pd vss cparasitic c=12f
+Xw_ota_inp vor vss cparasitic c=24f
+Xw_ota_inn sumd vss cparasitic c=22f
+Xw_ota_out vd vss cparasitic c=207f
+Xw_ota_ibias ibias vss cparasitic c=199f
+Xw_ota_pd pd vss cparasitic c=17f
 .ends diffamp
