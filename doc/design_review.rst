@@ -33,7 +33,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - OTA wideband noise frozen on the summing node at M3 opening, with 2 pF compensation, is about 430 uV against the 300 uV stretch row.
      - medium
      - Cc is at least 10 pF, with the tail current raised to keep 3 MHz GBW.
-     - noise bench at every corner in CI, now on the real blocks and the extracted core. It still misses (worst 437.9 uV at fast), and signoff/pending holds it with three recorded attempts (best 317.3 uV at fast on the schematic). The model's noise terms take the charge trapped at each switch opening from the same frozen phases and weight it by C0, C1, C2 and G_D.
+     - noise bench at every corner in CI, on the real blocks and the extracted core. With the lower-noise OTA (Cc 20 pF, tail 14x), the bias filter and the samples weighted by their spacing it meets the row: 238.9, 205.9 and 293.4 uV at tt, slow and fast (note on output noise, last section). The model's noise terms take the charge trapped at each switch opening from the same frozen phases and weight it by C0, C1, C2 and G_D.
    * - The offset bench's 30 runs cost more CPU than the transfer bench, and a fault on a long bench reruns it at every corner.
      - medium
      - Faults go on short benches, every deck saves only what it measures, and bench times are recorded.
@@ -160,7 +160,7 @@ The plan's changes for the next work (three timing rules, the beta multiplier, e
    * - The noise budget counted one M3 sample and put the island kT/C under its floor (103 uV at V_D per opening at 125 C).
      - medium
      - Budget restated at x = 0 and 8 pF with both samples and the island floor.
-     - noise bench at every corner in CI (stretch row, in signoff/pending); the transient noise run is not built yet.
+     - noise bench at every corner in CI, both M3 samples and the island's switches in the frozen phases (stretch row, met at tt, slow and fast); the transient noise run is not built yet.
    * - With a beta multiplier the fast corner's higher current lowers the output driver's headroom at ff, 125 C, 3.0 V, and the plan's gm formula left out the slope factor n.
      - medium
      - Driver sized for the fast current, gm = 2(1 - 1/sqrt(K))/(n R_S), OTA gain as a crossings row at that corner.
@@ -204,8 +204,8 @@ The sequencer, the gates bench, the bias, the model's new terms and the document
      - model_electrode_shift; the narrow range misses at slow and stands in signoff/pending.
    * - The noise row missed at every corner; the earlier bias filter sat on the OTA's sink gate; the estimate summed samples 11.5 us apart as independent.
      - medium
-     - A replica-driven bias filter between the core and the output mirrors, and samples weighted by their spacing, are landed. The lower-noise OTA was drawn in the core and simulated in a separate tree (note on output noise, last section), and is not landed yet.
-     - noise bench at every corner in CI, with the independent sum and x = 0.45 printed beside it (stretch row, in signoff/pending); startup at every corner and crossing.
+     - A replica-driven bias filter between the core and the output mirrors, samples weighted by their spacing, and the lower-noise OTA in both amplifiers, drawn in the core with DRC and LVS clean (note on output noise, last section).
+     - noise bench at every corner in CI, with the independent sum and x = 0.45 printed beside it (stretch row, met: 238.9, 205.9 and 293.4 uV at tt, slow and fast); startup at every corner and crossing; active_current at tt (443.9 uA, under the 445 uA that leaves the converter its 55 uA).
    * - The datasheet gave two V_D hold times after valid falls and did not say that rst_n drops valid and clamps vd at once.
      - low
      - One hold figure, T/2 after valid falls; rst_n documented as an abort.

@@ -75,13 +75,13 @@ The noise row is a stretch row, and the figures above miss at every corner. The 
 
 ### The drawn core alone
 
-signoff/integrator.toml judges the core by itself: zero DRC errors in the kit's KLayout deck, an LVS match (41 devices, 18 ports) and one row on the extracted cell. The core bench drives the phases from sources through 1 kOhm and reads V_S1 - V_S2 at 0, 45 and 90% of d0.
+signoff/integrator.toml judges the core by itself: zero DRC errors in the kit's KLayout deck, an LVS match (43 devices of the schematic, 18 ports) and one row on the extracted cell. The core bench drives the phases from sources through 1 kOhm and reads V_S1 - V_S2 at 0, 45 and 90% of d0.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | core_nonlinearity | 0.3 %FS | 0.0023 | 0.0101 | 0.0007 |
 
-The core is 292.9 um by 107.0 um. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The OTA's output driver has 28 fingers of 14 um for the beta multiplier's fast current, and it grew to the left inside the same outline (doc/failures/ota-driver-fast-current.rst). The extraction gives 694 fF of wiring. In the assembled core rst couples 0.364 fF to e1 and 0.220 fF to e2, which is about 0.18 mV of offset at V_D (doc/failures/layout-first-cut.rst).
+The core is 292.92 um by 153.04 um (44,828 um2). The OTA's 20 pF Cc is four 5 pF MIM plates in two rows above it, joined by a Metal5 and a TopMetal1 spine. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The OTA's output driver has 28 fingers of 14 um for the beta multiplier's fast current, and it grew to the left inside the same outline (doc/failures/ota-driver-fast-current.rst). The extraction gives 826.9 fF of wiring (Magic's extraction in `signoff sim signoff/dogbone.toml noise --corner tt` at 10f264b). In the assembled core rst couples 0.365 fF to e1 and 0.222 fF to e2, which is about 0.18 mV of offset at V_D (doc/failures/layout-first-cut.rst).
 
 ![integrator core layout](doc/integrator_layout.png)
 
@@ -111,7 +111,7 @@ The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V
 | feedback_gap | at most 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
 | overlap_vd | 0.2 mV | 0.062 mV | 0.020 mV | 0.062 mV | 0.024 mV |
 
-Gate order is now about 245 ns everywhere, because M3 closes T/2 before the electrode switch opens. The feedback gap is the time in which the summing node has no conducting half of M3 or of an electrode switch's summing-node side, with a half taken as conducting above 1.3 V of overdrive. `make duty` (signoff/runs/duty.toml) ran once on c96bba9 and ended SIGNOFF PASS: at 40 and 60% duty the transfer at slow gave 0.0159 and 0.0158 %FS and a full scale of 1.1025 V, and the gates bench at sf, -40 C, 3.0 V gave a gate order of 195.6 and 196.8 ns, no feedback gap and 0.021 and 0.019 mV of overlap. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
+Gate order is now about 245 ns everywhere, because M3 closes T/2 before the electrode switch opens. The feedback gap is the time in which the summing node has no conducting half of M3 or of an electrode switch's summing-node side, with a half taken as conducting above 1.3 V of overdrive. `make duty` (signoff/runs/duty.toml) ran once on 10f264b, with the lower-noise OTA, in 571 s of wall time beside other runs on the 8 cores, and ended SIGNOFF PASS: at 40 and 60% duty the transfer at slow gave 0.0282 and 0.0254 %FS and a full scale of 1.1029 and 1.1028 V, and the gates bench at sf, -40 C, 3.0 V gave a gate order of 196.7 and 195.5 ns, no feedback gap and 0.016 and 0.014 mV of overlap. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
 
 The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-23, with the beta multiplier and the sequence as they are now: each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. Start-up took 0.44 to 1.02 us, phase margin was at least 93.7 deg, OTA 1's integrate crossover at least 4.40 MHz, OTA gain at least 81.1 dB, with no level-shifter failure and the core's nonlinearity under 0.0033 %FS. The sweep ended SIGNOFF FAIL on one row: ibn1 is 7.08 uA at ff, 125 C, 3.0 V against the 3.5 to 6.5 uA band that the sweep kept from the Vgs/R core. The beta multiplier's current goes as 1/(mu R_S^2) and is meant to rise there, while the rows on what the current sets hold, so that row stands in signoff/pending with its figure.
 
@@ -183,7 +183,7 @@ Each is a patch that the sign-off faults check applies to a copy of the project.
 | Block | Ports | Notes |
 |---|---|---|
 | bias | vdda vss pd ibn1 ibn2 | beta multiplier with a 1:4 NMOS pair, rppd R_S of about 31 kOhm and a start-up latch, 5 uA and 3 uA at tt; gm = 2(1 - 1/sqrt(K))/(n R_S) with n about 1.1, so the OTAs' unity-gain frequency follows 1/(R_S Cc) |
-| ota | vdda vss inp inn out ibias pd | two-stage Miller, NMOS input, 10 pF Cc in two halves, rppd nulling resistor, 28-finger output driver; drawn inside the core |
+| ota | vdda vss inp inn out ibias pd | two-stage Miller, NMOS input pair 4 x 27 um / 1.5 um with 14x tail, 14 um / 3 um PMOS loads, 20 pF Cc as four MIM plates, rppd nulling resistor of about 3.3 kOhm, 28-finger output driver; the lower-noise cell of the note on output noise; drawn inside the core |
 | lshift, lshift_pd | vdda vddl vss in out outb | cross-coupled, lv input inverter; lshift_pd's outb rises while vddl is absent |
 | intsw | vdda vss e1 e2 sum vs rst rstb sel1 sel1b sel2 sel2b | transmission-gate switches and reset M3; drawn inside the core |
 | cbarray | vdda vss sum vg cba cbab cbb cbbb | two C_Bu units of 0.741 pF, each two halves, bottom-plate switched; drawn inside the core |

@@ -71,7 +71,7 @@ The bench now weights each device's frozen samples by their spacing. Every devic
 
 The bias block filters its output mirrors' gates with 90 kOhm and 3 pF (0.29 us), driven by a replica of the core branch. A filter on the core's PMOS gate itself held the core near zero current after start-up (13.5 us at tt with 10 pF), and it stays away from the OTAs' sink gates, where the earlier attempt broke the transfer.
 
-The OTA of attempt 3 was drawn in the core, with DRC and LVS clean (43 devices, 18 ports, 292.92 um by 153.04 um, 830.7 fF of wiring), and simulated in a separate tree merged with everything else in this section. It is not landed yet, because its whole sign-off run did not fit in the session. Cc is 20 pF as two halves of two 5 pF plates, the tail is 56 um / 2 um in 14 fingers, the input pair 4 x 27 um / 1.5 um, the nulling resistor 2 um / 25 um (about 3.3 kOhm) and the loads 14 um / 3 um, with the driver unchanged. It departs from attempt 3 in two ways. The sink has 35 fingers, so the active current is 438.9 uA at tt, and the sum-side PMOS of the electrode switches stays at 12 um, because at half size C1's reset at x = 0.9 did not settle at slow (0.162 %FS of nonlinearity on the extracted core).
+The OTA of attempt 3 was drawn in the core, with DRC and LVS clean (43 devices, 18 ports, 292.92 um by 153.04 um, 830.7 fF of wiring), and is now landed in both amplifiers, the core redrawn with it (DRC and LVS clean, 292.92 um by 153.04 um). Cc is 20 pF as two halves of two 5 pF plates, the tail is 56 um / 2 um in 14 fingers, the input pair 4 x 27 um / 1.5 um, the nulling resistor 2 um / 25 um (about 3.3 kOhm) and the loads 14 um / 3 um, with the driver unchanged. It departs from attempt 3 in two ways. The sink has 35 fingers, so the active current is 443.9 uA at tt (`signoff sim signoff/dogbone.toml current --corner tt` at 10f264b; 438.9 uA in the earlier separate tree), and the sum-side PMOS of the electrode switches stays at 12 um, because at half size C1's reset at x = 0.9 did not settle at slow (0.162 %FS of nonlinearity on the extracted core).
 
 | Case | tt | slow | fast |
 |---|---|---|---|
@@ -80,8 +80,9 @@ The OTA of attempt 3 was drawn in the core, with DRC and LVS clean (43 devices, 
 | earlier design, weighted | 350.8 | 303.1 | 419.2 |
 | earlier design, bias filter, weighted | 324.9 | 277.8 | 393.4 |
 | lower-noise OTA, no bias filter, independent | 278.8 | 245.1 | 339.0 |
-| lower-noise OTA, bias filter, weighted | not run | 205.9 | 293.4 |
-| lower-noise OTA, bias filter, independent | | 219.9 | 315.7 |
-| lower-noise OTA, bias filter, weighted, x = 0.45 | | 219.4 | 310.4 |
+| lower-noise OTA, bias filter, weighted | 238.9 | 205.9 | 293.4 |
+| lower-noise OTA, bias filter, independent | 253.8 | 219.9 | 315.7 |
+| lower-noise OTA, bias filter, weighted, x = 0.45 | 254.7 | 219.5 | 310.4 |
+| lower-noise OTA, bias filter, independent, x = 0.45 | 266.3 | 230.8 | 326.6 |
 
-Each figure comes from `signoff sim signoff/dogbone.toml noise --corner CORNER` on the extracted core, the first four rows and the lower-noise OTA without the filter before the make-before-break sequence, the last three after it. With the lower-noise OTA, its phase margin was at least 94.2 deg, nonlinearity at slow 0.045 %FS and OTA gain 81.1 dB at ff, 125 C, 3.0 V, all before the sequence change. The DC resistors bend the open phases' transfers below about 300 Hz, which leaves about 4 uV in the weighted figure at tt. With the lower-noise OTA the noise bench needs OTA 2's summing node set to V_OR in its solve, because at slow it otherwise fell back to a transient operating point and read OTA 2's term 25% low without an error.
+Each figure comes from `signoff sim signoff/dogbone.toml noise --corner CORNER` on the extracted core, the first four rows and the lower-noise OTA without the filter before the make-before-break sequence. The last four rows are the landed design, at 10f264b, with the make-before-break sequence: the noise row is met at tt, slow and fast, with 6.6 uV to spare at fast, and its signoff/pending entry is gone. At x = 0.45, the narrow range's other end, the fast corner gives 310.4 uV, 10.4 uV over 300 uV. The row's figure is taken at x = 0, and the x = 0.45 figure is printed beside it; since the specification asks for the narrow range, that miss stands in signoff/pending as its own row, with no attempt at it yet. The same commit's single runs gave, on the landed design: phase margin at least 92.8 deg, closed-loop poles of V_S1's loop 0.815, 0.656 and 1.004 MHz, of V_S2's loop 0.525, 0.424 and 0.643 MHz and of OTA 2 0.646, 0.529 and 0.784 MHz (loop bench at tt, slow and fast), nonlinearity 0.027 %FS at slow (transfer), OTA gain at least 90.4 dB at slow (ota_gain), wake-up 19.38 us at slow and the core alone 0.0099 %FS at slow (signoff/integrator.toml core). With the lower-noise OTA, its phase margin was at least 94.2 deg, nonlinearity at slow 0.045 %FS and OTA gain 81.1 dB at ff, 125 C, 3.0 V, all before the sequence change. The DC resistors bend the open phases' transfers below about 300 Hz, which leaves about 4 uV in the weighted figure at tt. With the lower-noise OTA the noise bench needs OTA 2's summing node set to V_OR in its solve, because at slow it otherwise fell back to a transient operating point and read OTA 2's term 25% low without an error.
