@@ -117,13 +117,13 @@ The other crossings ran once through `make crossings_sweep` (signoff/runs/crossi
 
 ### Mismatch
 
-`make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-23, with the beta multiplier and the sequence as they are now, at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N. It ended SIGNOFF PASS.
+`make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-23 at 10f264b, with the lower-noise OTA, the bias filter and the make-before-break sequence, at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N. It took 1759 s of wall time beside other runs on the 8 cores and ended SIGNOFF PASS. The start-up is about twice the 2.03 us of the run before the bias filter landed; the note on the bias filter on the core's PMOS gate gives 4.17 us for the filter's own mismatch run.
 
 | Row | Corner | Limit | Worst sample | Seed | Spread over 30 |
 |---|---|---|---|---|---|
-| bias_startup | slow | 5 us | 2.03 us | 6 | 1.51 to 2.03 us |
+| bias_startup | slow | 5 us | 4.09 us | 6 | 3.69 to 4.09 us |
 | level_shifter | sf, -40 C, vddl 1.14 V, vdda 3.6 V | 0 failures | 0 failures, pull-down margin 2.71 | 21 | margin 2.71 and up |
-| sensitivity_ratio | slow | 1.98 to 2.02 | 1.9975 | 1 | 1.9975 to 1.9999 |
+| sensitivity_ratio | slow | 1.98 to 2.02 | 1.9972 | 21 | 1.9972 to 1.9995 |
 
 ### Other runs
 
