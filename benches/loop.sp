@@ -79,6 +79,13 @@ Va inj 0 dc 0 ac 1
 .param x=0 reset=1 narrow=0 second=0 cpe=8p cpcom=16p reset2=0
 X1 vdda vg inj ota1loop x={x} reset={reset} narrow={narrow} second={second} cpe={cpe} cpcom={cpcom}
 X2 vdda vor inj ota2loop reset={reset2}
+* The operating point of the integrate loops has no DC path but the OTA itself, and the solver's own start
+* fails in some runs (OTA 1's integrate at x = 0.9 at fs, -40 C, 3.6 V with the lower-noise OTA); its fallback,
+* a transient start, is held open by the 1 GH break and leaves OTA 1 railed. These starting values are the
+* loops' working points at tt, released once the solve begins.
+.nodeset v(x1.vs)=2.0 v(x1.sum)=2.0 v(x1.inn)=2.0 v(x1.e1)=2.0 v(x1.e2)=2.0
++ v(x1.xota.o1)=2.7 v(x1.xota.cz)=2.7 v(x1.xota.d1)=2.35 v(x1.xota.tail)=0.95
++ v(x2.vd)=1.4 v(x2.sum)=1.4 v(x2.inn)=1.4 v(x2.xota.o1)=2.7 v(x2.xota.cz)=2.7 v(x2.xota.d1)=2.45 v(x2.xota.tail)=0.5
 
 .control
 save x1.sum x1.inn x2.sum x2.inn
