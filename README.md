@@ -113,7 +113,7 @@ The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V
 
 Gate order is now about 245 ns everywhere, because M3 closes T/2 before the electrode switch opens. The feedback gap is the time in which the summing node has no conducting half of M3 or of an electrode switch's summing-node side, with a half taken as conducting above 1.3 V of overdrive. `make duty` (signoff/runs/duty.toml) ran once on 10f264b, with the lower-noise OTA, in 571 s of wall time beside other runs on the 8 cores, and ended SIGNOFF PASS: at 40 and 60% duty the transfer at slow gave 0.0282 and 0.0254 %FS and a full scale of 1.1029 and 1.1028 V, and the gates bench at sf, -40 C, 3.0 V gave a gate order of 196.7 and 195.5 ns, no feedback gap and 0.016 and 0.014 mV of overlap. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
 
-The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-23, with the beta multiplier and the sequence as they are now: each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. Start-up took 0.44 to 1.02 us, phase margin was at least 93.7 deg, OTA 1's integrate crossover at least 4.40 MHz, OTA gain at least 81.1 dB, with no level-shifter failure and the core's nonlinearity under 0.0033 %FS. The sweep ended SIGNOFF FAIL on one row: ibn1 is 7.08 uA at ff, 125 C, 3.0 V against the 3.5 to 6.5 uA band that the sweep kept from the Vgs/R core. The beta multiplier's current goes as 1/(mu R_S^2) and is meant to rise there, while the rows on what the current sets hold, so that row stands in signoff/pending with its figure.
+The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-23, at commit 0b546cb, with the lower-noise OTA, the filtered bias and the make-before-break sequence: each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. It took 64 s of wall time (6.5 CPU minutes). Start-up took 2.27 to 2.87 us (the bias filter's time constant is in it), phase margin was at least 92.1 deg, V_S1's integrate loop at least 0.785 MHz, V_S2's at least 0.504 MHz, OTA 2's difference loop at least 0.623 MHz, OTA gain at least 81.1 dB, with no level-shifter failure and the core's nonlinearity at most 0.0031 %FS. The sweep ended SIGNOFF OPEN on one row: ibn1 is 7.08 uA at ff, 125 C, 3.0 V against the 3.5 to 6.5 uA band that the sweep kept from the Vgs/R core. The beta multiplier's current goes as 1/(mu R_S^2) and is meant to rise there, while the rows on what the current sets hold, so that row stands in signoff/pending with its figure.
 
 ### Mismatch
 
