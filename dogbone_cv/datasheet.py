@@ -752,6 +752,10 @@ def document(data, out):
         "independent, which overstates their flicker share.",
         "- OTA 1 settles in the model as a single pole fitted to the integrate step. Slewing is not modelled, "
         "because the fits show none from 0.2 us after the step.",
+        "- The model leaves out the memory of a full-scale step. A conversion right after one at 90% of d0 "
+        "reads low, because the summing island has not settled from the larger reset step when M3 opens. "
+        "The model bench prints it with 4 and 12 pF on each electrode (step_memory_4pf_mv and "
+        "step_memory_12pf_mv in its log), and it is largest at slow.",
         "",
         "## Timing",
         "",

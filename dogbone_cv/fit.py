@@ -152,20 +152,21 @@ def transistor_full_scale(folder, header, netlist, high):
 
 
 def range_full_scales(record, high):
-    """Full scale of each range from shift.sp's record: wide from the reads at 0 and 0.9 of d0, then
-    narrow from the reads at 0 and 0.45, each range told by whether unit B's line switched."""
+    """Full scale of each range from shift.sp's record, each range told by whether unit B's line
+    switched: wide from the reads at 0 and 0.9 of d0, narrow from the reads at 0 and 0.45 that follow a
+    narrow read at 0. memory is the narrow read at 0 right after the wide one at 0.9, less the next."""
     time, instants, output, displacement = post.conversions(record, high)
-    if len(output) < 5:
-        raise measure.MeasureError(f"the shift deck finished {len(output)} conversions, not 5")
-    instants, output, displacement = instants[-4:], output[-4:], displacement[-4:]
-    if np.max(np.abs(displacement - [0.0, 0.9, 0.0, 0.45])) > 1e-6:
-        raise measure.MeasureError("the shift deck's reads are not at 0, 0.9, 0 and 0.45 of d0")
+    if len(output) < 6:
+        raise measure.MeasureError(f"the shift deck finished {len(output)} conversions, not 6")
+    instants, output, displacement = instants[-5:], output[-5:], displacement[-5:]
+    if np.max(np.abs(displacement - [0.0, 0.9, 0.0, 0.0, 0.45])) > 1e-6:
+        raise measure.MeasureError("the shift deck's reads are not at 0, 0.9, 0, 0 and 0.45 of d0")
     cbb = record["v(cbb_l)"].real
     starts = np.concatenate(([instants[0] - 12.5e-6], instants[:-1]))
     narrow = [cbb[(time > start) & (time <= end)].max(initial=0.0) > high / 2 for start, end in zip(starts, instants)]
-    if narrow != [False, False, True, True]:
-        raise measure.MeasureError("the shift deck's first two reads are not wide and its last two not narrow")
-    return {"wide": output[1] - output[0], "narrow": output[3] - output[2]}
+    if narrow != [False, False, True, True, True]:
+        raise measure.MeasureError("the shift deck's first two reads are not wide and its last three not narrow")
+    return {"wide": output[1] - output[0], "narrow": output[4] - output[3], "memory": output[2] - output[3]}
 
 
 def transistor_range_full_scales(folder, header, netlist, high, c_pe):
@@ -225,6 +226,8 @@ def main():
     for name in RANGES:
         figures[f"electrode_shift_{name}_model_mv"] = 1e3 * shift_model[name]
         figures[f"electrode_shift_{name}_transistor_mv"] = 1e3 * shift_transistor[name]
+    for c_pe, found in zip(SHIFT_CPE, (bare, loaded)):
+        figures[f"step_memory_{1e12 * c_pe:g}pf_mv"] = 1e3 * found["memory"]
     return post.print_figures("model", figures)
 
 

@@ -262,11 +262,11 @@ def test_inline_reaches_the_project_by_the_given_path():
 
 
 # ELECTRODE SHIFT CHECK
-def shift_record(wide=(1.40, 2.40), narrow=(1.40, 2.39), displacement=(0.0, 0.0, 0.9, 0.0, 0.45),
-                 narrow_reads=(3, 4), high=1.2):
-    """Five conversions 12.5 us apart, read at valid's fall, with unit B's line pulsing in narrow ones."""
-    time = np.arange(0, 72.5e-6, 10e-9)
-    falls = 21.5e-6 + 12.5e-6 * np.arange(5)
+def shift_record(wide=(1.40, 2.40), narrow=(1.399, 1.40, 2.39), displacement=(0.0, 0.0, 0.9, 0.0, 0.0, 0.45),
+                 narrow_reads=(3, 4, 5), high=1.2):
+    """Six conversions 12.5 us apart, read at valid's fall, with unit B's line pulsing in narrow ones."""
+    time = np.arange(0, 85e-6, 10e-9)
+    falls = 21.5e-6 + 12.5e-6 * np.arange(6)
     outputs = [1.40, *wide, *narrow]
     valid, vd, vx, cbb = (np.zeros_like(time) for _ in range(4))
     for index, fall in enumerate(falls):
@@ -282,20 +282,26 @@ def test_range_full_scales_of_a_known_record():
     found = fit.range_full_scales(shift_record(), 1.2)
     assert found["wide"] == pytest.approx(1.00, abs=1e-9)
     assert found["narrow"] == pytest.approx(0.99, abs=1e-9)
+    assert found["memory"] == pytest.approx(-1e-3, abs=1e-9)
 
 
 def test_range_full_scales_refuse_swapped_ranges():
     with pytest.raises(measure.MeasureError):
-        fit.range_full_scales(shift_record(narrow_reads=(1, 2)), 1.2)
+        fit.range_full_scales(shift_record(narrow_reads=(1, 2, 3)), 1.2)
+
+
+def test_range_full_scales_refuse_a_narrow_read_after_the_full_scale_step():
+    with pytest.raises(measure.MeasureError):
+        fit.range_full_scales(shift_record(displacement=(0.0, 0.0, 0.9, 0.0, 0.45, 0.0)), 1.2)
 
 
 def test_range_full_scales_refuse_wrong_displacements():
     with pytest.raises(measure.MeasureError):
-        fit.range_full_scales(shift_record(displacement=(0.0, 0.0, 0.45, 0.0, 0.9)), 1.2)
+        fit.range_full_scales(shift_record(displacement=(0.0, 0.0, 0.45, 0.0, 0.0, 0.9)), 1.2)
 
 
 def test_range_full_scales_refuse_a_truncated_run():
-    record = {name: values[:5000] for name, values in shift_record().items()}
+    record = {name: values[:6000] for name, values in shift_record().items()}
     with pytest.raises(measure.MeasureError):
         fit.range_full_scales(record, 1.2)
 

@@ -69,7 +69,7 @@ These project rows of signoff/dogbone.toml guard the sequence and the model's pa
 | vd_after_valid | 0.2 mV | 0.001 mV | 0.001 mV | 0.029 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
 | ota1_high | at most 2.6 V | 2.072 V | 2.076 V | 2.074 V | transfer, OTA 1's output from each electrode switch opening to the next M3 opening |
 | ota1_low | at least 0.8 V | 1.327 V | 1.261 V | 1.393 V | transfer, as above |
-| model_electrode_shift | 0.2 mV | 0.047 mV | 0.004 mV | 0.081 mV | model, model against transistors for the full-scale shift from 0 to 16 pF on each electrode |
+| model_electrode_shift | 0.2 mV | 0.048 mV | 0.143 mV | 0.016 mV | model, model against transistors for the full-scale shift from 4 to 12 pF on each electrode, in the worse range |
 
 The noise row is a stretch row, and the figures above miss at every corner. The bias block now low-passes its output mirrors' gates and the noise bench weights the frozen samples by their spacing, which gave 324.9, 277.8 and 393.4 uV at tt, slow and fast before the sequence change (doc/noise-attempts.md, last section). OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md. The beta-multiplier bias raised the estimate by about 5%, mostly through R_S's thermal noise (doc/failures/bias-spread.rst). It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
@@ -145,15 +145,17 @@ Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 m
 
 ### The model
 
-dogbone_cv/model.py is the converter's equations with the error terms that the blocks bring: OTA 1's and OTA 2's input error against output voltage, the charge of each C_B unit and the part of M3's charge left on the summing island, the reset residue at each M3 opening, the C_F reset's output step, C_V, C_F and C_T, the sensor parasitics through finite gain, OTA 1's settling fitted to its integrate step and OTA 2's in the difference window, OTA 2's offset draws, and the noise that each switch traps. The model bench (`python3 -m dogbone_cv.fit`, benches/model/) fits these at each corner from block decks on sign-off's netlist. The integrator with the macro's level shifters runs on the conversion schedule at 0, 8 and 16 pF on each electrode (benches/model/reset.sp), and the model reads its fits linearly between them. In the same run it converts at 0 and 90% of d0 on the whole circuit with the extracted core at 0, 8 and 16 pF on each electrode.
+dogbone_cv/model.py is the converter's equations with the error terms that the blocks bring: OTA 1's and OTA 2's input error against output voltage, the charge of each C_B unit and the part of M3's charge left on the summing island, the reset residue at each M3 opening, the C_F reset's output step, C_V, C_F and C_T, the sensor parasitics through finite gain, OTA 1's settling fitted to its integrate step and OTA 2's in the difference window, OTA 2's offset draws, and the noise that each switch traps. The model bench (`python3 -m dogbone_cv.fit`, benches/model/) fits these at each corner from block decks on sign-off's netlist. The integrator with the macro's level shifters runs on the conversion schedule at 0, 8 and 16 pF on each electrode (benches/model/reset.sp), and the model reads its fits linearly between them. In the same run it converts at 0 and 90% of d0 on the whole circuit with the extracted core and 8 pF on each electrode (model_agreement), and runs six conversions across both ranges at 4 and at 12 pF on each electrode (model_electrode_shift and the step memory).
 
-| Corner | model_agreement (limit 0.5%) | Electrode shift, model | Electrode shift, transistors | model_electrode_shift (limit 0.2 mV) |
-|---|---|---|---|---|
-| tt | 0.017% | -0.416 mV | -0.463 mV | 0.047 mV |
-| slow | 0.048% | -0.835 mV | -0.839 mV | 0.004 mV |
-| fast | 0.021% | -0.330 mV | -0.411 mV | 0.081 mV |
+| Corner | model_agreement (limit 0.5%) | Shift, wide, model / transistors | Shift, narrow, model / transistors | model_electrode_shift (limit 0.2 mV) | Step memory, 4 / 12 pF |
+|---|---|---|---|---|---|
+| tt | 0.014% | -0.153 / -0.118 mV | -0.202 / -0.154 mV | 0.048 mV | -0.09 / -0.21 mV |
+| slow | 0.034% | -0.321 / -0.220 mV | -0.700 / -0.557 mV | 0.143 mV | -0.87 / -2.31 mV |
+| fast | 0.056% | -0.137 / -0.123 mV | -0.132 / -0.116 mV | 0.016 mV | -0.01 / -0.02 mV |
 
-The electrode shift is the full scale's change as both electrodes go from 0 to 16 pF with ecom at 8 pF. Slewing is not modelled, because OTA 1's integrate step settles with one time constant from 0.2 us on at every corner. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the row's figures above, and the datasheet says so beside each model column. Its offset leaves out the mismatch of the two integrator paths, and the reset fits run in the wide range only.
+These figures come from `signoff sim signoff/dogbone.toml model --corner tt,slow,fast` on the working tree after 0b546cb, with the shift deck of six conversions. The electrode shift is the full scale's change as both electrodes go from 4 to 12 pF with ecom at 8 pF, between the reset fits. Each range's full scale comes from a pair of conversions that follows one at x = 0 (benches/model/shift.sp). The step memory is the narrow conversion at x = 0 right after a wide one at 0.9 less the next one at x = 0, at 4 and at 12 pF on each electrode. It is a circuit error that the model leaves out. After the full-scale conversion, vs starts the C1 reset from V_S2's low level, and at slow the summing island is still 0.3 mV from its settled level when M3 opens. The island's charge then reaches C1 (note on the model's electrode shift in the narrow range). A monotonic sweep such as the transfer bench's steps x by a tenth of that, so the nonlinearity rows hold it. A record whose displacement jumps by the full range between readings would read up to 0.21% of full scale low once at slow. No row holds it yet.
+
+Slewing is not modelled, because OTA 1's integrate step settles with one time constant from 0.2 us on at every corner. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the row's figures above, and the datasheet says so beside each model column. Its offset leaves out the mismatch of the two integrator paths, and the reset fits run in the wide range only.
 
 `make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model bench at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone with nothing built (after the venv step), `make model RANGE=narrow CORNER=tt` took 218 s of wall time beside other runs, and for the narrow range it printed: full scale 1.00216 V, nonlinearity 0.0010 %FS, parasitic shift 0.0000 mV for ecom and 0.30 mV for each electrode, offset 1.40 mV mean and 5.82 mV 3 sigma, noise 383.8 uV.
 
