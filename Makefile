@@ -53,13 +53,13 @@ sim: rtl build/layout/integrator.gds
 
 # MODEL
 # The model bench fits the blocks at one corner and checks the model's full scale against a short
-# transistor conversion; the sweep then runs on those fits alone.
+# transistor conversion, and model_shift checks its electrode shift; the sweep then runs on the fits alone.
 model_tag = $(CORNER)$(if $(TEMP),_$(TEMP)C)$(if $(VDD),_$(VDD)V)
 model_fits = build/model/fits_$(model_tag)
 
 model: rtl build/layout/integrator.gds
 	@mkdir -p build/model
-	signoff sim signoff/dogbone.toml model --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) \
+	signoff sim signoff/dogbone.toml model model_shift --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) \
 	  --out $(model_fits) | tee $(model_fits).log; true
 	$(PYTHON) -m dogbone_cv.sweep $(model_fits) --range $(RANGE) --json build/model/$(RANGE)_$(model_tag).json \
 	  --run "make model RANGE=$(RANGE) CORNER=$(CORNER)$(if $(TEMP), TEMP=$(TEMP))$(if $(VDD), VDD=$(VDD))"

@@ -201,7 +201,7 @@ The sequencer, the gates bench, the bias, the model's new terms and the document
    * - model_electrode_shift compared at the reset fits' own points, in the wide range only.
      - medium
      - Compared from 4 to 12 pF on each electrode, in both ranges, each range from a pair of conversions that follows one at x = 0 (note on the model's electrode shift in the narrow range).
-     - model_electrode_shift at tt, slow and fast (met: 0.048, 0.143 and 0.016 mV). The model bench also prints the step memory, which the model leaves out: a conversion right after a full-scale one reads 2.3 mV low at slow with 12 pF on each electrode.
+     - model_electrode_shift at tt, slow and fast (met: 0.048, 0.143 and 0.016 mV). The model_shift bench also prints the step memory, which the model leaves out: a conversion right after a full-scale one reads 2.3 mV low at slow with 12 pF on each electrode.
    * - The noise row missed at every corner; the earlier bias filter sat on the OTA's sink gate; the estimate summed samples 11.5 us apart as independent.
      - medium
      - A replica-driven bias filter between the core and the output mirrors, samples weighted by their spacing, and the lower-noise OTA in both amplifiers, drawn in the core with DRC and LVS clean (note on output noise, last section).

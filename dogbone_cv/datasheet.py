@@ -37,6 +37,7 @@ MODEL = "model"
 RTL = "RTL in Icarus"
 FLOW = "sequencer layout, stock flow"
 COMMAND_MARKS = {"sequencer": RTL, "flow": FLOW, "model": MODEL + " against {transistors}",
+                 "model_shift": MODEL + " against {transistors}",
                  "gates": "{transistors}, beside a reference copy with the changeover halves apart"}
 
 
@@ -733,7 +734,7 @@ def document(data, out):
         "### Where the model and the transistors differ",
         "",
         "Every column of the two tables above is the model's alone. Only two of its figures are checked against "
-        "the transistors, both by the model bench on the whole circuit with the extracted core: the full scale "
+        "the transistors, both on the whole circuit with the extracted core: the full scale "
         "at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from "
         "4 to 12 pF with ecom at 8 pF, in each range (row model_electrode_shift, the worse of the two). The "
         "parasitic bench measures ecom's shift on the transistors as well.",
@@ -754,7 +755,7 @@ def document(data, out):
         "because the fits show none from 0.2 us after the step.",
         "- The model leaves out the memory of a full-scale step. A conversion right after one at 90% of d0 "
         "reads low, because the summing island has not settled from the larger reset step when M3 opens. "
-        "The model bench prints it with 4 and 12 pF on each electrode (step_memory_4pf_mv and "
+        "The model_shift bench prints it with 4 and 12 pF on each electrode (step_memory_4pf_mv and "
         "step_memory_12pf_mv in its log), and it is largest at slow.",
         "",
         "## Timing",

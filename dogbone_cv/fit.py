@@ -1,8 +1,8 @@
-"""Block fits of the model at one corner, and the model's full scale and electrode-parasitic shift
-against transistor conversions.
+"""Block fits of the model at one corner, and the model's full scale (bench model) or its
+electrode-parasitic shift (bench model_shift, argument shift) against transistor conversions.
 
-Run by sign-off as the command bench model: SIGNOFF_HEADER and SIGNOFF_NETLIST name the corner's
-models and the cells, and SIGNOFF_DIR is the run folder. Every deck runs afresh; nothing is cached.
+Run by sign-off as a command bench: SIGNOFF_HEADER and SIGNOFF_NETLIST name the corner's models and
+the cells, and SIGNOFF_DIR is the run folder. Every deck runs afresh; nothing is cached.
 """
 
 import json
@@ -87,21 +87,23 @@ def reset_parameters(fits, parasitics, p):
     return model._with(p, **changes)
 
 
-def block_parameters(folder, header, netlist, temp_c, pool):
-    """Every block fit at this corner, each deck on its own ngspice in pool."""
+def block_parameters(folder, header, netlist, temp_c, pool, statistics=True):
+    """Every block fit at this corner, each deck on its own ngspice in pool. Without statistics, OTA 2's
+    offset draws and the noise terms are left at zero, as the full scale needs neither."""
     folder = Path(folder)
-    mismatch_header = folder / "header_mismatch.spice"
-    mismatch_header.write_text(decks.mismatch_header(Path(header).read_text()))
     resets = {c_pe: pool.submit(decks.run, DECKS / "reset.sp", subfolder(folder, "reset", c_pe), header, netlist,
                                 parameters={"cpe": c_pe}) for c_pe in RESET_CPE}
     jobs = {
         "blocks": pool.submit(decks.run, DECKS / "blocks.sp", folder, header, netlist),
         "charges": pool.submit(decks.run, DECKS / "charges.sp", folder, header, netlist),
-        "mismatch": pool.submit(decks.run, DECKS / "mismatch.sp", folder, mismatch_header, netlist,
-                                seed=os.environ.get("SIGNOFF_SEED") or 1),
-        # the noise bench's own deck, run afresh here, gives the frozen charges at this corner
-        "noise": pool.submit(decks.run, decks.ROOT / "benches" / "noise.sp", folder, header, netlist),
     }
+    if statistics:
+        mismatch_header = folder / "header_mismatch.spice"
+        mismatch_header.write_text(decks.mismatch_header(Path(header).read_text()))
+        jobs["mismatch"] = pool.submit(decks.run, DECKS / "mismatch.sp", folder, mismatch_header, netlist,
+                                       seed=os.environ.get("SIGNOFF_SEED") or 1)
+        # the noise bench's own deck, run afresh here, gives the frozen charges at this corner
+        jobs["noise"] = pool.submit(decks.run, decks.ROOT / "benches" / "noise.sp", folder, header, netlist)
     done = {name: job.result() for name, job in jobs.items()}
 
     ugf2, = decks.require(done["blocks"], ["ugf2_hz"], "blocks")
@@ -116,10 +118,11 @@ def block_parameters(folder, header, netlist, temp_c, pool):
     q_a, q_b = meter * (after_m3 - after_a), meter * (after_a - after_b)
     q_u = meter * (unit_before - unit_after)
 
-    operating = raw.last(folder / "mismatch.raw")
-    offsets = [operating[f"v(o{n})"].real[0] - operating["v(vor)"].real[0] for n in range(1, 31)]
-
-    vn_m3, vn_rstf, vn_hold = decks.require(done["noise"], ["vn_m3", "vn_rstf", "vn_hold"], "noise")
+    offsets, vn_m3, vn_rstf, vn_hold = [], 0.0, 0.0, 0.0
+    if statistics:
+        operating = raw.last(folder / "mismatch.raw")
+        offsets = [operating[f"v(o{n})"].real[0] - operating["v(vor)"].real[0] for n in range(1, 31)]
+        vn_m3, vn_rstf, vn_hold = decks.require(done["noise"], ["vn_m3", "vn_rstf", "vn_hold"], "noise")
 
     counts, c_sumd = diffamp_capacitors()
     p = model.Parameters(
@@ -189,7 +192,51 @@ def shift_error(modelled, measured):
     return abs(measure.worst_magnitude([modelled[name] - measured[name] for name in RANGES]))
 
 
-def main():
+def full_scale_figures(folder, header, netlist, temp_c, high):
+    """Every fit, written to model_parameters.json, and the model's full scale against the transistors'."""
+    with ThreadPoolExecutor(SIMULATIONS) as pool:
+        # the transistor conversion is the longest deck, so it starts first
+        conversion = pool.submit(transistor_full_scale, folder, header, netlist, high)
+        p = block_parameters(folder, header, netlist, temp_c, pool)
+        transistor, zero = conversion.result()
+    context = {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in ("corner", "process", "temp", "vdd")}
+    (folder / "model_parameters.json").write_text(json.dumps({"context": context, "parameters": p.as_dict()}, indent=1))
+    predicted = model.full_scale(p)
+    return {
+        "full_scale_error_pct": 100 * abs(predicted - transistor) / abs(transistor),
+        "full_scale_model_v": predicted,
+        "full_scale_transistor_v": transistor,
+        "zero_model_v": model.conversion(p, 0.0),
+        "zero_transistor_v": zero,
+    }
+
+
+def shift_figures(folder, header, netlist, temp_c, high):
+    """The model's electrode shift in each range against the transistors', and the step memory."""
+    with ThreadPoolExecutor(SIMULATIONS) as pool:
+        shifts = [pool.submit(transistor_range_full_scales, folder, header, netlist, high, c_pe) for c_pe in SHIFT_CPE]
+        p = block_parameters(folder, header, netlist, temp_c, pool, statistics=False)
+        bare, loaded = [job.result() for job in shifts]
+    shift_model = model_shifts(p)
+    shift_transistor = {name: loaded[name] - bare[name] for name in RANGES}
+    figures = {"electrode_shift_error_mv": 1e3 * shift_error(shift_model, shift_transistor)}
+    for name in RANGES:
+        figures[f"electrode_shift_{name}_model_mv"] = 1e3 * shift_model[name]
+        figures[f"electrode_shift_{name}_transistor_mv"] = 1e3 * shift_transistor[name]
+    for c_pe, found in zip(SHIFT_CPE, (bare, loaded)):
+        figures[f"step_memory_{1e12 * c_pe:g}pf_mv"] = 1e3 * found["memory"]
+    return figures
+
+
+CHECKS = {"full_scale": full_scale_figures, "shift": shift_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    check = argv[0] if argv else "full_scale"
+    if len(argv) > 1 or check not in CHECKS:
+        print(f"usage: python3 -m dogbone_cv.fit [{' | '.join(CHECKS)}]", file=sys.stderr)
+        return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -198,37 +245,11 @@ def main():
         print(f"error: model: sign-off's environment lacks {error}", file=sys.stderr)
         return 2
     try:
-        # the transistor conversions are the longest decks, so they start first
-        with ThreadPoolExecutor(SIMULATIONS) as pool:
-            high = post.logic_high()
-            shifts = [pool.submit(transistor_range_full_scales, folder, header, netlist, high, c_pe) for c_pe in SHIFT_CPE]
-            conversion = pool.submit(transistor_full_scale, folder, header, netlist, high)
-            p = block_parameters(folder, header, netlist, temp_c, pool)
-            transistor, zero = conversion.result()
-            bare, loaded = [job.result() for job in shifts]
-        predicted = model.full_scale(p)
-        shift_model = model_shifts(p)
-        shift_transistor = {name: loaded[name] - bare[name] for name in RANGES}
-        shift_worst = shift_error(shift_model, shift_transistor)
+        figures = CHECKS[check](folder, header, netlist, temp_c, post.logic_high())
     except (decks.SimulationError, raw.RawError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    context = {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in ("corner", "process", "temp", "vdd")}
-    (folder / "model_parameters.json").write_text(json.dumps({"context": context, "parameters": p.as_dict()}, indent=1))
-    figures = {
-        "full_scale_error_pct": 100 * abs(predicted - transistor) / abs(transistor),
-        "full_scale_model_v": predicted,
-        "full_scale_transistor_v": transistor,
-        "zero_model_v": model.conversion(p, 0.0),
-        "zero_transistor_v": zero,
-        "electrode_shift_error_mv": 1e3 * shift_worst,
-    }
-    for name in RANGES:
-        figures[f"electrode_shift_{name}_model_mv"] = 1e3 * shift_model[name]
-        figures[f"electrode_shift_{name}_transistor_mv"] = 1e3 * shift_transistor[name]
-    for c_pe, found in zip(SHIFT_CPE, (bare, loaded)):
-        figures[f"step_memory_{1e12 * c_pe:g}pf_mv"] = 1e3 * found["memory"]
-    return post.print_figures("model", figures)
+    return post.print_figures("model" if check == "full_scale" else "model_shift", figures)
 
 
 if __name__ == "__main__":

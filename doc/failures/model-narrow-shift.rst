@@ -29,6 +29,6 @@ Every node of the run with all nodes saved is back to its level within 0.02 mV b
 Fix
 ---
 
-The deck now runs six conversions: wide at 0 and 0.9, then narrow at 0, 0 and 0.45. Each range's full scale comes from a pair that follows a conversion at x = 0. The narrow x = 0 conversion right after the wide 0.9 one, less the next one, is printed as the step memory at 4 and at 12 pF. model_electrode_shift is then 0.048, 0.143 and 0.016 mV at tt, slow and fast (`signoff sim signoff/dogbone.toml model --corner tt,slow,fast`, after 0b546cb).
+The deck now runs six conversions: wide at 0 and 0.9, then narrow at 0, 0 and 0.45. Each range's full scale comes from a pair that follows a conversion at x = 0. The narrow x = 0 conversion right after the wide 0.9 one, less the next one, is printed as the step memory at 4 and at 12 pF. The shift check is now a bench of its own, model_shift. model_electrode_shift is then 0.048, 0.143 and 0.016 mV at tt, slow and fast (`signoff sim signoff/dogbone.toml model --corner tt,slow,fast`, after 0b546cb).
 
 The step memory itself is a circuit error and is not fixed. It is 0.21, 2.31 and 0.02 mV at tt, slow and fast with 12 pF. A longer C1 reset, or a faster settling of OTA 1's reset loop from a large step at slow, would reduce it. Neither has been tried.

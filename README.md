@@ -40,38 +40,41 @@ The summing node therefore always has a conducting path to vs, through M3 or thr
 
 ## Results
 
-The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from `make signoff` on 2026-12-23, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. signoff labels every row of these configurations "on the schematic", also where the bench simulates the extracted core, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
+The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from the clean-clone `.ci/run` of ead2fa5 on 2026-12-23, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. signoff labels every row of these configurations "on the schematic", also where the bench simulates the extracted core, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| full_scale_typ | 0.98 to 1.02 V | 1.0032 V | | | whole, extracted core | transfer |
-| full_scale | 0.85 to 1.15 V | 1.0032 V | 1.1028 V | 0.9049 V | whole, extracted core | transfer |
-| nonlinearity | 0.3 %FS | 0.0034 | 0.0406 | 0.0006 | whole, extracted core | transfer |
-| sensitivity_ratio | 1.98 to 2.02 | 1.9977 | 1.9986 | 1.9969 | whole, extracted core | ranges |
+| full_scale_typ | 0.98 to 1.02 V | 1.0035 V | | | whole, extracted core | transfer |
+| full_scale | 0.85 to 1.15 V | 1.0035 V | 1.1028 V | 0.9051 V | whole, extracted core | transfer |
+| nonlinearity | 0.3 %FS | 0.0022 | 0.0274 | 0.0005 | whole, extracted core | transfer |
+| sensitivity_ratio | 1.98 to 2.02 | 1.9977 | 1.9986 | 1.9970 | whole, extracted core | ranges |
 | wakeup | 30 us | 19.38 us | 19.38 us | 19.38 us | whole, extracted core | wakeup |
-| active_current | 500 uA | 391.3 uA | | | whole, extracted core | current |
-| sleep_current | 500 nA | | | 40.5 nA | whole, extracted core | current |
-| offset | 15 mV, mean and 3 sigma | 5.6 mV (mean 0.96 mV, 3 sigma 4.66 mV, 30 samples) | | | whole, extracted core | offset |
-| parasitic_shift | 10 mV | 0.054 mV | 0.037 mV | 0.073 mV | whole, extracted core | parasitic |
-| noise (stretch) | 300 uV | 383.8 uV | 334.0 uV | 461.7 uV | whole, extracted core, frozen phases | noise |
-| phase_margin | 60 deg | 98.1 deg | 101.0 deg | 94.0 deg | bias, ota, intsw, cbarray schematics | loop |
-| bias_startup | 5 us | 0.71 us | 1.74 us | 0.49 us | bias and both OTAs, schematic | startup |
+| active_current | 500 uA | 443.9 uA | | | whole, extracted core | current |
+| sleep_current | 500 nA | | | 41.5 nA | whole, extracted core | current |
+| offset | 15 mV, mean and 3 sigma | 5.9 mV (mean 2.27 mV, 3 sigma 3.61 mV, 30 samples) | | | whole, extracted core | offset |
+| parasitic_shift | 10 mV | 0.051 mV | 0.039 mV | 0.068 mV | whole, extracted core | parasitic |
+| noise (stretch) | 300 uV | 238.9 uV | 205.9 uV | 293.4 uV | whole, extracted core, frozen phases | noise |
+| phase_margin | 60 deg | 93.4 deg | 93.7 deg | 92.8 deg | bias, ota, intsw, cbarray schematics | loop |
+| bias_startup | 5 us | 2.80 us | 3.77 us | 2.26 us | bias and both OTAs, schematic | startup |
 | sequencer_bench | 0 failures | 0 | | | rtl/sequencer.sv in Icarus | sequencer |
-| model_agreement | 0.5% | 0.017% | 0.048% | 0.021% | model against whole, extracted core | model |
+| model_agreement | 0.5% | 0.014% | 0.034% | 0.056% | model against whole, extracted core | model |
 | flow_violations | 0 | 0 | | | sequencer, stock flow | flow |
-| flow_setup_slack | at least 0 ns | 148.620 ns (least of the slow and fast libraries) | | | sequencer, stock flow | flow |
-| flow_hold_slack | at least 0 ns | 0.147 ns (least of the slow and fast libraries) | | | sequencer, stock flow | flow |
+| flow_setup_slack | at least 0 ns | 98.668 ns (least of the slow and fast libraries at 40 and 60% duty) | | | sequencer, stock flow | flow |
+| flow_hold_slack | at least 0 ns | 0.147 ns (least of the slow and fast libraries at 40 and 60% duty) | | | sequencer, stock flow | flow |
 
-These project rows of signoff/dogbone.toml guard the sequence and the model's parasitic term.
+These project rows of signoff/dogbone.toml guard the sequence, the settling loops and the model's parasitic term.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| vd_after_valid | 0.2 mV | 0.001 mV | 0.001 mV | 0.029 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
-| ota1_high | at most 2.6 V | 2.072 V | 2.076 V | 2.074 V | transfer, OTA 1's output from each electrode switch opening to the next M3 opening |
-| ota1_low | at least 0.8 V | 1.327 V | 1.261 V | 1.393 V | transfer, as above |
+| vd_after_valid | 0.2 mV | 0.002 mV | 0.002 mV | 0.024 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
+| ota1_high | at most 2.6 V | 2.081 V | 2.079 V | 2.094 V | transfer, OTA 1's output from each electrode switch opening to the next M3 opening |
+| ota1_low | at least 0.8 V | 1.329 V | 1.263 V | 1.396 V | transfer, as above |
+| integrate_bandwidth | at least 0.48 MHz | 0.815 MHz | 0.656 MHz | 1.004 MHz | loop, OTA 1 on C1 at x = 0 (V_S1's loop) |
+| integrate2_bandwidth | at least 0.24 MHz | 0.525 MHz | 0.424 MHz | 0.643 MHz | loop, OTA 1 on C2 at x = 0.9 (V_S2's loop) |
+| difference_bandwidth | at least 0.33 MHz | 0.646 MHz | 0.529 MHz | 0.784 MHz | loop, OTA 2 in the difference phase |
 | model_electrode_shift | 0.2 mV | 0.048 mV | 0.143 mV | 0.016 mV | model, model against transistors for the full-scale shift from 4 to 12 pF on each electrode, in the worse range |
 
-The noise row is a stretch row, and the figures above miss at every corner. The bias block now low-passes its output mirrors' gates and the noise bench weights the frozen samples by their spacing, which gave 324.9, 277.8 and 393.4 uV at tt, slow and fast before the sequence change (doc/noise-attempts.md, last section). OTA 1's noise sets it, and three attempts at it are recorded in doc/noise-attempts.md. The beta-multiplier bias raised the estimate by about 5%, mostly through R_S's thermal noise (doc/failures/bias-spread.rst). It stands in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
+The noise row is a stretch row, and it is met at tt, slow and fast since the lower-noise OTA went into both amplifiers (doc/noise-attempts.md, last section). The bias block low-passes its output mirrors' gates, and the noise bench weights each source's frozen samples by their spacing, from its .noise spectrum. It prints the sum of independent samples beside that, 253.8, 219.9 and 315.7 uV at tt, slow and fast. At the narrow range's other end, x = 0.45, it gives 254.7, 219.5 and 310.4 uV, so the fast corner is 10.4 uV over 300 uV there, and that figure stands in signoff/pending, which CI prints. OTA 1's noise sets it. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
 ### The drawn core alone
 
@@ -91,25 +94,25 @@ signoff/crossings.toml keeps as rows the crossings of the specification's ranges
 
 | Row | Limit | ss, res and cap bcs, -40 C, 3.6 V | ff, res and cap wcs, 125 C, 3.0 V | ff, bcs, 125 C, 3.0 V |
 |---|---|---|---|---|
-| nonlinearity | 0.3 %FS | 0.0005 | 0.0206 | 0.0063 |
-| phase_margin | 60 deg | 96.3 deg | 99.7 deg | |
-| bias_startup | 5 us | 1.03 us | 0.51 us | |
+| nonlinearity | 0.3 %FS | 0.0003 | 0.0120 | 0.0011 |
+| phase_margin | 60 deg | 93.2 deg | 93.5 deg | |
+| bias_startup | 5 us | 2.36 us | 3.26 us | |
 | reference_current | 3.5 to 6.5 uA | 5.27 uA | 5.32 uA | |
-| integrate_bandwidth | at least 0.48 MHz | 1.005 MHz | 0.629 MHz | |
-| integrate2_bandwidth | at least 0.24 MHz | 0.652 MHz | 0.410 MHz | |
-| difference_bandwidth | at least 0.33 MHz | 0.780 MHz | 0.500 MHz | |
+| integrate_bandwidth | at least 0.48 MHz | 1.031 MHz | 0.644 MHz | |
+| integrate2_bandwidth | at least 0.24 MHz | 0.663 MHz | 0.415 MHz | |
+| difference_bandwidth | at least 0.33 MHz | 0.806 MHz | 0.518 MHz | |
 | ota_gain | at least 80 dB | | | 81.1 dB |
 
-The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures, the feedback gap and the new gate order come from the clean-clone `.ci/run` of fa1c0ad (crossings ended SIGNOFF PASS); the rest of this page is from the earlier `make signoff` run until the next one. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
+The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of ead2fa5, where crossings ended SIGNOFF PASS. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
 
 The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V, where the shifters' rising and falling edges differ most. The gates bench runs the whole circuit beside a reference copy whose changeover halves have their own shifters and break 18 ns before they make. Gate order is the least margin, at vdda/2, of the C_F reset opening before the C_V input, the C_V input before vs moves, M3 closing with the electrode switch within its own shifter's skew, C_B returning to vss inside M3's closed time, and no gate moving in the T/2 after valid falls.
 
 | Row | Limit | sf, 3.6 V | sf, 3.0 V | fs, 3.6 V | fs, 3.0 V |
 |---|---|---|---|---|---|
 | level_shifter | 0 failures | 0 | | | |
-| gate_order | at least 0 ns | 245.26 ns | 245.57 ns | 245.28 ns | 246.96 ns |
+| gate_order | at least 0 ns | 245.60 ns | 245.95 ns | 246.20 ns | 244.88 ns |
 | feedback_gap | at most 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| overlap_vd | 0.2 mV | 0.062 mV | 0.020 mV | 0.062 mV | 0.024 mV |
+| overlap_vd | 0.2 mV | 0.039 mV | 0.015 mV | 0.041 mV | 0.013 mV |
 
 Gate order is now about 245 ns everywhere, because M3 closes T/2 before the electrode switch opens. The feedback gap is the time in which the summing node has no conducting half of M3 or of an electrode switch's summing-node side, with a half taken as conducting above 1.3 V of overdrive. `make duty` (signoff/runs/duty.toml) ran once on 10f264b, with the lower-noise OTA, in 571 s of wall time beside other runs on the 8 cores, and ended SIGNOFF PASS: at 40 and 60% duty the transfer at slow gave 0.0282 and 0.0254 %FS and a full scale of 1.1029 and 1.1028 V, and the gates bench at sf, -40 C, 3.0 V gave a gate order of 196.7 and 195.5 ns, no feedback gap and 0.016 and 0.014 mV of overlap. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
 
@@ -145,7 +148,7 @@ Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 m
 
 ### The model
 
-dogbone_cv/model.py is the converter's equations with the error terms that the blocks bring: OTA 1's and OTA 2's input error against output voltage, the charge of each C_B unit and the part of M3's charge left on the summing island, the reset residue at each M3 opening, the C_F reset's output step, C_V, C_F and C_T, the sensor parasitics through finite gain, OTA 1's settling fitted to its integrate step and OTA 2's in the difference window, OTA 2's offset draws, and the noise that each switch traps. The model bench (`python3 -m dogbone_cv.fit`, benches/model/) fits these at each corner from block decks on sign-off's netlist. The integrator with the macro's level shifters runs on the conversion schedule at 0, 8 and 16 pF on each electrode (benches/model/reset.sp), and the model reads its fits linearly between them. In the same run it converts at 0 and 90% of d0 on the whole circuit with the extracted core and 8 pF on each electrode (model_agreement), and runs six conversions across both ranges at 4 and at 12 pF on each electrode (model_electrode_shift and the step memory).
+dogbone_cv/model.py is the converter's equations with the error terms that the blocks bring: OTA 1's and OTA 2's input error against output voltage, the charge of each C_B unit and the part of M3's charge left on the summing island, the reset residue at each M3 opening, the C_F reset's output step, C_V, C_F and C_T, the sensor parasitics through finite gain, OTA 1's settling fitted to its integrate step and OTA 2's in the difference window, OTA 2's offset draws, and the noise that each switch traps. The model bench (`python3 -m dogbone_cv.fit`, benches/model/) fits these at each corner from block decks on sign-off's netlist. The integrator with the macro's level shifters runs on the conversion schedule at 0, 8 and 16 pF on each electrode (benches/model/reset.sp), and the model reads its fits linearly between them. In the same run it converts at 0 and 90% of d0 on the whole circuit with the extracted core and 8 pF on each electrode (model_agreement). The model_shift bench (`python3 -m dogbone_cv.fit shift`) fits the reset terms again and runs six conversions across both ranges at 4 and at 12 pF on each electrode (model_electrode_shift and the step memory). The two are separate benches so that the planted fault on model_agreement reruns the short one alone.
 
 | Corner | model_agreement (limit 0.5%) | Shift, wide, model / transistors | Shift, narrow, model / transistors | model_electrode_shift (limit 0.2 mV) | Step memory, 4 / 12 pF |
 |---|---|---|---|---|---|
@@ -153,21 +156,23 @@ dogbone_cv/model.py is the converter's equations with the error terms that the b
 | slow | 0.034% | -0.321 / -0.220 mV | -0.700 / -0.557 mV | 0.143 mV | -0.87 / -2.31 mV |
 | fast | 0.056% | -0.137 / -0.123 mV | -0.132 / -0.116 mV | 0.016 mV | -0.01 / -0.02 mV |
 
-These figures come from `signoff sim signoff/dogbone.toml model --corner tt,slow,fast` on the working tree after 0b546cb, with the shift deck of six conversions. The electrode shift is the full scale's change as both electrodes go from 4 to 12 pF with ecom at 8 pF, between the reset fits. Each range's full scale comes from a pair of conversions that follows one at x = 0 (benches/model/shift.sp). The step memory is the narrow conversion at x = 0 right after a wide one at 0.9 less the next one at x = 0, at 4 and at 12 pF on each electrode. It is a circuit error that the model leaves out. After the full-scale conversion, vs starts the C1 reset from V_S2's low level, and at slow the summing island is still 0.3 mV from its settled level when M3 opens. The island's charge then reaches C1 (note on the model's electrode shift in the narrow range). A monotonic sweep such as the transfer bench's steps x by a tenth of that, so the nonlinearity rows hold it. A record whose displacement jumps by the full range between readings would read up to 0.21% of full scale low once at slow. No row holds it yet.
+These figures come from the clean-clone `.ci/run` of ead2fa5, when one bench did both checks; the split into model and model_shift left them unchanged (`signoff sim signoff/dogbone.toml model model_shift --corner tt,slow,fast`). The electrode shift is the full scale's change as both electrodes go from 4 to 12 pF with ecom at 8 pF, between the reset fits. Each range's full scale comes from a pair of conversions that follows one at x = 0 (benches/model/shift.sp). The step memory is the narrow conversion at x = 0 right after a wide one at 0.9 less the next one at x = 0, at 4 and at 12 pF on each electrode. It is a circuit error that the model leaves out. After the full-scale conversion, vs starts the C1 reset from V_S2's low level, and at slow the summing island is still 0.3 mV from its settled level when M3 opens. The island's charge then reaches C1 (note on the model's electrode shift in the narrow range). A monotonic sweep such as the transfer bench's steps x by a tenth of that, so the nonlinearity rows hold it. A record whose displacement jumps by the full range between readings would read up to 0.21% of full scale low once at slow. No row holds it yet.
 
 Slewing is not modelled, because OTA 1's integrate step settles with one time constant from 0.2 us on at every corner. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the row's figures above, and the datasheet says so beside each model column. Its offset leaves out the mismatch of the two integrator paths, and the reset fits run in the wide range only.
 
-`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model bench at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone with nothing built (after the venv step), `make model RANGE=narrow CORNER=tt` took 218 s of wall time beside other runs, and for the narrow range it printed: full scale 1.00216 V, nonlinearity 0.0010 %FS, parasitic shift 0.0000 mV for ecom and 0.30 mV for each electrode, offset 1.40 mV mean and 5.82 mV 3 sigma, noise 383.8 uV.
+`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model and model_shift benches at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone of ead2fa5 with nothing built (after the venv step), `make model RANGE=narrow CORNER=tt` took 343 s of wall time beside the clean-clone CI, and for the narrow range it printed: full scale 1.00215 V, nonlinearity 0.0008 %FS, parasitic shift 0.0000 mV for ecom and 0.31 mV for each electrode, offset 2.49 mV mean and 3.38 mV 3 sigma, noise 253.4 uV. The model's noise takes the frozen samples as independent, so it sits near the noise bench's independent sum (253.8 uV at tt, x = 0) rather than its weighted figure.
 
 ### Sequencer through the stock flow
 
 `make flow` (flow/run.sh) runs the stock OpenROAD-flow-scripts flow for ihp-sg13g2 on rtl/sequencer.sv at 2 MHz, through to a routed and filled design under build/flow. OpenSTA then reads the routed design with the flow's extracted parasitics, once with the slow and once with the fast library, each with a 5% derate, and every port has 20% of the period as its input or output delay. Each phase line is the exclusive-or of a rising-edge and a falling-edge register, so a line can move on either edge and never glitches. The flow bench prints the router's violation count and both slacks.
 
-| Row | Limit | slow library | fast library |
+| Row | Limit | slow library, 40% / 60% duty | fast library, 40% / 60% duty |
 |---|---|---|---|
 | flow_violations | 0 | 0 | |
-| flow_setup_slack | at least 0 ns | 148.620 ns | 149.306 ns |
-| flow_hold_slack | at least 0 ns | 0.419 ns | 0.147 ns |
+| flow_setup_slack | at least 0 ns | 197.258 / 98.668 ns | 198.753 / 99.326 ns |
+| flow_hold_slack | at least 0 ns | 0.420 / 0.420 ns | 0.147 / 0.147 ns |
+
+These figures are what `make flow` printed on a fresh clone of d888604.
 
 ### Planted faults
 
@@ -212,14 +217,14 @@ make datasheet                                       # doc/datasheet.md and its 
 
 `make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it. `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-Each other target of this page was typed once on its own fresh clone with nothing built, after the venv step, beside other runs on the 8 cores. `make layout` took 13 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 420 s and printed 0.0034 %FS of nonlinearity and 19.38 us of wake-up. `make flow` took 154 s and printed the slacks in the flow table. In the working tree after `make signoff`, `make datasheet` took 237 s, most of it the model bench at three corners, and wrote the committed doc/datasheet.md and its plots. Typed on a fresh clone with nothing built (after the venv step), `make datasheet` first ran `make signoff`, which ended SIGNOFF PASS for all three configurations, and took 1571 s of wall time in all. The datasheet and plots it wrote were byte for byte the committed ones.
+Each other target of this page was typed once on its own fresh clone of d888604 with nothing built, after the venv step (11 to 16 s), beside other runs on the 8 cores. `make layout` took 7 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 487 s and printed 0.0022 %FS of nonlinearity and 19.38 us of wake-up at tt. `make flow` took 104 s and printed the slacks in the flow table. DATASHEET_SENTENCE
 
-Both range cases of the main command were typed on fresh clones of the commit before this README, with nothing built, after the venv step above (21 s), and ran side by side with `make signoff` on the 8 cores:
+Both range cases of the main command were typed on fresh clones of d888604, with nothing built, after the venv step above (15 s), and ran side by side on the 8 cores:
 
 | Command | nonlinearity | wake-up | full scale | Wall time |
 |---|---|---|---|---|
-| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | 0.040 %FS | 19.38 us | 1.1028 V | 585 s |
-| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=narrow` | 0.029 %FS | 19.38 us | 1.1015 V | 580 s |
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | 0.027 %FS | 19.38 us | 1.1028 V | 536 s |
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=narrow` | 0.030 %FS | 19.38 us | 1.1016 V | 536 s |
 
 ## Run times
 
