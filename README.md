@@ -40,7 +40,7 @@ The summing node therefore always has a conducting path to vs, through M3 or thr
 
 ## Results
 
-The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from the clean-clone `.ci/run` of ead2fa5 on 2026-12-23, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. signoff labels every row of these configurations "on the schematic", also where the bench simulates the extracted core, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
+The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from the clean-clone `.ci/run` of 8f0269f on 2026-12-24, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. signoff labels every row of these configurations "on the schematic", also where the bench simulates the extracted core, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ signoff/integrator.toml judges the core by itself: zero DRC errors in the kit's 
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| core_nonlinearity | 0.3 %FS | 0.0023 | 0.0101 | 0.0007 |
+| core_nonlinearity | 0.3 %FS | 0.0022 | 0.0099 | 0.0006 |
 
 The core is 292.92 um by 153.04 um (44,828 um2). The OTA's 20 pF Cc is four 5 pF MIM plates in two rows above it, joined by a Metal5 and a TopMetal1 spine. The input pair and the PMOS loads of the OTA are common-centroid (ABBA) with dummies, the two C_Bu units are split into halves placed A B / B A inside a ring of twelve dummy units, and the e1 and e2 switch paths are mirror images about the reset switch. The OTA's output driver has 28 fingers of 14 um for the beta multiplier's fast current, and it grew to the left inside the same outline (doc/failures/ota-driver-fast-current.rst). The extraction gives 826.9 fF of wiring (Magic's extraction in `signoff sim signoff/dogbone.toml noise --corner tt` at 10f264b). In the assembled core rst couples 0.365 fF to e1 and 0.222 fF to e2, which is about 0.18 mV of offset at V_D (doc/failures/layout-first-cut.rst).
 
@@ -103,7 +103,7 @@ signoff/crossings.toml keeps as rows the crossings of the specification's ranges
 | difference_bandwidth | at least 0.33 MHz | 0.806 MHz | 0.518 MHz | |
 | ota_gain | at least 80 dB | | | 81.1 dB |
 
-The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of ead2fa5, where crossings ended SIGNOFF PASS. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
+The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of 8f0269f, where crossings ended SIGNOFF PASS. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
 
 The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V, where the shifters' rising and falling edges differ most. The gates bench runs the whole circuit beside a reference copy whose changeover halves have their own shifters and break 18 ns before they make. Gate order is the least margin, at vdda/2, of the C_F reset opening before the C_V input, the C_V input before vs moves, M3 closing with the electrode switch within its own shifter's skew, C_B returning to vss inside M3's closed time, and no gate moving in the T/2 after valid falls.
 
@@ -156,11 +156,11 @@ dogbone_cv/model.py is the converter's equations with the error terms that the b
 | slow | 0.034% | -0.321 / -0.220 mV | -0.700 / -0.557 mV | 0.143 mV | -0.87 / -2.31 mV |
 | fast | 0.056% | -0.137 / -0.123 mV | -0.132 / -0.116 mV | 0.016 mV | -0.01 / -0.02 mV |
 
-These figures come from the clean-clone `.ci/run` of ead2fa5, when one bench did both checks; the split into model and model_shift left them unchanged (`signoff sim signoff/dogbone.toml model model_shift --corner tt,slow,fast`). The electrode shift is the full scale's change as both electrodes go from 4 to 12 pF with ecom at 8 pF, between the reset fits. Each range's full scale comes from a pair of conversions that follows one at x = 0 (benches/model/shift.sp). The step memory is the narrow conversion at x = 0 right after a wide one at 0.9 less the next one at x = 0, at 4 and at 12 pF on each electrode. It is a circuit error that the model leaves out. After the full-scale conversion, vs starts the C1 reset from V_S2's low level, and at slow the summing island is still 0.3 mV from its settled level when M3 opens. The island's charge then reaches C1 (note on the model's electrode shift in the narrow range). A monotonic sweep such as the transfer bench's steps x by a tenth of that, so the nonlinearity rows hold it. A record whose displacement jumps by the full range between readings would read up to 0.21% of full scale low once at slow. No row holds it yet.
+These figures come from the clean-clone `.ci/run` of 8f0269f, and the run of ead2fa5, in which one bench made both checks, gave the same figures. The electrode shift is the full scale's change as both electrodes go from 4 to 12 pF with ecom at 8 pF, between the reset fits. Each range's full scale comes from a pair of conversions that follows one at x = 0 (benches/model/shift.sp). The step memory is the narrow conversion at x = 0 right after a wide one at 0.9 less the next one at x = 0, at 4 and at 12 pF on each electrode. It is a circuit error that the model leaves out. After the full-scale conversion, vs starts the C1 reset from V_S2's low level, and at slow the summing island is still 0.3 mV from its settled level when M3 opens. The island's charge then reaches C1 (note on the model's electrode shift in the narrow range). A monotonic sweep such as the transfer bench's steps x by a tenth of that, so the nonlinearity rows hold it. A record whose displacement jumps by the full range between readings would read up to 0.21% of full scale low once at slow. No row holds it yet.
 
 Slewing is not modelled, because OTA 1's integrate step settles with one time constant from 0.2 us on at every corner. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the row's figures above, and the datasheet says so beside each model column. Its offset leaves out the mismatch of the two integrator paths, and the reset fits run in the wide range only.
 
-`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model and model_shift benches at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone of ead2fa5 with nothing built (after the venv step), `make model RANGE=narrow CORNER=tt` took 343 s of wall time beside the clean-clone CI, and for the narrow range it printed: full scale 1.00215 V, nonlinearity 0.0008 %FS, parasitic shift 0.0000 mV for ecom and 0.31 mV for each electrode, offset 2.49 mV mean and 3.38 mV 3 sigma, noise 253.4 uV. The model's noise takes the frozen samples as independent, so it sits near the noise bench's independent sum (253.8 uV at tt, x = 0) rather than its weighted figure.
+`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model and model_shift benches at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone of 8f0269f with nothing built (after the venv step), `make model RANGE=narrow CORNER=tt` took 356 s of wall time beside `make datasheet` on another clone, printed the two rows met (model_agreement 0.0144%, model_electrode_shift 0.048 mV), and for the narrow range it printed: full scale 1.00215 V, nonlinearity 0.0008 %FS, parasitic shift 0.0000 mV for ecom and 0.31 mV for each electrode, offset 2.49 mV mean and 3.38 mV 3 sigma, noise 253.4 uV. The model's noise takes the frozen samples as independent, so it sits near the noise bench's independent sum (253.8 uV at tt, x = 0) rather than its weighted figure.
 
 ### Sequencer through the stock flow
 
@@ -217,7 +217,7 @@ make datasheet                                       # doc/datasheet.md and its 
 
 `make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it. `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-Each other target of this page was typed once on its own fresh clone of d888604 with nothing built, after the venv step (11 to 16 s), beside other runs on the 8 cores. `make layout` took 7 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 487 s and printed 0.0022 %FS of nonlinearity and 19.38 us of wake-up at tt. `make flow` took 104 s and printed the slacks in the flow table. DATASHEET_SENTENCE
+Each other target of this page was typed once on its own fresh clone of d888604 with nothing built, after the venv step (11 to 16 s), beside other runs on the 8 cores. `make layout` took 7 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 487 s and printed 0.0022 %FS of nonlinearity and 19.38 us of wake-up at tt. `make flow` took 104 s and printed the slacks in the flow table. Typed on a fresh clone of 8f0269f with nothing built (after the venv step), `make datasheet` first ran `make signoff`, which ended SIGNOFF PASS for all three configurations (lock not applicable, as the clone has no shared lock beside it), then the model bench at three corners and the sweeps, and took 2094 s of wall time in all, beside `make model` on another clone for its first 6 min. It wrote the committed doc/datasheet.md and its plots.
 
 Both range cases of the main command were typed on fresh clones of d888604, with nothing built, after the venv step above (15 s), and ran side by side on the 8 cores:
 
@@ -228,25 +228,26 @@ Both range cases of the main command were typed on fresh clones of d888604, with
 
 ## Run times
 
-Each bench's time is the longest single run (one thread each ngspice run) in the folders of the last clean-clone `.ci/run` (2026-12-23, at 02ad4cf), from its command file to its last output, and its total over its corners and samples. The runs share the 8 cores.
+Each bench's time is the longest single run (one thread each ngspice run) in the folders of the last clean-clone `.ci/run` (2026-12-24, at 8f0269f), from its command file to its last output, and its total over its corners and samples. The runs share the 8 cores. The model and model_shift benches run up to three ngspice runs at once, so their CPU time is about twice their total.
 
 | Configuration | Bench | Longest run | Total |
 |---|---|---|---|
-| dogbone | transfer | 356 s (slow) | 17.6 min |
-| dogbone | ranges | 200 s | 9.9 min |
-| dogbone | wakeup | 141 s | 7.0 min |
-| dogbone | current | 186 s | 7.3 min |
-| dogbone | parasitic | 185 s | 9.1 min |
-| dogbone | model | 243 s (slow), up to three ngspice runs at once | 11.8 min |
-| dogbone | offset | 54 s a sample | 23.4 min (30 samples) |
-| dogbone | flow | 145 s (two OpenROAD threads) | 2.4 min |
-| dogbone | startup | 31 s | 1.5 min |
-| dogbone | loop, noise | 14 s | 1.0 min |
-| crossings | transfer | 381 s | 18.1 min |
-| crossings | gates | 365 s, two front ends | 23.7 min |
-| crossings | lshift, startup, loop, ota_gain | 38 s | 1.3 min |
-| integrator | core | 12 s | 0.6 min |
+| dogbone | transfer | 408 s (tt) | 20.3 min |
+| dogbone | ranges | 237 s | 11.7 min |
+| dogbone | wakeup | 168 s | 8.1 min |
+| dogbone | current | 213 s | 8.2 min |
+| dogbone | parasitic | 195 s | 9.6 min |
+| dogbone | model | 232 s (tt), up to three ngspice runs at once | 11.3 min |
+| dogbone | model_shift | 301 s (tt), up to three ngspice runs at once | 14.8 min |
+| dogbone | offset | 55 s a sample | 26.3 min (30 samples) |
+| dogbone | flow | 157 s (two OpenROAD threads) | 2.6 min |
+| dogbone | startup | 38 s | 1.8 min |
+| dogbone | loop, noise | 36 s | 2.6 min |
+| crossings | transfer | 509 s | 24.1 min |
+| crossings | gates | 535 s, two front ends | 34.5 min |
+| crossings | lshift, startup, loop, ota_gain | 42 s | 1.9 min |
+| integrator | core | 14 s | 0.7 min |
 
-The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 277 s. The model bench now converts three times on the whole circuit at each corner, and the gates bench simulates two front ends, so the CI costs more than before. The `make signoff` run that the figures above come from took 50.6 min of wall time, because it shared the cores with `make mismatch`.
+The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 261 s. model_agreement reruns the model bench alone, because the electrode-shift check is the bench model_shift. That halved the faults check's 500 s in the run of ead2fa5.
 
-That clean-clone `.ci/run`, with an empty HOME and CI=true, took 1442 s of wall time and 160 min of CPU (user and sys), so a machine with 2 cores needs about 80 min of the 120 that CI has. It ended SIGNOFF PASS for crossings, dogbone and integrator, with the faults check passing 3 of 3 and 1 of 1, and every figure in its values.csv equals the one above. It prints signoff/pending first.
+That clean-clone `.ci/run`, with an empty HOME and CI=true, took 1846 s of wall time and 203.6 min of CPU (user and sys), and ended SIGNOFF PASS for crossings, dogbone and integrator, with the faults check passing 3 of 3 and 1 of 1. It prints signoff/pending first. The CPU time is over the 180 min that the project aims at. Since the lower-noise OTA and the bias filter went in, the whole-circuit runs are longer than in the run-time table of 02ad4cf (160 min of CPU): the longest transfer run went from 356 to 408 s and the longest gates run from 365 to 535 s. The six-conversion shift check adds about 5 min. A machine with 2 cores needs about 102 min of the 120 that CI has. The run of ead2fa5, before the split, took 2102 s and 225 min of CPU.

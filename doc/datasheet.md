@@ -24,8 +24,8 @@ signoff's values.csv labels every figure of the dogbone and crossings configurat
 | `vdda` | supply | analog supply, 3.0 to 3.6 V |
 | `vddl` | supply | logic supply, 1.14 to 1.32 V |
 | `vss` | supply | ground of both supplies |
-| `clk` | input, vddl | 2 MHz clock |
-| `rst_n` | input, vddl | asynchronous reset, active low, forces power down |
+| `clk` | input, vddl | 2 MHz clock, 40 to 60% duty |
+| `rst_n` | input, vddl | asynchronous reset, active low, aborts a conversion and forces power down at once |
 | `en` | input, vddl | enable, conversions repeat while it is high |
 | `range_sel` | input, vddl | 0 for the wide range, 1 for the narrow range, sampled at each conversion's start |
 | `valid` | output, vddl | high over the first three cycles of hold, and V_D is read at its fall |
@@ -74,26 +74,29 @@ From `signoff run signoff/dogbone.toml, report version 1.6c, verdict PASS`. Thes
 
 | Row | Description | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| `vd_after_valid` | Largest change of V_D in the T/2 after each valid fall, back-to-back and before power-down, V_OC = 1.5 V (0.02% FS) | at most 0.2 mV | 0.029 mV | fast | met | extracted core, other blocks schematic |
-| `ota1_high` | OTA 1's highest output between integrate phases, inside the 0.8 to 2.6 V swing it is sized for | at most 2.6 V | 2.0755 V | slow | met | extracted core, other blocks schematic |
-| `ota1_low` | OTA 1's lowest output between integrate phases, inside the 0.8 to 2.6 V swing it is sized for | at least 0.8 V | 1.261 V | slow | met | extracted core, other blocks schematic |
-| `model_electrode_shift` | Model's full-scale shift against the transistors' for 0 to 16 pF on each electrode, ecom at 8 pF; 0.2 mV (0.02% FS) is about twice the worst corner, 0.09 mV at fast (transistors -0.56 mV, model -0.47 mV), to leave room for the bias block's change | at most 0.2 mV | 0.08076 mV | fast | met | model against extracted core, other blocks schematic |
-| `full_scale_typ` | Output span, wide range, 0 to 90% of d0, typical | 0.98 to 1.02 V | 1.0032 V | tt | met | extracted core, other blocks schematic |
+| `vd_after_valid` | Largest change of V_D in the T/2 after each valid fall, back-to-back and before power-down, V_OC = 1.5 V (0.02% FS) | at most 0.2 mV | 0.024 mV | fast | met | extracted core, other blocks schematic |
+| `ota1_high` | OTA 1's highest output from each M3 closing to the next M3 opening, inside the 0.8 to 2.6 V swing it is sized for | at most 2.6 V | 2.0936 V | fast | met | extracted core, other blocks schematic |
+| `ota1_low` | OTA 1's lowest output from each M3 closing to the next M3 opening, inside the 0.8 to 2.6 V swing it is sized for | at least 0.8 V | 1.2628 V | slow | met | extracted core, other blocks schematic |
+| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.65605 MHz | slow | met | schematic |
+| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.42413 MHz | slow | met | schematic |
+| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.52912 MHz | slow | met | schematic |
+| `model_electrode_shift` | Model's full-scale shift against the transistors' as both electrodes go from 4 to 12 pF, between the reset fits at 0, 8 and 16 pF, ecom at 8 pF; the worse of the wide and narrow ranges, 0.2 mV (0.02% FS) | at most 0.2 mV | 0.14337 mV | slow | met | model against extracted core, other blocks schematic |
+| `full_scale_typ` | Output span, wide range, 0 to 90% of d0, typical | 0.98 to 1.02 V | 1.0035 V | tt | met | extracted core, other blocks schematic |
 | `full_scale` | Output span, wide range, 0 to 90% of d0, untrimmed | 0.85 to 1.15 V | 1.1028 V | slow | met | extracted core, other blocks schematic |
-| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.040584 %FS | slow | met | extracted core, other blocks schematic |
-| `sensitivity_ratio` | Sensitivity of narrow over wide range, 0 to 45% of d0 | 1.98 to 2.02 | 1.9969 | fast | met | extracted core, other blocks schematic |
+| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.027363 %FS | slow | met | extracted core, other blocks schematic |
+| `sensitivity_ratio` | Sensitivity of narrow over wide range, 0 to 45% of d0 | 1.98 to 2.02 | 1.997 | fast | met | extracted core, other blocks schematic |
 | `wakeup` | Enable to first output within 0.2% FS of its settled value | at most 30 us | 19.384 us | tt | met | extracted core, other blocks schematic |
-| `active_current` | Active analog supply current | at most 500 uA | 391.28 uA | tt | met | extracted core, other blocks schematic |
-| `sleep_current` | Power-down analog supply current, logic supply excluded | at most 500 nA | 40.456 nA | fast | met | extracted core, other blocks schematic |
-| `offset` | Zero-displacement output offset before trim, mean and 3 sigma | within ±15 mV | 5.6239 mV | tt, 3sigma of 30 samples | met | extracted core, other blocks schematic |
-| `parasitic_shift` | Output shift at 50% of d0 as the common electrode's parasitic steps from 0 to 16 pF | at most 10 mV | 0.072546 mV | fast | met | extracted core, other blocks schematic |
-| `noise` | Output noise, narrow range, estimate from .noise plus sampled kT/C | at most 300 uV | 461.75 uV | fast | missed (stretch) | extracted core, other blocks schematic |
-| `model_agreement` | Model full-scale output against the transistors | at most 0.5 % | 0.047794 % | slow | met | model against extracted core, other blocks schematic |
-| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 94.011 deg | fast | met | schematic |
-| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 1.7359 us | slow | met | schematic |
+| `active_current` | Active analog supply current | at most 500 uA | 443.89 uA | tt | met | extracted core, other blocks schematic |
+| `sleep_current` | Power-down analog supply current, logic supply excluded | at most 500 nA | 41.547 nA | fast | met | extracted core, other blocks schematic |
+| `offset` | Zero-displacement output offset before trim, mean and 3 sigma | within ±15 mV | 5.8755 mV | tt, 3sigma of 30 samples | met | extracted core, other blocks schematic |
+| `parasitic_shift` | Output shift at 50% of d0 as the common electrode's parasitic steps from 0 to 16 pF | at most 10 mV | 0.067893 mV | fast | met | extracted core, other blocks schematic |
+| `noise` | Output noise, narrow range, estimate from .noise plus sampled kT/C | at most 300 uV | 293.39 uV | fast | met (stretch) | extracted core, other blocks schematic |
+| `model_agreement` | Model full-scale output against the transistors | at most 0.5 % | 0.055876 % | fast | met | model against extracted core, other blocks schematic |
+| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 92.801 deg | fast | met | schematic |
+| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.7731 us | slow | met | schematic |
 | `sequencer_bench` | Self-checking sequencer bench and reset test, failures | at most 0 | 0 | tt | met | RTL in Icarus |
 | `flow_violations` | Sequencer routed by the stock flow, violations | at most 0 | 0 | tt | met | sequencer layout, stock flow |
-| `flow_setup_slack` | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 148.62 ns | tt | met | sequencer layout, stock flow |
+| `flow_setup_slack` | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 98.668 ns | tt | met | sequencer layout, stock flow |
 | `flow_hold_slack` | Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.147 ns | tt | met | sequencer layout, stock flow |
 
 ![transfer](datasheet/transfer.png)
@@ -106,7 +109,7 @@ From `signoff run signoff/integrator.toml, report version 1.6c, verdict PASS`. T
 
 | Row | Description | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| `core_nonlinearity` | Nonlinearity of V_S1 - V_S2 at 0, 45 and 90% of d0, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.010122 %FS | slow | met | extracted |
+| `core_nonlinearity` | Nonlinearity of V_S1 - V_S2 at 0, 45 and 90% of d0, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.0099375 %FS | slow | met | extracted |
 
 ### Crossings
 
@@ -114,15 +117,18 @@ From `signoff run signoff/crossings.toml, report version 1.6c, verdict PASS`, on
 
 | Row | Description | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.020643 %FS | ff_rwcs_hot | met | extracted core, other blocks schematic |
-| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 96.32 deg | ss_rbcs_cold | met | schematic |
-| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 1.0254 us | ss_rbcs_cold | met | schematic |
-| `reference_current` | OTA 1 bias current, within 30% of its 5 uA design value | 3.5 to 6.5 uA | 5.3223 uA | ff_rwcs_hot | met | schematic |
-| `integrate_crossover` | Loop-gain crossover of OTA 1 integrating at x = 0.9, wide range, 16 pF on ecom | at least 0.52 MHz | 3.9173 MHz | ff_rwcs_hot | met | schematic |
-| `ota_gain` | Lowest open-loop gain of either OTA over 0.8 to 2.6 V out, currents from the bias block | at least 80 dB | 81.108 dB | ff_hot_lowv | met | schematic |
+| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.012046 %FS | ff_rwcs_hot | met | extracted core, other blocks schematic |
+| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 93.154 deg | ss_rbcs_cold | met | schematic |
+| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.2637 us | ff_rwcs_hot | met | schematic |
+| `reference_current` | OTA 1 bias current, within 30% of its 5 uA design value | 3.5 to 6.5 uA | 5.3224 uA | ff_rwcs_hot | met | schematic |
+| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.64368 MHz | ff_rwcs_hot | met | schematic |
+| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.41516 MHz | ff_rwcs_hot | met | schematic |
+| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.51816 MHz | ff_rwcs_hot | met | schematic |
+| `ota_gain` | Lowest open-loop gain of either OTA over 0.8 to 2.6 V out, currents from the bias block | at least 80 dB | 81.12 dB | ff_hot_lowv | met | schematic |
 | `level_shifter` | Level shifter edges, static current and 2x pull-down margin, failures | at most 0 | 0 | sf_cold | met | schematic |
-| `gate_order` | Least margin of the 3.3 V gate order at each phase change, whole circuit, at vdda/2 | at least 0 ns | 0.15 ns | sf_cold_lowv | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
-| `overlap_vd` | V_D moved by the changeover overlap, against a reference whose halves break first, x = 0 and 0.9 (0.02% FS) | at most 0.2 mV | 0.065 mV | fs_cold | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
+| `gate_order` | Least margin of the 3.3 V gate order at each phase change (M3 closed before the electrode switch opens, samples before vs moves, C_B inside M3's closed time, quiet after valid), whole circuit, at vdda/2 | at least 0 ns | 244.88 ns | fs_cold_lowv | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
+| `feedback_gap` | Time in which the summing node has no conducting half of M3 or of an electrode switch to vs, OTA 1 powered, whole circuit | at most 0 ns | 0 ns | sf_cold | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
+| `overlap_vd` | V_D moved by the changeover overlap, against a reference whose halves break first, x = 0 and 0.9 (0.02% FS) | at most 0.2 mV | 0.041 mV | fs_cold | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
 
 ## Model
 
@@ -130,18 +136,18 @@ Each row is one model sweep of 101 displacements, read from the file that `make 
 
 | Range | Corner | Full scale, model (V) | Nonlinearity, model (%FS) | Shift, 16 pF on ecom, model (mV) | Shift, 16 pF on each electrode, model (mV) | Offset mean, model (mV) | Offset 3 sigma, model (mV) | Noise, model (uV rms) | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| wide | tt (tt, 3.3 V, 27 C) | 1.0034 | 0.002 | 0.00 | -0.22 | 1.38 | 5.82 | 384 | model |
-| wide | slow (ss, 3 V, -40 C) | 1.1029 | 0.011 | 0.00 | -0.42 | 1.01 | 5.85 | 334 | model |
-| wide | fast (ff, 3.6 V, 125 C) | 0.9047 | 0.001 | 0.00 | -0.19 | 2.02 | 5.87 | 462 | model |
-| narrow | tt (tt, 3.3 V, 27 C) | 1.0022 | 0.001 | 0.00 | -0.30 | 1.39 | 5.82 | 384 | model |
-| narrow | slow (ss, 3 V, -40 C) | 1.1013 | 0.006 | 0.00 | -0.52 | 1.10 | 5.85 | 334 | model |
-| narrow | fast (ff, 3.6 V, 125 C) | 0.9035 | 0.000 | 0.00 | -0.26 | 2.02 | 5.87 | 462 | model |
+| wide | tt (tt, 3.3 V, 27 C) | 1.0033 | 0.003 | 0.00 | -0.24 | 2.49 | 3.38 | 253 | model |
+| wide | slow (ss, 3 V, -40 C) | 1.1028 | 0.011 | 0.00 | -0.63 | 1.91 | 3.41 | 220 | model |
+| wide | fast (ff, 3.6 V, 125 C) | 0.9046 | 0.001 | 0.00 | -0.17 | 3.58 | 3.35 | 315 | model |
+| narrow | tt (tt, 3.3 V, 27 C) | 1.0022 | 0.001 | 0.00 | -0.31 | 2.49 | 3.38 | 253 | model |
+| narrow | slow (ss, 3 V, -40 C) | 1.1013 | 0.004 | 0.00 | -0.71 | 1.94 | 3.41 | 220 | model |
+| narrow | fast (ff, 3.6 V, 125 C) | 0.9034 | 0.000 | 0.00 | -0.25 | 3.58 | 3.35 | 315 | model |
 
 | Noise term, model (uV rms) | wide tt | wide slow | wide fast | narrow tt | narrow slow | narrow fast |
 |---|---|---|---|---|---|---|
-| ota1_m3 | 279 | 243 | 323 | 279 | 243 | 323 |
-| ota2_rstf | 198 | 170 | 254 | 198 | 170 | 254 |
-| hold | 174 | 153 | 211 | 174 | 153 | 211 |
+| ota1_m3 | 181 | 157 | 210 | 181 | 157 | 210 |
+| ota2_rstf | 137 | 117 | 187 | 137 | 117 | 187 |
+| hold | 113 | 99 | 143 | 113 | 99 | 143 |
 
 ![parasitic](datasheet/parasitic.png)
 
@@ -149,18 +155,19 @@ The lines are the model's parasitic sweep at 50% of d0, wide range, taken from 0
 
 ### Where the model and the transistors differ
 
-Every column of the two tables above is the model's alone. Only two of its figures are checked against the transistors, both by the model bench on the whole circuit with the extracted core: the full scale at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from 0 to 16 pF with ecom at 8 pF (row model_electrode_shift). The parasitic bench measures ecom's shift on the transistors as well.
+Every column of the two tables above is the model's alone. Only two of its figures are checked against the transistors, both on the whole circuit with the extracted core: the full scale at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from 4 to 12 pF with ecom at 8 pF, in each range (row model_electrode_shift, the worse of the two). The parasitic bench measures ecom's shift on the transistors as well.
 
 | Corner | Shift, 16 pF on ecom, transistors (mV) | Shift, 16 pF on ecom, model (mV) | Electrode shift, model against transistors (mV) | Full scale, model against transistors (%) |
 |---|---|---|---|---|
-| tt | 0.05 | 0.00 | 0.05 | 0.017 |
-| slow | 0.04 | 0.00 | 0.00 | 0.048 |
-| fast | 0.07 | 0.00 | 0.08 | 0.021 |
+| tt | 0.05 | 0.00 | 0.05 | 0.014 |
+| slow | 0.04 | 0.00 | 0.14 | 0.034 |
+| fast | 0.07 | 0.00 | 0.02 | 0.056 |
 
 - The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the shift in the second column. Use the transistors' figure.
-- The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted on the integrator at 0, 8 and 16 pF per electrode and read linearly between them, in the wide range only. The model sweeps the shift at 50% of d0, but it is checked only as a full-scale shift in the wide range, and at 0 and 16 pF, two of the fit points, so the check covers the terms and not the reading between fit points.
+- The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted on the integrator at 0, 8 and 16 pF per electrode and read linearly between them, in the wide range only. The check at 4 and 12 pF lies between the fit points and covers the narrow range as well, but only as a full-scale shift, while the model sweeps the shift at 50% of d0.
 - The nonlinearity, offset and noise columns have no transistor check in the model bench. The electrical rows above give the transistors' nonlinearity, offset and noise. The model's offset leaves out the mismatch of the two integrator paths, and its noise takes the frozen samples as independent, which overstates their flicker share.
 - OTA 1 settles in the model as a single pole fitted to the integrate step. Slewing is not modelled, because the fits show none from 0.2 us after the step.
+- The model leaves out the memory of a full-scale step. A conversion right after one at 90% of d0 reads low, because the summing island has not settled from the larger reset step when M3 opens. The model_shift bench prints it with 4 and 12 pF on each electrode (step_memory_4pf_mv and step_memory_12pf_mv in its log), and it is largest at slow.
 
 ## Timing
 
@@ -175,7 +182,7 @@ Every column of the two tables above is the model's alone. Only two of its figur
 
 A conversion takes 25 cycles (12.5 us at 2 MHz). en is synchronised by two flip-flops and must stay high for at least 2T to start a reading. Conversions repeat while en is high, and range_sel is sampled at the start of each one. valid falls a cycle before hold ends, and no switch moves until hold has ended. After the last hold, pd rises T/2 after the first switches move.
 
-V_D is valid while valid is high, for the first 3 cycles of hold, and for a cycle after valid falls. We read it at valid's fall (20 ns before it in the benches). The first read comes 38 cycles after en rises (19 us), counting two for the synchroniser, and the wakeup row above gives the simulated time.
+V_D is valid while valid is high, for the first 3 cycles of hold, and for T/2 after valid falls. We read it at valid's fall (20 ns before it in the benches). The first read comes 38 cycles after en rises (19 us), counting two for the synchroniser, and the wakeup row above gives the simulated time.
 
 ![wake-up](datasheet/wakeup.png)
 
@@ -187,9 +194,11 @@ The wake-up waveform is from the wakeup bench at tt (extracted core, other block
 - V_G, V_OR and V_OC come from the user's buffers. The benches drive each through 1 kOhm with 20 pF to ground (V_G = 2.0 V, V_OR = V_OC = 1.4 V), and a buffer must present no more source impedance than that. V_G sets the gain, and the gain is trimmed through V_G. V_OC trims the offset by half of V_OC - V_OR.
 - The figures hold for 5 pF on vd, the load of the benches.
 - V_D must be read while valid is high or within T/2 of its fall. The clock may stop only while busy is low.
+- The switches move on both clock edges, so every T/2 of the sequence is one clock half. The clock's duty must stay within 40 to 60%.
+- rst_n is an abort. Every line goes to power down at once and vd is clamped, so V_D is not held.
 
 ## Layout
 
-The integrator core (OTA 1, the switch network and the C_B array) is drawn, 0.0314 mm2 (extracted, signoff run signoff/integrator.toml, report version 1.6c, verdict PASS).
+The integrator core (OTA 1, the switch network and the C_B array) is drawn, 0.0448 mm2 (extracted, signoff run signoff/integrator.toml, report version 1.6c, verdict PASS).
 
 ![integrator core layout](integrator_layout.png)
