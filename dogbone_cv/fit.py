@@ -228,7 +228,8 @@ def shift_figures(folder, header, netlist, temp_c, high):
     return figures
 
 
-CHECKS = {"full_scale": full_scale_figures, "shift": shift_figures}
+# argument: (bench name, figures)
+CHECKS = {"full_scale": ("model", full_scale_figures), "shift": ("model_shift", shift_figures)}
 
 
 def main(argv=None):
@@ -244,12 +245,13 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"error: model: sign-off's environment lacks {error}", file=sys.stderr)
         return 2
+    bench, figures_of = CHECKS[check]
     try:
-        figures = CHECKS[check](folder, header, netlist, temp_c, post.logic_high())
+        figures = figures_of(folder, header, netlist, temp_c, post.logic_high())
     except (decks.SimulationError, raw.RawError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    return post.print_figures("model" if check == "full_scale" else "model_shift", figures)
+    return post.print_figures(bench, figures)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ The model leaves out:
 - the correlation of flicker noise between the frozen samples, in the noise.
 The electrode parasitic enters through the fitted terms only at 0, 8 and 16 pF, read linearly between,
 and the reset fits run in the wide range, so the narrow range takes M3's charge, the residue and the
-settling time constant from the wide range. The model bench checks the shift from 4 to 12 pF in both
-ranges, each from a pair of conversions that follows one at x = 0. A conversion right after a
+settling time constant from the wide range. The model_shift bench checks the shift from 4 to 12 pF in
+both ranges, each from a pair of conversions that follows one at x = 0. A conversion right after a
 full-scale one reads low, because its C1 reset has not settled (0.9 and 2.3 mV at slow with 4 and
 12 pF on each electrode, printed by the model_shift bench as the step memory), and the model leaves that out.
 """
