@@ -201,11 +201,11 @@ The sequencer, the gates bench, the bias, the model's new terms and the document
    * - model_electrode_shift compared at the reset fits' own points, in the wide range only.
      - medium
      - Compared from 4 to 12 pF on each electrode, in both ranges, each range from a pair of conversions that follows one at x = 0 (note on the model's electrode shift in the narrow range).
-     - model_electrode_shift at tt, slow and fast (met: 0.048, 0.143 and 0.016 mV). The model_shift bench also prints the step memory, which the model leaves out: a conversion right after a full-scale one reads 2.3 mV low at slow with 12 pF on each electrode.
+     - model_electrode_shift at tt, slow and fast (met: 0.048, 0.143 and 0.016 mV, model against the whole circuit with the extracted core, clean-clone CI of 8f0269f). The model_shift bench also prints the step memory, which the model leaves out: in that run a conversion right after a full-scale one read 2.3 mV low at slow with 12 pF on each electrode.
    * - The noise row missed at every corner; the earlier bias filter sat on the OTA's sink gate; the estimate summed samples 11.5 us apart as independent.
      - medium
      - A replica-driven bias filter between the core and the output mirrors, samples weighted by their spacing, and the lower-noise OTA in both amplifiers, drawn in the core with DRC and LVS clean (note on output noise, last section).
-     - noise bench at every corner in CI, with the independent sum and x = 0.45 printed beside it (stretch row, met: 238.9, 205.9 and 293.4 uV at tt, slow and fast); startup at every corner and crossing; active_current at tt (443.9 uA, under the 445 uA that leaves the converter its 55 uA).
+     - noise bench at every corner in CI, with the independent sum and x = 0.45 printed beside it (stretch row, met: 238.9, 205.9 and 293.4 uV at tt, slow and fast, whole circuit with the extracted core in its frozen phases, clean-clone CI of 8f0269f); startup at every corner and crossing; active_current at tt (443.9 uA in the same run, whole circuit with the extracted core, under the 445 uA that leaves the converter its 55 uA).
    * - The datasheet gave two V_D hold times after valid falls and did not say that rst_n drops valid and clamps vd at once.
      - low
      - One hold figure, T/2 after valid falls; rst_n documented as an abort.
