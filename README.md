@@ -250,4 +250,4 @@ Each bench's time is the longest single run (one thread each ngspice run) in the
 
 The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 261 s. model_agreement reruns the model bench alone, because the electrode-shift check is the bench model_shift. That halved the faults check's 500 s in the run of ead2fa5.
 
-That clean-clone `.ci/run`, with an empty HOME and CI=true, took 1846 s of wall time and 203.6 min of CPU (user and sys), and ended SIGNOFF PASS for crossings, dogbone and integrator, with the faults check passing 3 of 3 and 1 of 1. It prints signoff/pending first. The CPU time is over the 180 min that the project aims at. Since the lower-noise OTA and the bias filter went in, the whole-circuit runs are longer than in the run-time table of 02ad4cf (160 min of CPU): the longest transfer run went from 356 to 408 s and the longest gates run from 365 to 535 s. The six-conversion shift check adds about 5 min. A machine with 2 cores needs about 102 min of the 120 that CI has. The run of ead2fa5, before the split, took 2102 s and 225 min of CPU.
+That clean-clone `.ci/run`, with an empty HOME and CI=true, took 1846 s of wall time and 203.6 min of CPU (user and sys), and ended SIGNOFF PASS for crossings, dogbone and integrator, with the faults check passing 3 of 3 and 1 of 1. It prints signoff/pending first. The CPU time is over the 180 min that the project aims at. Since the lower-noise OTA and the bias filter went in, the whole-circuit runs are longer than in the run-time table of 02ad4cf (160 min of CPU): the longest transfer run went from 356 to 408 s and the longest gates run from 365 to 535 s. The six-conversion shift check adds about 5 min. A machine with 2 cores needs about 102 min of the 120 that CI has. The run of ead2fa5, before the split, took 2102 s and 225 min of CPU. The last clean-clone run, of 35ac41c with a copy of the shared folder beside the clone, gave the same values.csv for all three configurations, ended SIGNOFF PASS for each, and took 1726 s and 192.0 min of CPU.
