@@ -90,8 +90,13 @@ build/layout/integrator.gds: $(wildcard layout/*.py)
 	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/integrator.py $@
 
-layout: build/layout/integrator.gds
+build/layout/ota.gds: layout/ota.py layout/kit.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/ota.py $@
+
+layout: build/layout/integrator.gds build/layout/ota.gds
 	signoff run signoff/integrator.toml --only drc,lvs
+	signoff run signoff/ota.toml --only drc,lvs
 
 # generated picture, committed
 doc/integrator_layout.png: build/layout/integrator.gds layout/render.py
@@ -110,7 +115,7 @@ crossings_sweep mismatch duty: rtl build/layout/integrator.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl build/layout/integrator.gds
+signoff: rtl build/layout/integrator.gds build/layout/ota.gds
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
