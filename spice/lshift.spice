@@ -11,9 +11,6 @@ XMn1 outb in vss vss sg13_hv_nmos w=2u l=0.45u
 XMn2 out inb vss vss sg13_hv_nmos w=2u l=0.45u
 XMp1 outb out vdda vdda sg13_hv_pmos w=0.5u l=2u
 XMp2 out outb vdda vdda sg13_hv_pmos w=0.5u l=2u
-
-* WIRING
-Xw_inb inb vss cparasitic c=5f
 .ends lshift
 
 .subckt lshift_pd vdda vddl vss in out outb
@@ -26,5 +23,4 @@ X1 vdda vddl vss in out outb lshift
 XMw1 pa vddl vdda vdda sg13_hv_pmos w=0.15u l=50u
 XMw2 outb vddl pa vdda sg13_hv_pmos w=0.15u l=50u
 XMk out outb vss vss sg13_hv_nmos w=0.3u l=1u
-Xw_pa pa vss cparasitic c=5f
 .ends lshift_pd
