@@ -94,6 +94,10 @@ build/layout/ota.gds: layout/ota.py layout/kit.py
 	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/ota.py $@
 
+build/layout/diffamp.gds: layout/diffamp.py layout/ota.py layout/kit.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/diffamp.py $@
+
 layout: build/layout/integrator.gds build/layout/ota.gds
 	signoff run signoff/integrator.toml --only drc,lvs
 	signoff run signoff/ota.toml --only drc,lvs

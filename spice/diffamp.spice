@@ -35,18 +35,4 @@ XMptc ctb trimb voc vdda sg13_hv_pmos w=2u l=0.5u
 * OUTPUT CLAMP
 XMclamp vd pd vss vss sg13_hv_nmos w=1u l=0.6u
 
-* WIRING
-Xw_sumd sumd vss cparasitic c=15f
-Xw_cvb cvb vss cparasitic c=60f
-Xw_ctb ctb vss cparasitic c=20f
-Xw_vd vd vss cparasitic c=20f
-
-* OTA 2 WIRING
-* The ota cell is drawn and carries no wire loads, so OTA 2's port nets get the wiring that the
-* extraction of the drawn cell gives (out includes the Cc bottom plate). Its inner nets stay unloaded.
-Xw_ota_inp vor vss cparasitic c=24f
-Xw_ota_inn sumd vss cparasitic c=22f
-Xw_ota_out vd vss cparasitic c=207f
-Xw_ota_ibias ibias vss cparasitic c=199f
-Xw_ota_pd pd vss cparasitic c=17f
 .ends diffamp
