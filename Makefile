@@ -5,6 +5,7 @@ RANGE ?= wide
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
+BLOCK_GDS := $(foreach cell,integrator ota lshift lshift_pd diffamp,build/layout/$(cell).gds)
 
 # The user's settings stay out of the tools' environment, because make exports command-line
 # variables and iverilog takes TEMP as its temporary folder.
@@ -47,7 +48,7 @@ define simulate
 	  || { echo "error: no nonlinearity or wake-up figure, see $(2)" >&2; exit 1; }
 endef
 
-sim: rtl build/layout/integrator.gds
+sim: rtl $(BLOCK_GDS)
 	@mkdir -p build
 	$(call simulate,--corner $(CORNER) $(at),build/sim.log)
 
@@ -57,7 +58,7 @@ sim: rtl build/layout/integrator.gds
 model_tag = $(CORNER)$(if $(TEMP),_$(TEMP)C)$(if $(VDD),_$(VDD)V)
 model_fits = build/model/fits_$(model_tag)
 
-model: rtl build/layout/integrator.gds
+model: rtl $(BLOCK_GDS)
 	@mkdir -p build/model
 	signoff sim signoff/dogbone.toml model model_shift --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) \
 	  --out $(model_fits) | tee $(model_fits).log; true
@@ -73,7 +74,7 @@ MODEL_CORNERS := tt slow fast
 $(SIGNOFF_REPORTS):
 	$(MAKE) signoff
 
-models: rtl build/layout/integrator.gds
+models: rtl $(BLOCK_GDS)
 	@mkdir -p build/model
 	signoff sim signoff/dogbone.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/model/fits \
 	  | tee build/model/fits.log; true
@@ -86,40 +87,40 @@ datasheet: $(SIGNOFF_REPORTS) models
 	$(PYTHON) -m dogbone_cv.datasheet --signoff build/signoff --model build/model --out doc
 
 # LAYOUT
-build/layout/integrator.gds: $(wildcard layout/*.py)
-	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/integrator.py $@
-
+build/layout/integrator.gds: layout/integrator.py layout/ota.py layout/intsw.py layout/cbarray.py layout/kit.py
 build/layout/ota.gds: layout/ota.py layout/kit.py
-	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/ota.py $@
+build/layout/lshift.gds build/layout/lshift_pd.gds: layout/lshift.py layout/kit.py
 
 build/layout/diffamp.gds: layout/diffamp.py layout/ota.py layout/kit.py
-	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/diffamp.py $@
 
-layout: build/layout/integrator.gds build/layout/ota.gds
+$(BLOCK_GDS):
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) $< $@
+
+layout: $(BLOCK_GDS)
 	signoff run signoff/integrator.toml --only drc,lvs
 	signoff run signoff/ota.toml --only drc,lvs
+	signoff run signoff/lshift.toml --only drc,lvs
+	signoff run signoff/diffamp.toml --only drc,lvs
 
 # generated picture, committed
 doc/integrator_layout.png: build/layout/integrator.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
-extract: rtl build/layout/integrator.gds
+extract: rtl $(BLOCK_GDS)
 	signoff extract signoff/integrator.toml integrator
 	$(call simulate,--corner tt,build/extract.log)
 
 # RECORDED RUNS
 # outside CI, run once and recorded in the README
-crossings_sweep mismatch duty: rtl build/layout/integrator.gds
+crossings_sweep mismatch duty: rtl $(BLOCK_GDS)
 	signoff run signoff/runs/$@.toml | tee build/$@.log
 
 # TESTS AND SIGN-OFF
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl build/layout/integrator.gds build/layout/ota.gds
+signoff: rtl $(BLOCK_GDS)
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
