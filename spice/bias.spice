@@ -8,7 +8,7 @@ XMpdbn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.6u
 * Mn1 runs at the OTA input pair's current density (about 0.95 uA/sq), so the input pair's gm
 * follows gm(Mn1) = 2(1 - 1/sqrt(K))/(n R1) with K = 4. Simulated gm(Mn1) R1 is 0.89 to 0.92.
 XMn1 vn vn vss vss sg13_hv_nmos w=4u l=1.5u ; 2.5 uA, the input pair's L and inversion level
-XMn2 vp vn nr vss sg13_hv_nmos w=16u l=1.5u ng=4 ; K = 4
+XMn2 vp vn nr vss sg13_hv_nmos w=16u l=1.5u ng=4 ; K = 4, drawn as two 2-finger halves either side of Mn1
 XR1 nr vss vss rppd w=1u l=29.5u b=3 ; about 31 kOhm, 2.5 uA at tt
 XMp1 vn vp vdda vdda sg13_hv_pmos w=5u l=4u ng=5 ; long for supply rejection
 XMp2 vp vp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
@@ -18,7 +18,7 @@ XMp2 vp vp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
 * and the core's wideband noise stay out of the OTAs, and the mirrors' drains go into the OTAs' own
 * diodes, so no output swing reaches vpf. The filter hangs on vq and not on vp, because at vp its
 * charge held the core near zero current after the start-up latch let go (6.5 us at tt with 2 pF).
-XMn3 vq vn nq vss sg13_hv_nmos w=32u l=1.5u ng=8 ; 2x Mn2, at Mn2's drain voltage
+XMn3 vq vn nq vss sg13_hv_nmos w=32u l=1.5u ng=8 ; 2x Mn2, at Mn2's drain voltage, drawn as four 2-finger quarters around Mn2
 XR3a nq vss vss rppd w=1u l=29.5u b=3 ; two copies of R1, so the replica carries twice the core current
 XR3b nq vss vss rppd w=1u l=29.5u b=3
 XMp3 vq vq vdda vdda sg13_hv_pmos w=10u l=4u ng=10 ; 2x Mp2, so vq sits at vp
@@ -26,6 +26,8 @@ XMp3 vq vq vdda vdda sg13_hv_pmos w=10u l=4u ng=10 ; 2x Mp2, so vq sits at vp
 * of the current inside the start-up time. 5 uA slews C by 1 V in 0.6 us.
 XRf vq vpf vss rppd w=1u l=56.6u b=5 ; 90 kOhm
 XCf vpf vdda cap_cmim w=44.7u l=44.7u ; 3 pF, to vdda so vsg holds on supply steps
+* Cf is drawn as two plates of 44.7u x 22.35u in parallel (1.5 pF each, 3 pF in all), so that the cell
+* stays 35 um high. LVS merges them into this device.
 
 * OUTPUT MIRRORS
 XMo1 ibn1 vpf vdda vdda sg13_hv_pmos w=10u l=4u ng=10 ; 1x replica
@@ -49,15 +51,4 @@ XMpdq vq pdb vdda vdda sg13_hv_pmos w=1u l=0.5u
 XMpdn vn pd vss vss sg13_hv_nmos w=1u l=0.6u
 XMpdy y pd vss vss sg13_hv_nmos w=1u l=0.6u
 
-* WIRING
-Xw_vp vp vss cparasitic c=10f
-Xw_vq vq vss cparasitic c=10f
-Xw_nq nq vss cparasitic c=12f
-Xw_vpf vpf vss cparasitic c=10f
-Xw_vn vn vss cparasitic c=8f
-Xw_nr nr vss cparasitic c=12f
-Xw_x x vss cparasitic c=5f
-Xw_y y vss cparasitic c=5f
-Xw_sd sd vss cparasitic c=5f
-Xw_pdb pdb vss cparasitic c=5f
 .ends bias
