@@ -5,7 +5,7 @@ RANGE ?= wide
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
-BLOCK_GDS := $(foreach cell,integrator ota lshift lshift_pd diffamp,build/layout/$(cell).gds)
+BLOCK_GDS := $(foreach cell,integrator ota bias lshift lshift_pd diffamp,build/layout/$(cell).gds)
 
 # The user's settings stay out of the tools' environment, because make exports command-line
 # variables and iverilog takes TEMP as its temporary folder.
@@ -89,6 +89,7 @@ datasheet: $(SIGNOFF_REPORTS) models
 # LAYOUT
 build/layout/integrator.gds: layout/integrator.py layout/ota.py layout/intsw.py layout/cbarray.py layout/kit.py
 build/layout/ota.gds: layout/ota.py layout/kit.py
+build/layout/bias.gds: layout/bias.py layout/kit.py
 build/layout/lshift.gds build/layout/lshift_pd.gds: layout/lshift.py layout/kit.py
 
 build/layout/diffamp.gds: layout/diffamp.py layout/ota.py layout/kit.py
@@ -100,6 +101,7 @@ $(BLOCK_GDS):
 layout: $(BLOCK_GDS)
 	signoff run signoff/integrator.toml --only drc,lvs
 	signoff run signoff/ota.toml --only drc,lvs
+	signoff run signoff/bias.toml --only drc,lvs
 	signoff run signoff/lshift.toml --only drc,lvs
 	signoff run signoff/diffamp.toml --only drc,lvs
 

@@ -1,8 +1,8 @@
 """Gate-timing bench: the front end beside a reference copy whose changeover halves have their own lines.
 
 Run by sign-off as the command bench gates. The reference copy needs the drawn core with the gates of
-each changeover half on nets of their own, so the extracted integrator in SIGNOFF_NETLIST and the
-difference amplifier's schematic are rewritten here before the deck runs. The reference is for the
+each changeover half on nets of their own, so the extracted integrator and difference amplifier in
+SIGNOFF_NETLIST are rewritten here before the deck runs. The reference is for the
 comparison only; the front end under test is the unchanged macro.
 """
 
@@ -96,10 +96,10 @@ def split(text, cell, name, lines):
     return "\n".join(out) + "\n"
 
 
-def reference_cells(netlist, diffamp=decks.ROOT / "spice" / "diffamp.spice"):
+def reference_cells(netlist):
     text = Path(netlist).read_text()
     return (split(text, "integrator", "integrator_reference", SPLITS["integrator"])
-            + split(Path(diffamp).read_text(), "diffamp", "diffamp_reference", SPLITS["diffamp"]))
+            + split(text, "diffamp", "diffamp_reference", SPLITS["diffamp"]))
 
 
 def main():

@@ -87,3 +87,13 @@ Rgnd42 xdut.xbias.nq 0 1e12
 Rvg42 xdut.xbias.nq vg 1e12
 Rgnd43 xdut.xbias.vpf 0 1e12
 Rvg43 xdut.xbias.vpf vg 1e12
+Rgnd44 xdut.xdiff.xota_cz 0 1e12
+Rvg44 xdut.xdiff.xota_cz vg 1e12
+Rgnd45 xdut.xdiff.xota_d1 0 1e12
+Rvg45 xdut.xdiff.xota_d1 vg 1e12
+Rgnd46 xdut.xdiff.xota_o1 0 1e12
+Rvg46 xdut.xdiff.xota_o1 vg 1e12
+Rgnd47 xdut.xdiff.xota_tail 0 1e12
+Rvg47 xdut.xdiff.xota_tail vg 1e12
+Rgnd48 xdut.xdiff.xota_pdb 0 1e12
+Rvg48 xdut.xdiff.xota_pdb vg 1e12
