@@ -5,6 +5,7 @@ RANGE ?= wide
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCK_GDS := $(foreach cell,integrator ota bias lshift lshift_pd diffamp,build/layout/$(cell).gds)
 
 # The user's settings stay out of the tools' environment, because make exports command-line
@@ -17,7 +18,7 @@ space := $(empty) $(empty)
 narrow_wide = $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE is wide or narrow)))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --at narrow=$(narrow_wide)
 
-.PHONY: all rtl seqbench flow sim model models datasheet layout extract crossings_sweep mismatch duty test pytest signoff clean
+.PHONY: all rtl seqbench flow sim model models datasheet layout abstract extract crossings_sweep mismatch duty test pytest signoff clean
 
 all: rtl
 
@@ -98,12 +99,24 @@ $(BLOCK_GDS):
 	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) $< $@
 
-layout: $(BLOCK_GDS)
+build/layout/dogbone.gds: $(filter-out layout/render.py,$(wildcard layout/*.py))
+	$(KLAYOUT_PYTHON) layout/dogbone.py $@
+
+# Magic writes the abstract from the GDS, pins and obstructions only.
+build/layout/dogbone.lef: build/layout/dogbone.gds layout/abstract.tcl
+	GDS=$< CELL=dogbone LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/abstract.tcl > build/layout/abstract.log 2>&1 \
+	  || { tail -n 20 build/layout/abstract.log >&2; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@, see build/layout/abstract.log" >&2; exit 1; }
+
+abstract: build/layout/dogbone.lef
+
+layout: $(BLOCK_GDS) build/layout/dogbone.lef
 	signoff run signoff/integrator.toml --only drc,lvs
 	signoff run signoff/ota.toml --only drc,lvs
 	signoff run signoff/bias.toml --only drc,lvs
 	signoff run signoff/lshift.toml --only drc,lvs
 	signoff run signoff/diffamp.toml --only drc,lvs
+	signoff run signoff/macro.toml --only drc,lvs,lef
 
 # generated picture, committed
 doc/integrator_layout.png: build/layout/integrator.gds layout/render.py
@@ -122,7 +135,7 @@ crossings_sweep mismatch duty: rtl $(BLOCK_GDS)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(BLOCK_GDS)
+signoff: rtl $(BLOCK_GDS) build/layout/dogbone.lef
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \

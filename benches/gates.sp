@@ -13,7 +13,8 @@ Vx vx 0 pwl(0 0 22.475u 0 22.525u 0.9)
 * For the overlap comparison only; it is not part of the design. Each changeover keeps one shifter
 * for its wiring nets and gets one more for each half, whose 1.2 V line closes 20 ns after the other
 * half's line opens. The real lines are read through bridges, which load nothing, so the macro under
-* test is unchanged. The halves' gate nets come from dogbone_cv.gates, which splits the extracted core.
+* test is unchanged. The halves' gate nets come from dogbone_cv.gates, which splits the extracted core
+* and difference amplifier.
 aref_in [busy rst_l rstf_l smp_l sel1_l sel2_l cba_l cbb_l trim_l]
 + [ref_on_d ref_rst_d ref_rstf_d ref_smp_d ref_sel1_d ref_sel2_d ref_cba_d ref_cbb_d ref_trim_d] reference_in
 .model reference_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n)
@@ -119,7 +120,7 @@ Xdiff vdda vss ecom vor voc vd smp smpb rstf rstfb trim trimb pd ibn2
 + trim_voc trimb_voc trim_vor trimb_vor diffamp_reference
 
 * WIRING
-* as in the macro; the halves' own nets carry gate loads only
+* estimates of the drawn macro's wiring between its blocks; the halves' own nets carry gate loads only
 Xw_pd pd vss cparasitic c=40f
 Xw_pdb pdb vss cparasitic c=20f
 Xw_rst rst vss cparasitic c=20f
@@ -143,7 +144,7 @@ Xw_ibn2 ibn2 vss cparasitic c=60f
 Xw_ecom ecom vss cparasitic c=40f
 .ends dogbone_reference
 
-.save v(vdda) v(valid) v(vd) v(ref_vd) v(e1) v(e2) v(ecom) v(xdut.xint.sum)
+.save v(vdda) v(valid) v(vd) v(ref_vd) v(e1) v(e2) v(ecom) v(xdut.xint_sum)
 + v(xdut.pd) v(xdut.rst) v(xdut.rstb) v(xdut.rstf) v(xdut.rstfb) v(xdut.smp) v(xdut.smpb)
 + v(xdut.sel1) v(xdut.sel1b) v(xdut.sel2) v(xdut.sel2b) v(xdut.cba) v(xdut.cbab)
 + v(xdut.cbb) v(xdut.cbbb) v(xdut.trim) v(xdut.trimb)
@@ -250,7 +251,7 @@ let gate_order_ns = min(min(min(sample_order_ns, vs_order_ns), min(m3_order_ns, 
 * overdrives the nearer of its two terminals by more than 1.3 V, above the hv NMOS threshold with
 * the body effect at 2 V on slow and cold. The figure is the total time with no conducting half
 * while the OTA is powered, from the first C1 reset on.
-let sum = v(xdut.xint.sum)
+let sum = v(xdut.xint_sum)
 let vs = v(ecom)
 let lo_m3 = (sum lt vs)*sum + (sum ge vs)*vs
 let hi_m3 = (sum lt vs)*vs + (sum ge vs)*sum

@@ -54,18 +54,18 @@ Cload vd 0 5p
 * sensor capacitor and across C_F sets the operating point and leaves its poles below 100 Hz.
 Rdc1 e1 ecom 1G noisy=0
 Rdc2 e2 ecom 1G noisy=0
-Rdc3 xdut.xdiff.sumd vd 1G noisy=0
-.nodeset v(ecom)=2.0 v(xdut.xint.sum)=2.0 v(e1)=2.0 v(e2)=2.0 v(vd)=1.4 v(xdut.xdiff.sumd)=1.4 v(xdut.xdiff.cvb)=2.0
+Rdc3 xdut.xdiff_sumd vd 1G noisy=0
+.nodeset v(ecom)=2.0 v(xdut.xint_sum)=2.0 v(e1)=2.0 v(e2)=2.0 v(vd)=1.4 v(xdut.xdiff_sumd)=1.4 v(xdut.xdiff_cvb)=2.0
 
 * FROZEN CHARGES
 * Each probe is a noiseless B source that weights node voltages into the charge that a switch
 * traps when it opens, divided by the capacitor that later holds it.
 * Summing island (summing node, active electrode and C_B top plates) when M3 opens, over the active
-* sensor capacitor. The bottom-plate net names are those of the extracted core.
-Bm3a m3a 0 V = ((cb/2)*(2*v(xdut.xint.sum) - v(xdut.xint.xcb_bota) - v(xdut.xint.xcb_botb)) + cpe*v(e1) + c1*(v(e1) - v(ecom)))/c1
-Bm3b m3b 0 V = ((cb/2)*(2*v(xdut.xint.sum) - v(xdut.xint.xcb_bota) - v(xdut.xint.xcb_botb)) + cpe*v(e2) + c2*(v(e2) - v(ecom)))/c2
+* sensor capacitor. The net names are those of the extracted macro.
+Bm3a m3a 0 V = ((cb/2)*(2*v(xdut.xint_sum) - v(xdut.xint_xcb_bota) - v(xdut.xint_xcb_botb)) + cpe*v(e1) + c1*(v(e1) - v(ecom)))/c1
+Bm3b m3b 0 V = ((cb/2)*(2*v(xdut.xint_sum) - v(xdut.xint_xcb_bota) - v(xdut.xint_xcb_botb)) + cpe*v(e2) + c2*(v(e2) - v(ecom)))/c2
 * OTA 2 summing node when the C_F reset opens, over C_F
-Brstf rstfq 0 V = ((cv + ct + cf)*v(xdut.xdiff.sumd) - cv*v(xdut.xdiff.cvb) - cf*v(vd) - ct*v(xdut.xdiff.ctb))/cf
+Brstf rstfq 0 V = ((cv + ct + cf)*v(xdut.xdiff_sumd) - cv*v(xdut.xdiff_cvb) - cf*v(vd) - ct*v(xdut.xdiff_ctb))/cf
 
 * WEIGHTING
 * The samples are about 11 us apart at most, so low-frequency noise in them is correlated. The

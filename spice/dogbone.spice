@@ -22,28 +22,4 @@ Xint vdda vss e1 e2 ecom vg ibn1 pd rst rstb sel1 sel1b sel2 sel2b cba cbab cbb 
 
 * DIFFERENCE AMPLIFIER
 Xdiff vdda vss ecom vor voc vd smp smpb rstf rstfb trim trimb pd ibn2 diffamp
-
-* WIRING
-* phase lines run the length of the core
-Xw_pd pd vss cparasitic c=40f
-Xw_pdb pdb vss cparasitic c=20f
-Xw_rst rst vss cparasitic c=20f
-Xw_rstb rstb vss cparasitic c=20f
-Xw_sel1 sel1 vss cparasitic c=20f
-Xw_sel1b sel1b vss cparasitic c=20f
-Xw_sel2 sel2 vss cparasitic c=20f
-Xw_sel2b sel2b vss cparasitic c=20f
-Xw_cba cba vss cparasitic c=20f
-Xw_cbab cbab vss cparasitic c=20f
-Xw_cbb cbb vss cparasitic c=20f
-Xw_cbbb cbbb vss cparasitic c=20f
-Xw_rstf rstf vss cparasitic c=20f
-Xw_rstfb rstfb vss cparasitic c=20f
-Xw_smp smp vss cparasitic c=20f
-Xw_smpb smpb vss cparasitic c=20f
-Xw_trim trim vss cparasitic c=20f
-Xw_trimb trimb vss cparasitic c=20f
-Xw_ibn1 ibn1 vss cparasitic c=30f
-Xw_ibn2 ibn2 vss cparasitic c=60f
-Xw_ecom ecom vss cparasitic c=40f
 .ends dogbone

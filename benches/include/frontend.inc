@@ -15,7 +15,8 @@
 * Every logic line is 0 V before the first event, so M3 and the C_F reset are open in the operating
 * point and both summing nodes float. They start at 0 V, where the power-down clamps hold them once
 * the sequencer is reset, because at ff and 125 C the solve otherwise falls back to a transient one.
-.nodeset v(xdut.xint.sum)=0 v(xdut.xdiff.sumd)=0
+* The names are those of the extracted macro, in which a block's net x1/n is x1_n.
+.nodeset v(xdut.xint_sum)=0 v(xdut.xdiff_sumd)=0
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
