@@ -49,7 +49,7 @@ define simulate
 	  || { echo "error: no nonlinearity or wake-up figure, see $(2)" >&2; exit 1; }
 endef
 
-sim: rtl $(BLOCK_GDS)
+sim: rtl $(BLOCK_GDS) build/layout/dogbone.gds
 	@mkdir -p build
 	$(call simulate,--corner $(CORNER) $(at),build/sim.log)
 
@@ -59,7 +59,7 @@ sim: rtl $(BLOCK_GDS)
 model_tag = $(CORNER)$(if $(TEMP),_$(TEMP)C)$(if $(VDD),_$(VDD)V)
 model_fits = build/model/fits_$(model_tag)
 
-model: rtl $(BLOCK_GDS)
+model: rtl $(BLOCK_GDS) build/layout/dogbone.gds
 	@mkdir -p build/model
 	signoff sim signoff/dogbone.toml model model_shift --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) \
 	  --out $(model_fits) | tee $(model_fits).log; true
@@ -75,7 +75,7 @@ MODEL_CORNERS := tt slow fast
 $(SIGNOFF_REPORTS):
 	$(MAKE) signoff
 
-models: rtl $(BLOCK_GDS)
+models: rtl $(BLOCK_GDS) build/layout/dogbone.gds
 	@mkdir -p build/model
 	signoff sim signoff/dogbone.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/model/fits \
 	  | tee build/model/fits.log; true
@@ -100,6 +100,7 @@ $(BLOCK_GDS):
 	$(KLAYOUT_PYTHON) $< $@
 
 build/layout/dogbone.gds: $(filter-out layout/render.py,$(wildcard layout/*.py))
+	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/dogbone.py $@
 
 # Magic writes the abstract from the GDS, pins and obstructions only.
@@ -118,17 +119,18 @@ layout: $(BLOCK_GDS) build/layout/dogbone.lef
 	signoff run signoff/diffamp.toml --only drc,lvs
 	signoff run signoff/macro.toml --only drc,lvs,lef
 
-# generated picture, committed
-doc/integrator_layout.png: build/layout/integrator.gds layout/render.py
+# generated pictures, committed
+doc/integrator_layout.png doc/dogbone_layout.png: doc/%_layout.png: build/layout/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
-extract: rtl $(BLOCK_GDS)
+extract: rtl $(BLOCK_GDS) build/layout/dogbone.gds
 	signoff extract signoff/integrator.toml integrator
+	signoff extract signoff/macro.toml dogbone
 	$(call simulate,--corner tt,build/extract.log)
 
 # RECORDED RUNS
 # outside CI, run once and recorded in the README
-crossings_sweep mismatch duty: rtl $(BLOCK_GDS)
+crossings_sweep mismatch duty: rtl $(BLOCK_GDS) build/layout/dogbone.gds
 	signoff run signoff/runs/$@.toml | tee build/$@.log
 
 # TESTS AND SIGN-OFF

@@ -26,7 +26,7 @@ SIMULATIONS = 3                    # ngspice runs at once, one thread each
 
 
 def diffamp_capacitors(path=decks.ROOT / "spice" / "diffamp.spice"):
-    """Unit counts of C_V, C_F and C_T, and the wiring on the summing node, from the schematic."""
+    """Unit counts of C_V, C_F and C_T, from the schematic."""
     text = Path(path).read_text()
     counts = {}
     for name, nets in GROUPS.items():
@@ -34,8 +34,26 @@ def diffamp_capacitors(path=decks.ROOT / "spice" / "diffamp.spice"):
         if not units or any(unit != UNIT for unit in units):
             raise decks.SimulationError(f"{path}: {name} is not a set of {UNIT[0]} x {UNIT[1]} units")
         counts[name] = len(units)
-    wiring = re.findall(r"(?im)^x\S+\s+sumd\s+vss\s+cparasitic\s+c=([0-9.]+)f", text)
-    return counts, 1e-15 * sum(float(value) for value in wiring)
+    return counts
+
+
+def sumd_wiring(netlist):
+    """Wiring capacitance of the summing node in the extracted difference amplifier: its coupling to the
+    far plate of each capacitor group, which adds to that group, and the rest, which loads sumd."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(r"(?ims)^\.subckt\s+diffamp\s.*?^\.ends", text)
+    if not body:
+        raise decks.SimulationError(f"{netlist}: no extracted diffamp")
+    far = {nets[1]: name for name, nets in GROUPS.items()}
+    wiring = {name: 0.0 for name in GROUPS} | {"c_sumd": 0.0}
+    for first, second, value in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$", body[0]):
+        if "sumd" not in (first, second) or first == second:
+            continue
+        other = second if first == "sumd" else first
+        wiring[far.get(other, "c_sumd")] += float(value)
+    if wiring["c_sumd"] == 0:
+        raise decks.SimulationError(f"{netlist}: the extracted diffamp has no wiring on sumd")
+    return wiring
 
 
 def error_curve(record, out, inn, cm):
@@ -124,10 +142,11 @@ def block_parameters(folder, header, netlist, temp_c, pool, statistics=True):
         offsets = [operating[f"v(o{n})"].real[0] - operating["v(vor)"].real[0] for n in range(1, 31)]
         vn_m3, vn_rstf, vn_hold = decks.require(done["noise"], ["vn_m3", "vn_rstf", "vn_hold"], "noise")
 
-    counts, c_sumd = diffamp_capacitors()
+    counts, wiring = diffamp_capacitors(), sumd_wiring(netlist)
     p = model.Parameters(
         temp_c=temp_c, q_unit_a=q_a, q_unit_b=q_b,
-        c_v=counts["c_v"] * q_u, c_f=counts["c_f"] * q_u, c_t=counts["c_t"] * q_u, c_sumd=c_sumd,
+        c_v=counts["c_v"] * q_u + wiring["c_v"], c_f=counts["c_f"] * q_u + wiring["c_f"],
+        c_t=counts["c_t"] * q_u + wiring["c_t"], c_sumd=wiring["c_sumd"],
         v_rstf=vd_after - vd_before,
         ota1_out=ota1_out, ota1_error=ota1_error, ota2_out=ota2_out, ota2_error=ota2_error,
         ugf2_hz=ugf2, ota2_offsets=offsets,

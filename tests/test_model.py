@@ -200,9 +200,23 @@ def test_parasitic_shift_starts_at_zero():
 
 # FITS AND DECKS
 def test_diffamp_units():
-    counts, wiring = fit.diffamp_capacitors()
-    assert counts == {"c_v": 6, "c_f": 4, "c_t": 2}
-    assert wiring > 0
+    assert fit.diffamp_capacitors() == {"c_v": 6, "c_f": 4, "c_t": 2}
+
+
+def test_sumd_wiring_splits_by_far_net(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota vdda vss\nCw0 sumd vss 1e-15\n.ends ota\n"
+                       ".subckt diffamp vdda vss vd\nCw0 cvb sumd 2e-15\nCw1 sumd vd 3e-15\nCw2 sumd vss 4e-15\n"
+                       "Cw3 vor sumd 1e-15\nCw4 cvb vss 9e-15\n.ends diffamp\n")
+    wiring = fit.sumd_wiring(netlist)
+    assert wiring == pytest.approx({"c_v": 2e-15, "c_f": 3e-15, "c_t": 0.0, "c_sumd": 5e-15})
+
+
+def test_sumd_wiring_needs_the_extraction(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt diffamp vdda vss\nXcv1 sumd cvb cap_cmim w=18.2u l=18.2u\n.ends diffamp\n")
+    with pytest.raises(decks.SimulationError):
+        fit.sumd_wiring(netlist)
 
 
 def test_diffamp_with_a_changed_unit_fails(tmp_path):
