@@ -69,7 +69,7 @@ model: rtl $(BLOCK_GDS) build/layout/dogbone.gds
 # DATASHEET
 # Generated from the last sign-off runs, which make signoff leaves in build/signoff (run here only
 # when they are missing), and from the model at the three corners in both ranges.
-SIGNOFF_REPORTS := $(foreach config,dogbone integrator crossings,build/signoff/$(config)/report.json)
+SIGNOFF_REPORTS := $(foreach config,dogbone integrator crossings ota bias lshift diffamp macro,build/signoff/$(config)/report.json)
 MODEL_CORNERS := tt slow fast
 
 $(SIGNOFF_REPORTS):

@@ -17,7 +17,7 @@ from . import measure, post, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m dogbone_cv.datasheet"
-CONFIGS = ("dogbone", "integrator", "crossings")
+CONFIGS = ("dogbone", "integrator", "crossings", "ota", "bias", "lshift", "diffamp", "macro")
 PLOT_CORNERS = ("tt", "slow", "fast")
 RANGES = ("wide", "narrow")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -29,9 +29,14 @@ PLOT_LIMIT_BYTES = 60_000
 TRANSFER_READS = 11
 MATCH_TOLERANCE = 1e-4  # relative, against the six digits that values.csv keeps
 LAYOUT_PICTURE = ROOT / "doc" / "integrator_layout.png"
+MACRO_PICTURE = ROOT / "doc" / "dogbone_layout.png"
+MACRO = "dogbone"
+LEF = "build/layout/dogbone.lef"
+KIT_CELL_PREFIX = "sg13g2_"
 
 EXTRACTED = "extracted"
-EXTRACTED_CORE = "extracted core, other blocks schematic"
+EXTRACTED_MACRO = "extracted macro"
+EXTRACTED_CORE = "extracted core"
 SCHEMATIC = "schematic"
 MODEL = "model"
 RTL = "RTL in Icarus"
@@ -152,37 +157,47 @@ def load_run(signoff, name):
 # NETLIST MARKING
 
 def extracted_cells(cells_file):
-    """Cells that a run's cells.spice takes from an extraction, from signoff's comment above each cell."""
+    """Drawn cells that a run's cells.spice takes from an extraction, from signoff's comment above each
+    cell. signoff extracts the kit cells that a bench uses as well, and those are left out."""
     text = cells_file.read_text()
-    return sorted(set(re.findall(r"^\* (\S+), extracted by", text, re.MULTILINE)))
+    cells = set(re.findall(r"^\* (\S+), extracted by", text, re.MULTILINE))
+    return sorted(cell for cell in cells if not cell.startswith(KIT_CELL_PREFIX))
 
 
-def netlist_label(run_folder, bench, recorded):
-    """What a figure simulated. signoff's values.csv says schematic for every figure of a models-kind
-    configuration, even where a cell of it has a layout, so such figures are told apart by the cells
-    that their bench's runs were given."""
-    if recorded == "layout":
-        return EXTRACTED
-    if recorded not in ("schematic", "configured"):
-        raise DatasheetError(f"{bench}: unknown netlist {recorded!r} in values.csv")
-    if recorded == "configured":
-        if bench not in COMMAND_MARKS:
-            raise DatasheetError(f"{bench}: a command bench with no mark in the datasheet generator")
-        if COMMAND_MARKS[bench] in (RTL, FLOW):
-            return COMMAND_MARKS[bench]
+def bench_cells(run_folder, bench):
     cell_files = sorted((Path(run_folder) / "spec" / bench).glob("*/cells.spice"))
     if not cell_files:
         raise DatasheetError(f"{Path(run_folder) / 'spec' / bench}: no run with a cells.spice, so its netlist is unknown")
     kinds = {tuple(extracted_cells(path)) for path in cell_files}
     if len(kinds) > 1:
         raise DatasheetError(f"{bench}: runs of one bench were given different netlists")
-    cells = kinds.pop()
-    if not cells:
-        label = SCHEMATIC
-    elif cells == ("integrator",):
-        label = EXTRACTED_CORE
-    else:
-        label = f"extracted {', '.join(cells)}, other blocks schematic"
+    return kinds.pop()
+
+
+def cells_label(cells):
+    if MACRO in cells:
+        return EXTRACTED_MACRO
+    if cells == ("integrator",):
+        return EXTRACTED_CORE
+    if cells:
+        return f"{EXTRACTED} {', '.join(cells)}"
+    return SCHEMATIC
+
+
+def netlist_label(run_folder, bench, recorded):
+    """What a figure simulated, from the cells that its bench's runs were given. signoff's values.csv
+    says schematic for every figure of a models-kind configuration, even where its cells have layouts."""
+    if recorded not in ("layout", "schematic", "configured"):
+        raise DatasheetError(f"{bench}: unknown netlist {recorded!r} in values.csv")
+    if recorded == "configured":
+        if bench not in COMMAND_MARKS:
+            raise DatasheetError(f"{bench}: a command bench with no mark in the datasheet generator")
+        if COMMAND_MARKS[bench] in (RTL, FLOW):
+            return COMMAND_MARKS[bench]
+    cells = bench_cells(run_folder, bench)
+    if recorded == "layout" and not cells:
+        raise DatasheetError(f"{bench}: values.csv says layout, but its runs were given no extracted cell")
+    label = cells_label(cells)
     return COMMAND_MARKS[bench].format(transistors=label) if bench in COMMAND_MARKS else label
 
 
@@ -396,11 +411,21 @@ PINS = {
     "vor": ("analog input", "V_OR, output reference, 1.4 V"),
     "voc": ("analog input", "V_OC, offset trim, 1.4 V for no trim"),
     "vd": ("analog output", "V_D, the converter output"),
+    "on_l": ("input, vddl", "power-up, from the sequencer's busy, and low holds the analog side in power down"),
+    "rst_l": ("input, vddl", "M3, the integrator reset"),
+    "sel1_l": ("input, vddl", "C1's electrode switch, e1 to the summing node"),
+    "sel2_l": ("input, vddl", "C2's electrode switch, e2 to the summing node"),
+    "cba_l": ("input, vddl", "bottom plate of C_B unit A, vss or vg"),
+    "cbb_l": ("input, vddl", "bottom plate of C_B unit B, which moves in the narrow range only"),
+    "rstf_l": ("input, vddl", "C_F reset of the difference amplifier"),
+    "smp_l": ("input, vddl", "C_V input switch of the difference amplifier"),
+    "trim_l": ("input, vddl", "C_T to V_OC in the difference phase, to V_OR otherwise"),
 }
 SEQUENCER_PHASES = {"pd", "rst", "sel1", "sel2", "cba", "cbb", "rstf", "smp", "trim"}
-ANALOG_PHASES = {"on_l", "rst_l", "sel1_l", "sel2_l", "cba_l", "cbb_l", "rstf_l", "smp_l", "trim_l"}
 SYNCHRONISER_CYCLES = 2
 PHASE_ORDER = ("WAKE", "SETTLE", "C1_RESET", "C1_INTEGRATE", "C2_RESET", "C2_INTEGRATE", "DIFFERENCE", "HOLD")
+SIDES = ("left", "right", "bottom", "top")
+EDGE_TOLERANCE = 1e-6  # um, far under Magic's 5 nm grid
 
 
 def subckt_ports(path, name):
@@ -419,17 +444,21 @@ def module_ports(path):
 
 
 def pin_rows(root=ROOT):
-    analog = subckt_ports(root / "spice" / "dogbone.spice", "dogbone")
-    logic = module_ports(root / "rtl" / "sequencer.sv")
-    pins = [port for port in analog + logic if port not in SEQUENCER_PHASES | ANALOG_PHASES]
-    unknown = sorted(set(pins) - set(PINS))
+    """The macro's ports and the sequencer's own pins, each as (pin, kind, function) in the order of PINS."""
+    macro = subckt_ports(root / "spice" / "dogbone.spice", MACRO)
+    sequencer = [port for port in module_ports(root / "rtl" / "sequencer.sv") if port not in SEQUENCER_PHASES]
+    unknown = sorted(set(macro + sequencer) - set(PINS))
     if unknown:
         raise DatasheetError(f"ports without a pin description: {', '.join(unknown)}")
-    gone = sorted(set(PINS) - set(pins))
+    gone = sorted(set(PINS) - set(macro + sequencer))
     if gone:
         raise DatasheetError(f"pin descriptions of ports that no longer exist: {', '.join(gone)}")
     order = list(PINS)
-    return [(pin, *PINS[pin]) for pin in sorted(dict.fromkeys(pins), key=order.index)]
+
+    def rows(ports):
+        return [(pin, *PINS[pin]) for pin in sorted(dict.fromkeys(ports), key=order.index)]
+
+    return {"macro": rows(macro), "sequencer": rows(sequencer)}
 
 
 def phase_cycles(root=ROOT):
@@ -446,6 +475,165 @@ def phase_cycles(root=ROOT):
     if missing:
         raise DatasheetError(f"rtl/sequencer.sv: no cycle count for {', '.join(missing)}")
     return cycles
+
+
+# LEF
+
+@dataclass
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: dict  # pin: [(layer, x1, y1, x2, y2)]
+    obstructions: list  # layers, in the order of the OBS section
+
+    @property
+    def area_um2(self):
+        return self.width * self.height
+
+
+def lef_statement(words, start, path, what):
+    """The words from words[start] up to the statement's semicolon, and the semicolon's index."""
+    end = start
+    while end < len(words) and words[end] != ";":
+        end += 1
+    if end == len(words):
+        raise DatasheetError(f"{path}: {what} has no closing semicolon")
+    return words[start:end], end
+
+
+def lef_numbers(words, path, what):
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise DatasheetError(f"{path}: unparsed {what} {' '.join(words)!r}") from None
+
+
+def read_lef(path, name=MACRO):
+    """One macro of a LEF file: its SIZE, each pin's RECTs with their layers, and the OBS layers."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing, so run make abstract, which writes it with Magic from the macro's GDS")
+    words = re.sub(r"#[^\n]*", "", path.read_text()).split()
+
+    def word_after(index):
+        if index + 1 >= len(words):
+            raise DatasheetError(f"{path}: cut short after {words[index]}")
+        return words[index + 1]
+
+    macros = {}
+    state, macro, pin, layer = "library", None, None, None
+    index = 0
+    while index < len(words):
+        word = words[index]
+        if state == "library" and word == "MACRO":
+            macro = {"name": word_after(index), "size": None, "pins": {}, "obs": []}
+            state = "macro"
+            index += 2
+            continue
+        if state == "macro":
+            if word == "SIZE":
+                statement, index = lef_statement(words, index + 1, path, f"SIZE of {macro['name']}")
+                if len(statement) != 3 or statement[1] != "BY":
+                    raise DatasheetError(f"{path}: unparsed SIZE of {macro['name']} {' '.join(statement)!r}")
+                macro["size"] = tuple(lef_numbers(statement[::2], path, f"SIZE of {macro['name']}"))
+            elif word == "PIN":
+                pin = word_after(index)
+                macro["pins"][pin] = []
+                state = "pin"
+                index += 2
+                continue
+            elif word == "OBS":
+                state = "obs"
+            elif word == "END" and word_after(index) == macro["name"]:
+                macros[macro["name"]] = macro
+                state = "library"
+                index += 2
+                continue
+        elif state == "pin":
+            if word == "PORT":
+                state, layer = "port", None
+            elif word == "END":
+                if word_after(index) != pin:
+                    raise DatasheetError(f"{path}: pin {pin} ends as {word_after(index)}")
+                state = "macro"
+                index += 2
+                continue
+        elif state in ("port", "obs"):
+            if word == "LAYER":
+                layer = word_after(index)
+                if state == "obs" and layer not in macro["obs"]:
+                    macro["obs"].append(layer)
+            elif word == "RECT" and state == "port":
+                statement, index = lef_statement(words, index + 1, path, f"RECT of pin {pin}")
+                numbers = lef_numbers(statement, path, f"RECT of pin {pin}")
+                if len(numbers) != 4 or layer is None:
+                    raise DatasheetError(f"{path}: unparsed RECT of pin {pin} {' '.join(statement)!r}")
+                x1, y1, x2, y2 = numbers
+                macro["pins"][pin].append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+            elif word in ("POLYGON", "VIA") and state == "port":
+                raise DatasheetError(f"{path}: pin {pin} has a {word}, and only RECTs are read")
+            elif word == "END":
+                state = "pin" if state == "port" else "macro"
+        index += 1
+    if state != "library":
+        raise DatasheetError(f"{path}: cut short inside MACRO {macro['name']}")
+    if name not in macros:
+        raise DatasheetError(f"{path}: no MACRO {name}")
+    found = macros[name]
+    if found["size"] is None:
+        raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
+    width, height = found["size"]
+    for pin, rectangles in found["pins"].items():
+        if not rectangles:
+            raise DatasheetError(f"{path}: pin {pin} has no RECT")
+        for layer, x1, y1, x2, y2 in rectangles:
+            if x1 < -EDGE_TOLERANCE or y1 < -EDGE_TOLERANCE or x2 > width + EDGE_TOLERANCE \
+                    or y2 > height + EDGE_TOLERANCE:
+                raise DatasheetError(f"{path}: a RECT of pin {pin} lies outside the macro's {width:g} by {height:g} um")
+    return Macro(name, width, height, found["pins"], found["obs"])
+
+
+def edge_side(macro, x1, y1, x2, y2):
+    distances = {"left": x1, "right": macro.width - x2, "bottom": y1, "top": macro.height - y2}
+    nearest = min(distances.values())
+    sides = [side for side in SIDES if distances[side] <= nearest + EDGE_TOLERANCE]
+
+    # A strap along a whole edge touches the two edges at its ends as well, so a tie goes to the edge
+    # that the rectangle runs along.
+    along = ("bottom", "top") if x2 - x1 >= y2 - y1 else ("left", "right")
+    return next((side for side in sides if side in along), sides[0])
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def macro_pin_rows(macro, descriptions):
+    """(pin, kind, side, layer, position, size, function) for each rectangle of each pin, in the order of
+    the descriptions, which must name exactly the LEF's pins."""
+    named = [pin for pin, _, _ in descriptions]
+    missing = [pin for pin in named if pin not in macro.pins]
+    if missing:
+        raise DatasheetError(f"pins missing from the LEF of {macro.name}: {', '.join(missing)}")
+    unknown = sorted(set(macro.pins) - set(named))
+    if unknown:
+        raise DatasheetError(f"LEF pins of {macro.name} that are no port of its schematic: {', '.join(unknown)}")
+    rows = []
+    for pin, kind, function in descriptions:
+        placed = []
+        for layer, x1, y1, x2, y2 in macro.pins[pin]:
+            side = edge_side(macro, x1, y1, x2, y2)
+            low, high, length = (y1, y2, macro.height) if side in ("left", "right") else (x1, x2, macro.width)
+            position = um((low + high) / 2)
+            if low <= EDGE_TOLERANCE and high >= length - EDGE_TOLERANCE:
+                position += " (whole edge)"
+            size = f"{um(x2 - x1)} x {um(y2 - y1)}"
+            placed.append((SIDES.index(side), (low + high) / 2, side, layer, position, size))
+        for number, (_, _, side, layer, position, size) in enumerate(sorted(placed)):
+            first = number == 0
+            rows.append((f"`{pin}`", kind if first else "", side, layer, position, size, function if first else ""))
+    return rows
 
 
 # PLOTS
@@ -541,6 +729,21 @@ def parasitic_plot(models, points, source):
 
 # DOCUMENT
 
+BLOCK_SECTIONS = (
+    ("macro", "Drawn macro", "The macro bench wakes the front end and converts at 0, 45 and 90% of d0 on the "
+                             "macro's extraction, and the same run checks its DRC, LVS and LEF."),
+    ("integrator", "Integrator core alone", "The core bench drives the phases from sources through 1 kOhm and "
+                                            "reads V_S1 - V_S2."),
+    ("ota", "OTA alone", "The loops' switches and capacitors and the bias are schematics around the drawn OTA."),
+    ("bias", "Bias reference alone", "Both OTA mirrors load the drawn bias reference."),
+    ("lshift", "Level shifters alone", "The shifter bench runs both drawn shifter cells, and also at sf and -40 C, "
+                                       "where the latch's pull-down is weakest against its PMOS."),
+    ("diffamp", "Difference amplifier alone", "OTA 2 is drawn inside the difference amplifier, and the bench "
+                                              "includes the bias schematic."),
+)
+BENCH_MARKS = ("transfer", "wakeup", "parasitic")
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
@@ -615,16 +818,39 @@ def relative(path, out):
     return Path(os.path.relpath(path, out)).as_posix()
 
 
+def figure_value(run, key):
+    value = run.report.get("figures", {}).get(key)
+    if isinstance(value, dict):
+        value = value.get("value")
+    if not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise DatasheetError(f"{run.folder / 'report.json'}: no figure {key}, so the LVS check of "
+                             f"signoff/{run.name}.toml did not finish there")
+    return value
+
+
+def area_text(area_um2):
+    return f"{area_um2:,.0f} um2 ({area_um2 / 1e6:.4f} mm2)"
+
+
+def listed(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def block_sections(runs, rows):
+    parts = []
+    for name, heading, text in BLOCK_SECTIONS:
+        parts += [f"### {heading}", "", f"From `{runs[name].provenance}`. {text}", "", electrical_table(rows[name]), ""]
+    return parts
+
+
 def document(data, out):
-    runs, rows, models = data["runs"], data["rows"], data["models"]
-    dogbone, integrator, crossings = runs["dogbone"], runs["integrator"], runs["crossings"]
+    runs, rows, models, marks = data["runs"], data["rows"], data["models"], data["marks"]
+    dogbone, integrator, crossings, macro_run = runs["dogbone"], runs["integrator"], runs["crossings"], runs["macro"]
+    macro = data["macro"]
     cycles = data["cycles"]
     conversion = sum(cycles[phase] for phase in PHASE_ORDER[2:])
     first_read = SYNCHRONISER_CYCLES + cycles["WAKE"] + cycles["SETTLE"] + conversion - 1  # valid falls a cycle before hold ends
     summary, terms = model_tables(models)
-    area = integrator.report.get("figures", {}).get("integrator.area_um2")
-    if isinstance(area, dict):
-        area = area.get("value")
     parts = [
         f"Generated by `{COMMAND}` (make datasheet) from the recorded sign-off runs and the model. Edit the "
         "generator, not this file.",
@@ -645,28 +871,44 @@ def document(data, out):
         "Every figure below names the run that made it and what that run simulated:",
         "",
         table(["Mark", "What was simulated"], [
+            (EXTRACTED_MACRO, "the flat extraction of the drawn macro, every block and the wiring between them"),
+            (EXTRACTED_CORE, "the drawn integrator core (OTA 1, the switch network and the C_B array), extracted "
+                             "from its layout, with schematics of whatever else its bench includes"),
+            (f"{EXTRACTED} bias, ota", "each drawn block that the mark names, extracted from its own layout, with "
+                                       "schematics of whatever else the bench includes"),
+            (SCHEMATIC, "the schematics, with no cell extracted"),
             (MODEL, "the Python model, fitted to block simulations at the same corner"),
-            (SCHEMATIC, "block schematics with junction areas and estimated wire loads"),
-            (EXTRACTED, "the drawn integrator core alone, extracted from its layout"),
-            (EXTRACTED_CORE, "the whole circuit with the extracted integrator core and the other blocks as "
-                             "schematics"),
             (RTL, "the sequencer's RTL in its self-checking testbench"),
             (FLOW, "the sequencer placed and routed by the kit's stock OpenROAD flow, with its timing"),
         ]),
         "",
+        "A model figure checked against transistors reads \"model against\" and the mark of those transistors. "
+        f"The kit's standard cells that a bench uses ({KIT_CELL_PREFIX}buf_1 between the sequencer and the macro) "
+        "are extracted as well, and a mark does not name them.",
+        "",
         "signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, "
-        "but both give the integrator cell a layout, so their whole-circuit benches simulate "
-        f"{(dogbone.folder / 'netlists' / 'integrator.spice').as_posix()}, the extracted core. Their block "
-        "benches (loop, noise, "
-        "startup, lshift) use no integrator cell and are schematic.",
+        "although both configurations give the macro and every block a layout. Their whole-circuit benches "
+        f"simulate {(dogbone.folder / 'netlists' / f'{MACRO}.spice').as_posix()}, the flat extraction of the "
+        "macro, and their block benches simulate the extractions of the blocks they use. Each mark is therefore "
+        "read from the cells that signoff gave the bench's runs, as named in each run's cells.spice. The blocks' "
+        "own configurations and the macro's label their figures layout, and their marks are read the same way.",
         "",
         "## Pins",
         "",
-        table(["Pin", "Kind", "Function"], [(f"`{pin}`", kind, text) for pin, kind, text in data["pins"]]),
+        f"The macro measures {um(macro.width)} um by {um(macro.height)} um, {area_text(macro.area_um2)}, by the "
+        f"SIZE of its LEF ({data['lef']}). Its pins are:",
         "",
-        "Inside the macro the sequencer drives the analog top's 1.2 V phase inputs "
-        f"({', '.join(sorted(ANALOG_PHASES))}), and each passes through a level shifter to 3.3 V. on_l is the "
-        "sequencer's busy.",
+        table(["Pin", "Kind", "Side", "Layer", "Position (um)", "Size (um)", "Function"], data["pin_table"]),
+        "",
+        "The position is the centre of the pin's rectangle along its edge, from the macro's lower left corner, "
+        "and the size is width by height. Each 1.2 V phase pin passes through its own level shifter to 3.3 V "
+        "inside the macro. on_l's shifter also puts the analog side in power down while vddl is absent.",
+        "",
+        "The sequencer (rtl/sequencer.sv) is not part of the drawn macro, and the flow rows below place and "
+        "route it alone. Its outputs rst to trim drive the phase pins of the same name with _l added, and busy "
+        "drives on_l. The sequencer's own pins are:",
+        "",
+        table(["Pin", "Kind", "Function"], [(f"`{pin}`", kind, text) for pin, kind, text in data["pins"]["sequencer"]]),
         "",
         "## Operating conditions",
         "",
@@ -680,6 +922,18 @@ def document(data, out):
             ("Sensor", "C0 = 4 pF, d0 = 1 um, parallel plate"),
             ("Sensor parasitics", "8 pF on e1, e2 and ecom in the benches, up to 16 pF shown"),
         ]),
+        "",
+        "The upper end of the analog supply range is above the kit's gate rating. The IHP SG13G2 open source "
+        "Process Specification (Rev. 1.2) rates V_GS at most 3.3 V at 27 C, for L_G of at least 0.6 um on the "
+        "HV-NMOS (section 2.4) and at least 0.5 um on the HV-PMOS (section 2.5). It gives no V_DS rating, only "
+        "a drain-source breakdown BVDSS of at least 5.3 V for the HV-NMOS (W/L 10/0.45 um) and -5.3 V for the "
+        "HV-PMOS (10/0.4 um), and it rates the thin-oxide devices' V_GS at most 1.65 V at 125 C (sections 2.1 "
+        "and 2.2). Every hv device that can see the full supply from gate to source is drawn at those lengths "
+        "or longer. Those include every switch, every level-shifter latch and the power-down devices, whose "
+        "gates swing from rail to rail. With vdda at 3.6 V such a device sees up to 3.6 V from gate to source, "
+        "0.3 V (9%) above the rating, while its drain-source voltage stays under the 5.3 V breakdown. Sign-off "
+        "does not check voltages across devices, and no bench measures them, so this stands as a caveat on "
+        "the 3.0 to 3.6 V range.",
         "",
         "The sign-off corners are:",
         "",
@@ -695,15 +949,8 @@ def document(data, out):
         "![transfer](datasheet/transfer.png)",
         "",
         f"The transfer above reads V_D at each valid fall from the transfer bench's raw files at tt, slow "
-        f"and fast ({EXTRACTED_CORE}, {dogbone.provenance}). The lower panel is the residual from each "
+        f"and fast ({marks['transfer']}, {dogbone.provenance}). The lower panel is the residual from each "
         "corner's best-fit line in percent of that corner's full scale.",
-        "",
-        "### Integrator core alone",
-        "",
-        f"From `{integrator.provenance}`. The core bench drives the phases from sources through 1 kOhm "
-        "and reads V_S1 - V_S2.",
-        "",
-        electrical_table(rows["integrator"]),
         "",
         "### Crossings",
         "",
@@ -711,6 +958,7 @@ def document(data, out):
         "",
         electrical_table(rows["crossings"]),
         "",
+        *block_sections(runs, rows),
         "## Model",
         "",
         "Each row is one model sweep of 101 displacements, read from the file that `make models` (or "
@@ -726,7 +974,7 @@ def document(data, out):
         "![parasitic](datasheet/parasitic.png)",
         "",
         "The lines are the model's parasitic sweep at 50% of d0, wide range, taken from 0 pF. The points at 0 and 16 pF on ecom "
-        f"are the reads before and after the step in the parasitic bench ({EXTRACTED_CORE}, "
+        f"are the reads before and after the step in the parasitic bench ({marks['parasitic']}, "
         f"{dogbone.provenance})" + (
             "." if all(point["from_raw"] for point in data["parasitic"].values()) else
             ", or its printed shift where a corner left no raw file (square markers)."),
@@ -734,7 +982,7 @@ def document(data, out):
         "### Where the model and the transistors differ",
         "",
         "Every column of the two tables above is the model's alone. Only two of its figures are checked against "
-        "the transistors, both on the whole circuit with the extracted core: the full scale "
+        "the transistors, with the marks of their rows in the electrical table: the full scale "
         "at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from "
         "4 to 12 pF with ecom at 8 pF, in each range (row model_electrode_shift, the worse of the two). The "
         "parasitic bench measures ecom's shift on the transistors as well.",
@@ -781,13 +1029,10 @@ def document(data, out):
         "",
         "![wake-up](datasheet/wakeup.png)",
         "",
-        f"The wake-up waveform is from the wakeup bench at tt ({EXTRACTED_CORE}, {dogbone.provenance}).",
+        f"The wake-up waveform is from the wakeup bench at tt ({marks['wakeup']}, {dogbone.provenance}).",
         "",
         "## Left to the user",
         "",
-        "- The analog supply range is 3.0 to 3.6 V. Every hv device that can see the full supply from gate to "
-        "source is drawn at the length at which the kit's process specification rates VGS to 3.3 V, so the "
-        "3.6 V end of the range is above that rating.",
         "- V_G, V_OR and V_OC come from the user's buffers. The benches drive each through 1 kOhm with 20 pF "
         "to ground (V_G = 2.0 V, V_OR = V_OC = 1.4 V), and a buffer must present no more source impedance "
         "than that. V_G sets the gain, and the gain is trimmed through V_G. V_OC trims the offset by half of "
@@ -800,10 +1045,25 @@ def document(data, out):
         "",
         "## Layout",
         "",
-        "The integrator core (OTA 1, the switch network and the C_B array) is drawn"
-        + (f", {area / 1e6:.4f} mm2 ({EXTRACTED}, {integrator.provenance})." if area else "."),
+        table(["Macro", "Integrator core"],
+              [(f"![macro layout]({relative(MACRO_PICTURE, out)})",
+                f"![integrator core layout]({relative(LAYOUT_PICTURE, out)})")]),
         "",
-        f"![integrator core layout]({relative(LAYOUT_PICTURE, out)})",
+        f"The macro's layout covers {area_text(data['areas']['macro'])} in `{macro_run.provenance}`, and the "
+        "integrator core (OTA 1, the switch network and the C_B array) inside it covers "
+        f"{area_text(data['areas']['integrator'])} in `{integrator.provenance}`.",
+        "",
+        "The integrator core sits over a routing channel in which every net has a Metal3 track of its own, "
+        "with Metal4 risers to the blocks and the pins. The difference amplifier is placed to the right of the "
+        "core, so vs crosses only the gap between them. The nine level shifters and the bias stand along the "
+        "bottom edge on the vss strap. The sensor pins e1, e2 and ecom leave on the left edge, vg, vor, voc and "
+        "vd on the right, and the 1.2 V phases and vddl on the bottom, on Metal4. vdda and vss are Metal3 straps "
+        "4 um wide along the top and bottom edges, with Metal4 straps at the side edges. The macro's active "
+        "current (row active_current) is far under what such straps carry.",
+        "",
+        "The bias's Cf uses Metal5 and TopMetal1 over its whole cell, and the capacitor arrays use both as well, "
+        "so nothing may be routed on Metal5 or TopMetal1 over the macro. Metal3 and Metal4 carry the macro's own "
+        f"routing. The LEF's obstructions cover {listed(macro.obstructions)}.",
         "",
     ]
     for run in runs.values():
@@ -812,17 +1072,27 @@ def document(data, out):
     return "\n".join(parts)
 
 
-def collect(signoff, model):
+def collect(signoff, model, lef):
     configs = {name: load_config(name) for name in CONFIGS}
     runs = {name: load_run(signoff, name) for name in CONFIGS}
     rows = {name: electrical_rows(runs[name], configs[name]) for name in CONFIGS}
     models = load_models(model)
-    if not LAYOUT_PICTURE.is_file():
-        raise DatasheetError(f"{LAYOUT_PICTURE}: missing, so run make doc/integrator_layout.png")
+    for picture, rule in ((LAYOUT_PICTURE, "make doc/integrator_layout.png"),
+                          (MACRO_PICTURE, "layout/render.py on build/layout/dogbone.gds")):
+        if not picture.is_file():
+            raise DatasheetError(f"{picture}: missing, so run {rule}")
+    macro = read_lef(lef)
+    if not macro.obstructions:
+        raise DatasheetError(f"{lef}: MACRO {MACRO} has no OBS, so the layers over it are not blocked")
+    pins = pin_rows()
     dogbone = runs["dogbone"]
     return {
         "configs": configs, "runs": runs, "rows": rows, "models": models,
-        "pins": pin_rows(), "cycles": phase_cycles(),
+        "macro": macro, "lef": Path(lef).as_posix(), "pins": pins, "pin_table": macro_pin_rows(macro, pins["macro"]),
+        "areas": {"macro": figure_value(runs["macro"], f"{MACRO}.area_um2"),
+                  "integrator": figure_value(runs["integrator"], "integrator.area_um2")},
+        "marks": {bench: cells_label(bench_cells(dogbone.folder, bench)) for bench in BENCH_MARKS},
+        "cycles": phase_cycles(),
         "transfer": transfer_curves(dogbone, configs["dogbone"]),
         "wakeup": wakeup_waveform(dogbone, configs["dogbone"]),
         "parasitic": parasitic_points(dogbone, configs["dogbone"]),
@@ -830,11 +1100,11 @@ def collect(signoff, model):
 
 
 def render(data, out):
-    source = f"{EXTRACTED_CORE}, {data['runs']['dogbone'].provenance}"
+    provenance, marks = data["runs"]["dogbone"].provenance, data["marks"]
     plots = {
-        "transfer.png": transfer_plot(data["transfer"], source),
-        "wakeup.png": wakeup_plot(data["wakeup"], source),
-        "parasitic.png": parasitic_plot(data["models"], data["parasitic"], source),
+        "transfer.png": transfer_plot(data["transfer"], f"{marks['transfer']}, {provenance}"),
+        "wakeup.png": wakeup_plot(data["wakeup"], f"{marks['wakeup']}, {provenance}"),
+        "parasitic.png": parasitic_plot(data["models"], data["parasitic"], f"{marks['parasitic']}, {provenance}"),
     }
     for name, content in plots.items():
         if len(content) > PLOT_LIMIT_BYTES:
@@ -846,11 +1116,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--signoff", default="build/signoff", help="folder of the signoff runs")
     parser.add_argument("--model", default="build/model", help="folder of the model runs")
+    parser.add_argument("--lef", default=LEF, help="the drawn macro's LEF, which make abstract writes")
     parser.add_argument("--out", default="doc", help="folder for datasheet.md and datasheet/")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     try:
-        text, plots = render(collect(arguments.signoff, arguments.model), out.resolve())
+        text, plots = render(collect(arguments.signoff, arguments.model, arguments.lef), out.resolve())
     except (DatasheetError, OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
