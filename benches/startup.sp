@@ -28,16 +28,21 @@ Vmoa vdda1 loada 0
 Xloada loada pd1 d1a d2a otaloads
 
 * SUPPLY RAMP WITH VDDL LATE
+* The whole extracted macro, held in its wake state (on_l, rst_l and rstf_l high) once vddl comes, so
+* that only its lshift_pd keeps it powered down while vddl is absent. Its supply current is the load.
+.include include/sensor.inc
+.include ../spice/dogbone.spice
 Vdda2 vdda2 0 pwl(0 0 10u {vdd})
 Vddl2 vddl2 0 pwl(0 0 20u 0 30u {vddl})
-Xbuf2 in2 vddl2 vddl2 0 sg13g2_buf_1
-Xw_in2 in2 0 cparasitic c=5f
-Xls2 vdda2 vddl2 0 in2 pdb2 pd2 lshift_pd
-X2 vdda2 0 pd2 ibn1b ibn2b bias
-Vm1b ibn1b d1b 0
-Vm2b ibn2b d2b 0
+Xbuf2 on2 vddl2 vddl2 0 sg13g2_buf_1
+Xw_on2 on2 0 cparasitic c=5f
 Vmob vdda2 loadb 0
-Xloadb loadb pd2 d1b d2b otaloads
+Vg2 vg2 0 2.0
+Vor2 vor2 0 1.4
+Xdut2 loadb vddl2 0 e1b e2b ecomb vg2 vor2 vor2 vdb on2 on2 0 0 0 0 on2 0 0 dogbone
+Xsensor2 e1b e2b ecomb vxb sensor cpe=8p cpcom=8p
+Vxb vxb 0 0
+Cvd2 vdb 0 5p
 
 * SUPPLY RAMP WITH PD LOW
 Vdda3 vdda3 0 pwl(0 0 10u {vdd})
@@ -48,7 +53,7 @@ Vmoc vdda3 loadc 0
 Xloadc loadc 0 d1c d2c otaloads
 
 .control
-save v(vdda1) v(vdda3) v(pd1) v(pd2) i(Vm1a) i(Vm2a) i(Vm1b) i(Vm1c) i(Vdda1) i(Vdda2) i(Vmoa) i(Vmob) i(Vmoc)
+save v(vdda1) v(vdda3) v(pd1) v(xdut2.pd) i(Vm1a) i(Vm2a) i(Vm1c) i(Vdda1) i(Vdda2) i(Vmoa) i(Vmob) i(Vmoc)
 tran 10n 60u
 let half = mean(v(vdda1))/2
 let top = half*1.8
@@ -73,7 +78,7 @@ let start_pd_us = (t_set1 - t_rel1)*1e6
 
 * VDDL LATE
 meas tran iabs avg i(Vdda2) from=15u to=20u
-meas tran t_rel2 when v(pd2)=$&half fall=last
+meas tran t_rel2 when v(xdut2.pd)=$&half fall=last
 meas tran io2 find i(Vmob) at=59u
 let err2 = abs(i(Vmob)/io2 - 1)
 meas tran t_set2 when err2=0.01 fall=last

@@ -48,6 +48,8 @@ SHIFTERS = (
 )
 CB_NETS = ("cba", "cbab", "cbb", "cbbb")
 LEFT_PINS = ("e1", "e2", "ecom")
+SENSOR_NETS = ("e1", "e2", "ecom")
+SHIELDS = 2  # vss tracks kept free for them
 RIGHT_PINS = ("vg",)
 # preferred order of the tracks from the core down, where the risers allow it
 TRACK_ORDER = ("ecom", "e1", "e2", "vg", "ibn1", "ibn2", "pd", "rst", "rstb", "sel1", "sel1b", "sel2", "sel2b",
@@ -144,7 +146,7 @@ def draw(layout, labels=True):
     # Placed once the number of tracks is known, with the risers from above drawn to the blocks'
     # pads after the blocks are placed.
     channel_bottom = band_top + CHANNEL_MARGIN
-    core_y = channel_bottom + (len(nets) - 1) * TRACK + CHANNEL_MARGIN + 1.0
+    core_y = channel_bottom + (len(nets) + SHIELDS - 1) * TRACK + CHANNEL_MARGIN + 1.0
     core_right = CORE_X + core.dbbox().width()
     amp_x = core_right + CORE_GAP
     op = place(cell, core, core_ports, CORE_X, core_y)
@@ -167,7 +169,17 @@ def draw(layout, labels=True):
     risers.append(Riser("ecom", ecom_x, ecom_top, False))
 
     ordered = order_tracks(risers)
-    track_y = {net: round(channel_bottom + TRACK * index, 3) for index, net in enumerate(ordered)}
+    # A vss track separates two neighbours that would otherwise couple in parallel with a sensor
+    # capacitor (e1, e2 and ecom).
+    track_y, shields, index = {}, [], 0
+    for below, net in zip([None] + ordered, ordered):
+        if below in SENSOR_NETS and net in SENSOR_NETS:
+            shields.append((below, net, round(channel_bottom + TRACK * index, 3)))
+            index += 1
+        track_y[net] = round(channel_bottom + TRACK * index, 3)
+        index += 1
+    if len(shields) > SHIELDS:
+        raise ValueError(f"the channel has room for {SHIELDS} shield tracks, not {len(shields)}")
 
     ports = {}
     for net in ordered:
@@ -180,6 +192,15 @@ def draw(layout, labels=True):
             ports[net] = (3, db.DBox(0.0, y - PIN / 2, PIN, y + PIN / 2))
         if net in RIGHT_PINS:
             ports[net] = (3, db.DBox(width - PIN, y - PIN / 2, width, y + PIN / 2))
+    extent = {}
+    for net in ordered:
+        xs = [riser.x for riser in risers if riser.net == net]
+        extent[net] = max(xs) + LINE / 2
+    strap_x = EDGE_STRAP_X + EDGE_STRAP / 2
+    for below, above, y in shields:
+        hline(cell, 3, EDGE_STRAP_X + 0.5, max(extent[below], extent[above]) + TRACK, y)
+        kit.via(cell, 3, 4, strap_x, y)
+
     # Two risers of one net closer than a via's width share the first one's via.
     vias = []
     for riser in risers:

@@ -53,7 +53,9 @@ Cload vd 0 5p
 
 .save v(vs) v(out2) v(vd)
 .control
-tran 1n 6u
+* The step is held to 2 ns, because with a free step the extracted difference amplifier stalled the
+* solver at 49 ns (timestep too small) with nothing switching.
+tran 1n 6u 0 2n
 print meter_f
 meas tran vs_reset_v find v(vs) at=0.9u
 meas tran vs_m3_v find v(vs) at=1.2u
