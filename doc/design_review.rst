@@ -156,7 +156,7 @@ The plan's changes for the next work (three timing rules, the beta multiplier, e
    * - The layout drew one shifter cell nine times, but the pd shifter is lshift_pd with a vddl-absent pull. LVS fails, or a netlist changed to match loses power down while vddl is absent.
      - high
      - Eight lshift cells and one lshift_pd.
-     - not yet covered; the macro is not drawn. The startup bench's vddl-late case runs on the lshift_pd schematic.
+     - LVS of the drawn macro in signoff/macro.toml (eight lshift and one lshift_pd, 161 devices matched), and the startup bench's vddl-late case, which runs on the extracted macro held in its wake state (bias_startup at every corner and crossing).
    * - The noise budget counted one M3 sample and put the island kT/C under its floor (103 uV at V_D per opening at 125 C).
      - medium
      - Budget restated at x = 0 and 8 pF with both samples and the island floor.
@@ -215,3 +215,29 @@ Review of the converter and temperature plan
 --------------------------------------------
 
 Finding 34 of that review bears on the front end: the bias filter's time constant must leave the start-up row its margin. The filter is 90 kOhm and 3 pF (0.29 us, 0.35 us with res and cap at wcs), driven by a replica of the core branch so that the core's own node carries no added load. It is covered by bias_startup at every corner and crossing and by the start-up under mismatch at slow. The converter findings are for the converter's own work.
+
+Layout matching
+---------------
+
+The plan's Layout section makes a matching or placement claim for each block. The kit's mismatch models draw each device on its own and know nothing of where it is placed, so no simulation here checks a common centroid against a gradient. What each claim rests on is the drawn geometry in its script, LVS in the block's own configuration (which fails on a unit wired into the wrong group), and the couplings of the extracted macro (`signoff extract signoff/macro.toml dogbone` at ee70cdb, read from build/extracted/dogbone.spice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and claim
+     - Covered by
+   * - ota: input pair and PMOS loads common-centroid (ABBA) between dummies, Cc in two halves, drawn once and placed twice
+     - layout/ota.py, LVS in signoff/ota.toml, signoff/integrator.toml and signoff/diffamp.toml (one cell placed in both), phase margin on the extraction in signoff/ota.toml. OTA 2's offset under mismatch is in the offset row, placement-blind.
+   * - intsw: e1 and e2 paths mirror images about M3, equal coupling from every phase line
+     - layout/intsw.py. In the extracted macro sel1 and sel1b couple 0.392 and 0.500 fF to e1 and sel2 and sel2b 0.397 and 0.507 fF to e2, the mirror image. rst couples 0.491 fF to e1 and 0.307 fF to e2, the imbalance of the note on the core's first layout (doc/failures/layout-first-cut.rst). pd couples 0.61 fF to e2 only and moves only at wake and power down.
+   * - cbarray: C_Bu halves A B / B A inside a ring of dummies
+     - layout/cbarray.py, LVS in signoff/integrator.toml, the planted cbb_from_cba fault (LVS). The cba and cbb lines couple 0.070 to 0.085 fF to each electrode in the macro.
+   * - diffamp: C_V, C_F and C_T in one common-centroid array (fvvf / vttv / fvvf) inside a ring of 18 dummies; sumd carries no phase line and is shielded by vss metal
+     - layout/diffamp.py, LVS in signoff/diffamp.toml with the planted cv_unit_in_cf fault (LVS fails with C_V at 5 units and C_F at 5), diffamp_settling on the extraction. In the extracted macro sumd couples 0.027 fF to rstf, 0.057 fF to rstfb (the C_F reset switch's own gates), 0.029 fF to pd and nothing to smp, smpb, trim or trimb.
+   * - bias: 1:K pair common-centroid with dummies, R_S in rppd between dummy segments
+     - layout/bias.py (Mn3 Mn3 Mn2 Mn1 Mn2 Mn3 Mn3 between dummies, R3a R1 R3b between dummy segments, Rf between its own), LVS and bias_startup on the extraction in signoff/bias.toml.
+   * - lshift, lshift_pd: eight lshift and one lshift_pd in a row on a shared vddl rail, far from sum and sumd
+     - layout/lshift.py and layout/dogbone.py, LVS of the macro, level_shifter on the extracted cells in signoff/lshift.toml. The row stands along the bottom edge under the routing channel. No shifter net couples to sum or sumd in the extraction except through the phase lines themselves, as listed above.
+   * - dogbone: core in the middle, difference amplifier beside vs, bias between the OTAs' ibias pins, shifters along the 1.2 V edge
+     - layout/dogbone.py, DRC, LVS and LEF in signoff/macro.toml. The first channel put the e1, e2 and ecom tracks side by side, which gave 7.0 fF from e1 to ecom and 5.2 fF from e1 to e2 in parallel with the sensor; vss tracks between them leave 2.0, 2.1 and 0.25 fF (doc/failures/macro-channel-coupling.rst).
+
