@@ -13,8 +13,7 @@ Vx vx 0 pwl(0 0 22.475u 0 22.525u 0.9)
 * For the overlap comparison only; it is not part of the design. Each changeover keeps one shifter
 * for its wiring nets and gets one more for each half, whose 1.2 V line closes 20 ns after the other
 * half's line opens. The real lines are read through bridges, which load nothing, so the macro under
-* test is unchanged. The halves' gate nets come from dogbone_cv.gates, which splits the extracted core
-* and difference amplifier.
+* test is unchanged. The halves' gate nets come from dogbone_cv.gates, which splits the extracted macro.
 aref_in [busy rst_l rstf_l smp_l sel1_l sel2_l cba_l cbb_l trim_l]
 + [ref_on_d ref_rst_d ref_rstf_d ref_smp_d ref_sel1_d ref_sel2_d ref_cba_d ref_cbb_d ref_trim_d] reference_in
 .model reference_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n)
@@ -86,62 +85,25 @@ Cload_ref ref_vd 0 5p
 + sel1_l sel1_sum_l sel1_vs_l sel2_l sel2_sum_l sel2_vs_l cba_l cba_vg_l cba_vss_l
 + cbb_l cbb_vg_l cbb_vss_l trim_l trim_voc_l trim_vor_l
 
-* LEVEL SHIFTERS
-Xlpd vdda vddl vss on_l pdb pd lshift_pd
-Xlrst vdda vddl vss rst_l rst rstb lshift
-Xlrstf vdda vddl vss rstf_l rstf rstfb lshift
-Xlsmp vdda vddl vss smp_l smp smpb lshift
-Xlsel1 vdda vddl vss sel1_l sel1 sel1b lshift
+* HALVES' LEVEL SHIFTERS
+* The halves' own nets carry gate loads only; the macro's shifters still drive the wired lines.
 Xlsel1_sum vdda vddl vss sel1_sum_l sel1_sum sel1b_sum lshift
 Xlsel1_vs vdda vddl vss sel1_vs_l sel1_vs sel1b_vs lshift
-Xlsel2 vdda vddl vss sel2_l sel2 sel2b lshift
 Xlsel2_sum vdda vddl vss sel2_sum_l sel2_sum sel2b_sum lshift
 Xlsel2_vs vdda vddl vss sel2_vs_l sel2_vs sel2b_vs lshift
-Xlcba vdda vddl vss cba_l cba cbab lshift
 Xlcba_vg vdda vddl vss cba_vg_l cba_vg cbab_vg lshift
 Xlcba_vss vdda vddl vss cba_vss_l cba_vss cbab_vss lshift
-Xlcbb vdda vddl vss cbb_l cbb cbbb lshift
 Xlcbb_vg vdda vddl vss cbb_vg_l cbb_vg cbbb_vg lshift
 Xlcbb_vss vdda vddl vss cbb_vss_l cbb_vss cbbb_vss lshift
-Xltrim vdda vddl vss trim_l trim trimb lshift
 Xltrim_voc vdda vddl vss trim_voc_l trim_voc trimb_voc lshift
 Xltrim_vor vdda vddl vss trim_vor_l trim_vor trimb_vor lshift
 
-* BIAS
-Xbias vdda vss pd ibn1 ibn2 bias
-
-* INTEGRATOR
-Xint vdda vss e1 e2 ecom vg ibn1 pd rst rstb sel1 sel1b sel2 sel2b cba cbab cbb cbbb
+* MACRO
+* the extracted macro with each changeover half's gates on the nets above
+Xmacro vdda vddl vss e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l
 + sel1_sum sel1b_sum sel1_vs sel1b_vs sel2_sum sel2b_sum sel2_vs sel2b_vs
-+ cba_vg cbab_vg cba_vss cbab_vss cbb_vg cbbb_vg cbb_vss cbbb_vss integrator_reference
-
-* DIFFERENCE AMPLIFIER
-Xdiff vdda vss ecom vor voc vd smp smpb rstf rstfb trim trimb pd ibn2
-+ trim_voc trimb_voc trim_vor trimb_vor diffamp_reference
-
-* WIRING
-* estimates of the drawn macro's wiring between its blocks; the halves' own nets carry gate loads only
-Xw_pd pd vss cparasitic c=40f
-Xw_pdb pdb vss cparasitic c=20f
-Xw_rst rst vss cparasitic c=20f
-Xw_rstb rstb vss cparasitic c=20f
-Xw_sel1 sel1 vss cparasitic c=20f
-Xw_sel1b sel1b vss cparasitic c=20f
-Xw_sel2 sel2 vss cparasitic c=20f
-Xw_sel2b sel2b vss cparasitic c=20f
-Xw_cba cba vss cparasitic c=20f
-Xw_cbab cbab vss cparasitic c=20f
-Xw_cbb cbb vss cparasitic c=20f
-Xw_cbbb cbbb vss cparasitic c=20f
-Xw_rstf rstf vss cparasitic c=20f
-Xw_rstfb rstfb vss cparasitic c=20f
-Xw_smp smp vss cparasitic c=20f
-Xw_smpb smpb vss cparasitic c=20f
-Xw_trim trim vss cparasitic c=20f
-Xw_trimb trimb vss cparasitic c=20f
-Xw_ibn1 ibn1 vss cparasitic c=30f
-Xw_ibn2 ibn2 vss cparasitic c=60f
-Xw_ecom ecom vss cparasitic c=40f
++ cba_vg cbab_vg cba_vss cbab_vss cbb_vg cbbb_vg cbb_vss cbbb_vss
++ trim_voc trimb_voc trim_vor trimb_vor dogbone_split
 .ends dogbone_reference
 
 .save v(vdda) v(valid) v(vd) v(ref_vd) v(e1) v(e2) v(ecom) v(xdut.xint_sum)

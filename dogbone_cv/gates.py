@@ -1,9 +1,9 @@
 """Gate-timing bench: the front end beside a reference copy whose changeover halves have their own lines.
 
-Run by sign-off as the command bench gates. The reference copy needs the drawn core with the gates of
-each changeover half on nets of their own, so the extracted integrator and difference amplifier in
-SIGNOFF_NETLIST are rewritten here before the deck runs. The reference is for the
-comparison only; the front end under test is the unchanged macro.
+Run by sign-off as the command bench gates. The reference copy needs the drawn macro with the gates of
+each changeover half on nets of their own, so the extracted macro in SIGNOFF_NETLIST is rewritten
+here before the deck runs. The reference is for the comparison only; the front end under test is the
+unchanged macro.
 """
 
 import os
@@ -17,15 +17,16 @@ DECK = decks.ROOT / "benches" / "gates.sp"
 MOS = re.compile(r"sg13_(hv|lv)_(nmos|pmos)$", re.IGNORECASE)
 
 # CHANGEOVERS
-# For each line, the far terminal of each half and whether that half is closed while the line is high.
+# For each line, the far terminal of each half in the extracted macro and whether that half is closed
+# while the line is high.
 CHANGEOVERS = {
-    "sel1": {"sum": True, "vs": False},
-    "sel2": {"sum": True, "vs": False},
+    "sel1": {"xint_sum": True, "ecom": False},
+    "sel2": {"xint_sum": True, "ecom": False},
     "cba": {"vg": True, "vss": False},
     "cbb": {"vg": True, "vss": False},
     "trim": {"voc": True, "vor": False},
 }
-SPLITS = {"integrator": ["sel1", "sel2", "cba", "cbb"], "diffamp": ["trim"]}
+LINES = ["sel1", "sel2", "cba", "cbb", "trim"]
 
 FIGURES = [
     "gate_order_ns", "sample_order_ns", "vs_order_ns", "m3_order_ns", "shifter_skew_ns", "cb_order_ns",
@@ -48,24 +49,29 @@ def subckt(text, name):
     return match[0].splitlines()
 
 
-def split_ports(lines):
+def split_ports(lines, changeovers=CHANGEOVERS):
     """The new gate nets of a split, in port order."""
-    return [f"{net}_{far}" for line in lines for far in CHANGEOVERS[line] for net in (line, line + "b")]
+    return [f"{net}_{far}" for line in lines for far in changeovers[line] for net in (line, line + "b")]
 
 
-def split(text, cell, name, lines):
+def split(text, cell, name, lines, changeovers=CHANGEOVERS):
     """A copy of cell named name in which each changeover half of the listed lines has its own gate nets,
-    line_far and lineb_far, after the terminal that the half reaches. The old nets keep their wiring."""
+    line_far and lineb_far, after the terminal that the half reaches. The old nets keep their wiring.
+
+    A line may be a port or a net inside the cell. Inside, the line's own level shifter is in the cell
+    too, and its latch devices, whose channel ends on the line pair, keep the old nets."""
     body = subckt(text, cell)
     header = body[0].split()
     ports = header[2:]
-    for line in lines:
-        if line not in ports or line + "b" not in ports:
-            raise SplitError(f"{cell} has no port {line} and {line}b")
     gates = {net: line for line in lines for net in (line, line + "b")}
+    inside = {line for line in lines if line not in ports or line + "b" not in ports}
+    nets = set(" ".join(body[1:]).split())
+    for line in inside:
+        if line not in nets or line + "b" not in nets:
+            raise SplitError(f"{cell} has no port or net {line} and {line}b")
 
     seen = {line: set() for line in lines}
-    out = [" ".join([".subckt", name, *ports, *split_ports(lines)])]
+    out = [" ".join([".subckt", name, *ports, *split_ports(lines, changeovers)])]
     for row in body[1:]:
         fields = row.split()
         if len(fields) < 6 or not MOS.match(fields[5]) or fields[2] not in gates:
@@ -74,14 +80,18 @@ def split(text, cell, name, lines):
 
         gate = fields[2]
         line = gates[gate]
-        ends = {fields[1], fields[3]} & set(CHANGEOVERS[line])
+        channel = {fields[1], fields[3]}
+        ends = channel & set(changeovers[line])
+        if not ends and line in inside and channel & {line, line + "b"}:
+            out.append(row)
+            continue
         if len(ends) != 1:
             raise SplitError(f"{cell}: {fields[0]} on {gate} reaches {fields[1]} and {fields[3]}, "
-                             f"not one of {', '.join(CHANGEOVERS[line])}")
+                             f"not one of {', '.join(changeovers[line])}")
         far = ends.pop()
         nmos = MOS.match(fields[5])[2].lower() == "nmos"
         closed_high = nmos == (gate == line)
-        if closed_high != CHANGEOVERS[line][far]:
+        if closed_high != changeovers[line][far]:
             raise SplitError(f"{cell}: {fields[0]} to {far} closes with {gate} "
                              f"{'high' if nmos else 'low'}, the other half's sense")
         seen[line].add(far)
@@ -89,7 +99,7 @@ def split(text, cell, name, lines):
         out.append(" ".join(fields))
 
     for line in lines:
-        missing = set(CHANGEOVERS[line]) - seen[line]
+        missing = set(changeovers[line]) - seen[line]
         if missing:
             raise SplitError(f"{cell}: {line} drives no device to {', '.join(sorted(missing))}")
     out[-1] = f".ends {name}"
@@ -97,9 +107,7 @@ def split(text, cell, name, lines):
 
 
 def reference_cells(netlist):
-    text = Path(netlist).read_text()
-    return (split(text, "integrator", "integrator_reference", SPLITS["integrator"])
-            + split(text, "diffamp", "diffamp_reference", SPLITS["diffamp"]))
+    return split(Path(netlist).read_text(), "dogbone", "dogbone_split", LINES)
 
 
 def main():

@@ -22,12 +22,30 @@ Cw1 sel1 sum 2.1e-16
 """
 
 
+# the core's own far terminals, where the macro has xint_sum and ecom
+CORE_CHANGEOVERS = {"sel1": {"sum": True, "vs": False}, "sel2": {"sum": True, "vs": False},
+                    "cba": {"vg": True, "vss": False}}
+
+MACRO = """* a shifter and one electrode switch inside the flat macro, as Magic writes them
+.subckt dogbone vdda vddl vss e1 ecom sel1_l
+X1 sel1b sel1_l vss vss sg13_hv_nmos w=2u l=0.45u
+X2 sel1b sel1 vdda vdda sg13_hv_pmos w=0.5u l=2u
+X3 sel1 sel1b vdda vdda sg13_hv_pmos w=0.5u l=2u
+X4 xint_sum sel1 e1 vss sg13_hv_nmos w=2u l=0.6u
+X5 e1 sel1b xint_sum vdda sg13_hv_pmos w=6u l=0.5u
+X6 ecom sel1b e1 vss sg13_hv_nmos w=2u l=0.6u
+X7 e1 sel1 ecom vdda sg13_hv_pmos w=6u l=0.5u
+Cw1 sel1 xint_sum 2.1e-16
+.ends
+"""
+
+
 def rows(text):
     return {line.split()[0]: line.split() for line in text.splitlines() if line and not line.startswith(".")}
 
 
 def test_each_half_gets_its_own_gates():
-    text = gates.split(CORE, "integrator", "integrator_reference", ["sel1", "cba"])
+    text = gates.split(CORE, "integrator", "integrator_reference", ["sel1", "cba"], CORE_CHANGEOVERS)
     header = text.splitlines()[0].split()
     assert header[:2] == [".subckt", "integrator_reference"]
     assert header[-8:] == ["sel1_sum", "sel1b_sum", "sel1_vs", "sel1b_vs",
@@ -50,33 +68,48 @@ def test_difference_amplifier_trim_splits():
 def test_swapped_gates_fail():
     swapped = CORE.replace("X1 sum sel1 e1", "X1 sum sel1b e1")
     with pytest.raises(gates.SplitError, match="other half"):
-        gates.split(swapped, "integrator", "integrator_reference", ["sel1"])
+        gates.split(swapped, "integrator", "integrator_reference", ["sel1"], CORE_CHANGEOVERS)
 
 
 def test_switch_to_an_unknown_net_fails():
     stray = CORE.replace("X3 vs sel1b e1", "X3 vg sel1b e1")
     with pytest.raises(gates.SplitError, match="not one of"):
-        gates.split(stray, "integrator", "integrator_reference", ["sel1"])
+        gates.split(stray, "integrator", "integrator_reference", ["sel1"], CORE_CHANGEOVERS)
 
 
 def test_half_without_a_device_fails():
     lost = "\n".join(line for line in CORE.splitlines() if not line.startswith("X8 "))
     with pytest.raises(gates.SplitError, match="no device to vss"):
-        gates.split(lost, "integrator", "integrator_reference", ["cba"])
+        gates.split(lost, "integrator", "integrator_reference", ["cba"], CORE_CHANGEOVERS)
 
 
 def test_missing_cell_or_port_fails():
     with pytest.raises(gates.SplitError, match="no subcircuit"):
         gates.split(CORE, "diffamp", "diffamp_reference", ["trim"])
     with pytest.raises(gates.SplitError, match="no port"):
-        gates.split(CORE, "integrator", "integrator_reference", ["sel2"])
+        gates.split(CORE, "integrator", "integrator_reference", ["sel2"], CORE_CHANGEOVERS)
 
 
 def test_hierarchical_core_fails():
     # a schematic core reaches its switches through subcircuits, which the split cannot see into
     schematic = (ROOT / "spice" / "integrator.spice").read_text()
     with pytest.raises(gates.SplitError, match="no device"):
-        gates.split(schematic, "integrator", "integrator_reference", ["sel1"])
+        gates.split(schematic, "integrator", "integrator_reference", ["sel1"], CORE_CHANGEOVERS)
+
+
+def test_macro_line_inside_keeps_its_shifter():
+    text = gates.split(MACRO, "dogbone", "dogbone_split", ["sel1"])
+    assert text.splitlines()[0].split()[-4:] == ["sel1_xint_sum", "sel1b_xint_sum", "sel1_ecom", "sel1b_ecom"]
+    devices = rows(text)
+    assert [devices[name][2] for name in ("X2", "X3")] == ["sel1", "sel1b"]
+    assert [devices[name][2] for name in ("X4", "X5", "X6", "X7")] == ["sel1_xint_sum", "sel1b_xint_sum",
+                                                                       "sel1b_ecom", "sel1_ecom"]
+
+
+def test_macro_line_to_an_unknown_net_fails():
+    stray = MACRO.replace("X6 ecom sel1b e1", "X6 vg sel1b e1")
+    with pytest.raises(gates.SplitError, match="not one of"):
+        gates.split(stray, "dogbone", "dogbone_split", ["sel1"])
 
 
 def test_bench_without_environment_fails(monkeypatch):
