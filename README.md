@@ -184,19 +184,20 @@ Each is a patch that the sign-off faults check applies to a copy of the project.
 | tests/faults/open_sum_stub.patch | the switch network's sum stub stops 0.85 um short of the summing-node run | LVS of signoff/integrator.toml |
 | tests/faults/pd_without_hold.patch | power-down takes all its lines on the first edge after the last hold, so C_B returns to vss on the edge that closes M3 | sequencer_bench (12 failures) |
 | tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line, so both units switch in the wide range | model_agreement |
+| tests/faults/cv_unit_in_cf.patch | one C_V unit's bottom plate wired to vd, so C_V has 5 units and C_F 5 | LVS of signoff/diffamp.toml |
 
 ## Blocks
 
 | Block | Ports | Notes |
 |---|---|---|
-| bias | vdda vss pd ibn1 ibn2 | beta multiplier with a 1:4 NMOS pair, rppd R_S of about 31 kOhm and a start-up latch, 5 uA and 3 uA at tt; gm = 2(1 - 1/sqrt(K))/(n R_S) with n about 1.1, so the OTAs' unity-gain frequency follows 1/(R_S Cc) |
+| bias | vdda vss pd ibn1 ibn2 | beta multiplier with a 1:4 NMOS pair, rppd R_S of about 31 kOhm and a start-up latch, 5 uA and 3 uA at tt; gm = 2(1 - 1/sqrt(K))/(n R_S) with n about 1.1, so the OTAs' unity-gain frequency follows 1/(R_S Cc); drawn, 105.0 x 35.2 um |
 | ota | vdda vss inp inn out ibias pd | two-stage Miller, NMOS input pair 4 x 27 um / 1.5 um with 14x tail, 14 um / 3 um PMOS loads, 20 pF Cc as four MIM plates, rppd nulling resistor of about 3.3 kOhm, 28-finger output driver; the lower-noise cell of the note on output noise; drawn inside the core |
-| lshift, lshift_pd | vdda vddl vss in out outb | cross-coupled, lv input inverter; lshift_pd's outb rises while vddl is absent |
+| lshift, lshift_pd | vdda vddl vss in out outb | cross-coupled, lv input inverter; lshift_pd's outb rises while vddl is absent; drawn, 7.4 x 11.4 um and 59.6 x 11.4 um, abutted in one row |
 | intsw | vdda vss e1 e2 sum vs rst rstb sel1 sel1b sel2 sel2b | transmission-gate switches and reset M3; drawn inside the core |
 | cbarray | vdda vss sum vg cba cbab cbb cbbb | two C_Bu units of 0.741 pF, each two halves, bottom-plate switched; drawn inside the core |
 | integrator | vdda vss e1 e2 vs vg ibias pd rst rstb sel1 sel1b sel2 sel2b cba cbab cbb cbbb | the drawn core: ota + intsw + cbarray and the ecom clamp |
-| diffamp | vdda vss vs vor voc vd smp smpb rstf rstfb trim trimb pd ibias | C_V 6, C_F 4, C_T 2 units of 0.5 pF; OTA 2 with the drawn OTA's port wiring |
-| dogbone | vdda vddl vss e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l | analog top |
+| diffamp | vdda vss vs vor voc vd smp smpb rstf rstfb trim trimb pd ibias | C_V 6, C_F 4, C_T 2 units of 0.5 pF in one common-centroid array inside a ring of dummies, beside OTA 2 (the drawn ota cell); drawn, 318.0 x 152.6 um |
+| dogbone | vdda vddl vss e1 e2 ecom vg vor voc vd on_l rst_l sel1_l sel2_l cba_l cbb_l rstf_l smp_l trim_l | analog top, the drawn macro, 656.92 x 234.84 um |
 | sequencer | clk rst_n en range_sel pd rst sel1 sel2 cba cbb rstf smp trim valid busy | rtl/sequencer.sv |
 
 The analog top takes on_l, driven by the sequencer's busy, which is exactly the inverse of pd. A logic side at 0 V (held in reset, or in an operating-point solve before the first event) then means power down.
@@ -210,6 +211,9 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 export PATH=$PWD/build/venv/bin:$PATH                # the benches' scripts run as python3
 make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide     # one wake-up and eleven conversions, nonlinearity and wake-up time
 make model RANGE=narrow CORNER=tt                    # block fits, model against transistor conversions, the model's sweeps
+make layout                                          # every block and the macro drawn, DRC and LVS on each, the macro's LEF
+make abstract                                        # build/layout/dogbone.lef alone, Magic's lef write from the GDS
+make extract                                         # core and macro extracted, transfer and wakeup at tt on the macro
 make flow                                            # the sequencer through the stock OpenROAD flow
 make datasheet                                       # doc/datasheet.md and its plots from the last sign-off runs and the model
 .ci/run                                              # pytest tests, then signoff run on each configuration
