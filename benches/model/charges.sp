@@ -48,13 +48,14 @@ Xbias vdda 0 0 ibn1 ibn2 bias
 XMd1 ibn1 ibn1 0 0 sg13_hv_nmos w=4u l=2u ; OTA 1's mirror diode
 Vor vor 0 1.4
 Vsd vsd 0 1.7
+Cvd vd 0 5p ; the next stage, as in the whole-circuit benches
 Xd vdda 0 vsd vor vor vd von 0 rst rstb 0 von 0 ibn2 diffamp
 Cload vd 0 5p
 
 .save v(vs) v(out2) v(vd)
 .control
-* The step is held to 2 ns, because with a free step the extracted difference amplifier stalled the
-* solver at 49 ns (timestep too small) with nothing switching.
+* The step is held to 2 ns and vd carries its 5 pF, because without them the extracted difference
+* amplifier stalled the solver (timestep too small) at 49 ns at tt and as rstf opened at fast.
 tran 1n 6u 0 2n
 print meter_f
 meas tran vs_reset_v find v(vs) at=0.9u
