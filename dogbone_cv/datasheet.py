@@ -189,11 +189,9 @@ def netlist_label(run_folder, bench, recorded):
     says schematic for every figure of a models-kind configuration, even where its cells have layouts."""
     if recorded not in ("layout", "schematic", "configured"):
         raise DatasheetError(f"{bench}: unknown netlist {recorded!r} in values.csv")
-    if recorded == "configured":
-        if bench not in COMMAND_MARKS:
-            raise DatasheetError(f"{bench}: a command bench with no mark in the datasheet generator")
-        if COMMAND_MARKS[bench] in (RTL, FLOW):
-            return COMMAND_MARKS[bench]
+    # signoff also says configured for some plain decks (noise, ota_gain), whose cells tell their netlist
+    if recorded == "configured" and COMMAND_MARKS.get(bench) in (RTL, FLOW):
+        return COMMAND_MARKS[bench]
     cells = bench_cells(run_folder, bench)
     if recorded == "layout" and not cells:
         raise DatasheetError(f"{bench}: values.csv says layout, but its runs were given no extracted cell")
