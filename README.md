@@ -40,24 +40,24 @@ The summing node therefore always has a conducting path to vs, through M3 or thr
 
 ## Results
 
-The integrator core (OTA 1, intsw, cbarray) is drawn, and every whole-circuit figure below simulates its extraction together with the schematics of the rest (bias, level shifters, difference amplifier with OTA 2, kit buffer cells). The figures come from the clean-clone `.ci/run` of 8f0269f on 2026-12-24, whose `signoff run signoff/dogbone.toml` ended SIGNOFF PASS. signoff labels every row of these configurations "on the schematic", also where the bench simulates the extracted core, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates. The noise bench simulates the whole front end with the extracted core in its frozen phases, and the loop and startup benches simulate block schematics.
+Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the flat extraction of the drawn macro (doc/dogbone_layout.png). The block benches simulate the extraction of the blocks they use. The figures come from the clean-clone `.ci/run` of a66e43f on 2026-12-24. In it bias, crossings, diffamp, integrator, lshift, macro and ota ended SIGNOFF PASS, and dogbone met every row but failed its faults check, because the planted cbb_from_cba slip patches the macro's schematic, which no bench simulates now. That case stands in signoff/pending as a listed miss since, and the faults check alone was run again on the same clone (below). The model rows below are from that run. Its dogbone report folder was emptied by that second run, so the other dogbone figures are quoted from the run of aa340ca, which simulated the same netlists (crossings, bias and diffamp gave the same values.csv in both). signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| full_scale_typ | 0.98 to 1.02 V | 1.0035 V | | | whole, extracted core | transfer |
-| full_scale | 0.85 to 1.15 V | 1.0035 V | 1.1028 V | 0.9051 V | whole, extracted core | transfer |
-| nonlinearity | 0.3 %FS | 0.0022 | 0.0274 | 0.0005 | whole, extracted core | transfer |
-| sensitivity_ratio | 1.98 to 2.02 | 1.9977 | 1.9986 | 1.9970 | whole, extracted core | ranges |
-| wakeup | 30 us | 19.38 us | 19.38 us | 19.38 us | whole, extracted core | wakeup |
-| active_current | 500 uA | 443.9 uA | | | whole, extracted core | current |
-| sleep_current | 500 nA | | | 41.5 nA | whole, extracted core | current |
-| offset | 15 mV, mean and 3 sigma | 5.9 mV (mean 2.27 mV, 3 sigma 3.61 mV, 30 samples) | | | whole, extracted core | offset |
-| parasitic_shift | 10 mV | 0.051 mV | 0.039 mV | 0.068 mV | whole, extracted core | parasitic |
-| noise (stretch) | 300 uV | 238.9 uV | 205.9 uV | 293.4 uV | whole, extracted core, frozen phases | noise |
-| phase_margin | 60 deg | 93.4 deg | 93.7 deg | 92.8 deg | bias, ota, intsw, cbarray schematics | loop |
-| bias_startup | 5 us | 2.80 us | 3.77 us | 2.26 us | bias and both OTAs, schematic | startup |
+| full_scale_typ | 0.98 to 1.02 V | 1.0036 V | | | extracted macro | transfer |
+| full_scale | 0.85 to 1.15 V | 1.0036 V | 1.1029 V | 0.9052 V | extracted macro | transfer |
+| nonlinearity | 0.3 %FS | 0.0022 | 0.0273 | 0.0011 | extracted macro | transfer |
+| sensitivity_ratio | 1.98 to 2.02 | 1.9977 | 1.9986 | 1.9969 | extracted macro | ranges |
+| wakeup | 30 us | 19.38 us | 19.38 us | 19.38 us | extracted macro | wakeup |
+| active_current | 500 uA | 443.9 uA | | | extracted macro | current |
+| sleep_current | 500 nA | | | 37.2 nA | extracted macro | current |
+| offset | 15 mV, mean and 3 sigma | 5.80 mV (mean 2.61 mV, 3 sigma 3.19 mV, 30 samples) | | | extracted macro | offset |
+| parasitic_shift | 10 mV | 0.069 mV | 0.057 mV | 0.088 mV | extracted macro | parasitic |
+| noise (stretch) | 300 uV | 238.1 uV | 205.4 uV | 292.3 uV | extracted macro, frozen phases | noise |
+| phase_margin | 60 deg | 93.4 deg | 93.7 deg | 92.8 deg | extracted ota, intsw and cbarray schematics | loop |
+| bias_startup | 5 us | 2.82 us | 3.99 us | 2.28 us | extracted bias, ota and lshift_pd; the vddl-late case on the extracted macro | startup |
 | sequencer_bench | 0 failures | 0 | | | rtl/sequencer.sv in Icarus | sequencer |
-| model_agreement | 0.5% | 0.014% | 0.034% | 0.056% | model against whole, extracted core | model |
+| model_agreement | 0.5% | 0.007% | 0.043% | 0.051% | model against extracted macro | model |
 | flow_violations | 0 | 0 | | | sequencer, stock flow | flow |
 | flow_setup_slack | at least 0 ns | 98.668 ns (least of the slow and fast libraries at 40 and 60% duty) | | | sequencer, stock flow | flow |
 | flow_hold_slack | at least 0 ns | 0.147 ns (least of the slow and fast libraries at 40 and 60% duty) | | | sequencer, stock flow | flow |
@@ -66,15 +66,15 @@ These project rows of signoff/dogbone.toml guard the sequence, the settling loop
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| vd_after_valid | 0.2 mV | 0.002 mV | 0.002 mV | 0.024 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
-| ota1_high | at most 2.6 V | 2.081 V | 2.079 V | 2.094 V | transfer, OTA 1's output from each electrode switch opening to the next M3 opening |
+| vd_after_valid | 0.2 mV | 0.001 mV | 0.000 mV | 0.027 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
+| ota1_high | at most 2.6 V | 2.080 V | 2.079 V | 2.093 V | transfer, OTA 1's output from each electrode switch opening to the next M3 opening |
 | ota1_low | at least 0.8 V | 1.329 V | 1.263 V | 1.396 V | transfer, as above |
-| integrate_bandwidth | at least 0.48 MHz | 0.815 MHz | 0.656 MHz | 1.004 MHz | loop, OTA 1 on C1 at x = 0 (V_S1's loop) |
+| integrate_bandwidth | at least 0.48 MHz | 0.814 MHz | 0.656 MHz | 1.003 MHz | loop, OTA 1 on C1 at x = 0 (V_S1's loop) |
 | integrate2_bandwidth | at least 0.24 MHz | 0.525 MHz | 0.424 MHz | 0.643 MHz | loop, OTA 1 on C2 at x = 0.9 (V_S2's loop) |
 | difference_bandwidth | at least 0.33 MHz | 0.646 MHz | 0.529 MHz | 0.784 MHz | loop, OTA 2 in the difference phase |
-| model_electrode_shift | 0.2 mV | 0.048 mV | 0.143 mV | 0.016 mV | model, model against transistors for the full-scale shift from 4 to 12 pF on each electrode, in the worse range |
+| model_electrode_shift | 0.2 mV | 0.051 mV | 0.154 mV | 0.018 mV | model, model against transistors for the full-scale shift from 4 to 12 pF on each electrode, in the worse range |
 
-The noise row is a stretch row, and it is met at tt, slow and fast since the lower-noise OTA went into both amplifiers (doc/noise-attempts.md, last section). The bias block low-passes its output mirrors' gates, and the noise bench weights each source's frozen samples by their spacing, from its .noise spectrum. It prints the sum of independent samples beside that, 253.8, 219.9 and 315.7 uV at tt, slow and fast. At the narrow range's other end, x = 0.45, it gives 254.7, 219.5 and 310.4 uV, so the fast corner is 10.4 uV over 300 uV there, and that figure stands in signoff/pending, which CI prints. OTA 1's noise sets it. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
+The noise row is a stretch row, and it is met at tt, slow and fast since the lower-noise OTA went into both amplifiers (doc/noise-attempts.md, last section). The bias block low-passes its output mirrors' gates, and the noise bench weights each source's frozen samples by their spacing, from its .noise spectrum. It prints the sum of independent samples beside that, 253.1, 219.4 and 314.7 uV at tt, slow and fast. At the narrow range's other end, x = 0.45, it gives 253.9, 219.0 and 309.4 uV, so the fast corner is 9.4 uV over 300 uV there, and that figure stands in signoff/pending, which CI prints. OTA 1's noise sets it. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
 ### The drawn core alone
 
@@ -88,37 +88,57 @@ The core is 292.92 um by 153.04 um (44,828 um2). The OTA's 20 pF Cc is four 5 pF
 
 ![integrator core layout](doc/integrator_layout.png)
 
+### The drawn blocks and the macro
+
+Each drawn block has its own configuration with zero DRC errors in the kit's KLayout deck, an LVS match and one row on its extraction. The macro's configuration, signoff/macro.toml, adds the LEF that Magic writes from the GDS (`make abstract`) to signoff's lef check and drives the macro through its 1.2 V phase pins from the sequencer, with the references through 1 kOhm and 20 pF, for three conversions at 0, 45 and 90% of d0.
+
+| Configuration | Cell | Size | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| ota | ota | 164.00 x 136.20 um | ota_phase_margin | at least 60 deg | 93.4 deg | 93.7 deg | 92.8 deg |
+| bias | bias | 105.00 x 35.20 um | bias_startup | 5 us | 2.81 us | 3.62 us | 2.25 us |
+| lshift | lshift, lshift_pd | 7.40 x 11.40 um, 59.60 x 11.40 um | lshift_failures (also 0 at sf, -40 C, vddl 1.14 V, vdda 3.6 V) | 0 | 0 | 0 | 0 |
+| diffamp | diffamp | 318.00 x 152.60 um | diffamp_settling, V_D at the read against V_D after a 20 us hold | 0.3 mV | 0.0014 mV | 0.0060 mV | 0.052 mV |
+| macro | dogbone | 656.92 x 234.84 um (0.1543 mm2) | macro_full_scale, macro_nonlinearity | 0.98 to 1.02 V, 0.3 %FS | 1.0036 V, 0.0009 %FS | 0.0031 %FS | 0.0007 %FS |
+
+The integrator core sits over a routing channel, with the difference amplifier to its right beside vs and the nine level shifters and the bias along the bottom edge on the vss strap. Every net of the channel has a Metal3 track of its own, with Metal4 risers to the blocks' pads, and a vss track runs between e1, e2 and ecom, because side by side they put 12 fF in parallel with C1 and cost 0.3% of full scale (doc/failures/macro-channel-coupling.rst). The sensor pins leave on the left edge, vg, vor, voc and vd on the right, and the 1.2 V phases and vddl on the bottom on Metal4. vdda and vss are Metal3 straps 4 um wide along the top and bottom edges, joined by Metal4 straps at the side edges. The capacitor arrays and the bias filter use Metal5 and TopMetal1, so nothing may be routed on those layers over the macro. Magic's extraction of the macro has 392 MOS instances, 633 wiring capacitors and 2588 fF of wiring, and its LVS matches 161 devices of the schematic. doc/design_review.rst names what covers each matching claim of the layout.
+
+![macro layout](doc/dogbone_layout.png)
+
 ### Crossings
 
 signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. It simulates the same netlists as signoff/dogbone.toml, and its figures come from the same `make signoff` run.
 
 | Row | Limit | ss, res and cap bcs, -40 C, 3.6 V | ff, res and cap wcs, 125 C, 3.0 V | ff, bcs, 125 C, 3.0 V |
 |---|---|---|---|---|
-| nonlinearity | 0.3 %FS | 0.0003 | 0.0120 | 0.0011 |
+| nonlinearity | 0.3 %FS | 0.0009 | 0.0121 | 0.0012 |
 | phase_margin | 60 deg | 93.2 deg | 93.5 deg | |
-| bias_startup | 5 us | 2.36 us | 3.26 us | |
+| bias_startup | 5 us | 2.63 us | 3.29 us | |
 | reference_current | 3.5 to 6.5 uA | 5.27 uA | 5.32 uA | |
-| integrate_bandwidth | at least 0.48 MHz | 1.031 MHz | 0.644 MHz | |
+| integrate_bandwidth | at least 0.48 MHz | 1.030 MHz | 0.643 MHz | |
 | integrate2_bandwidth | at least 0.24 MHz | 0.663 MHz | 0.415 MHz | |
 | difference_bandwidth | at least 0.33 MHz | 0.806 MHz | 0.518 MHz | |
-| ota_gain | at least 80 dB | | | 81.1 dB |
+| ota_gain | at least 80 dB | | | 81.3 dB |
 
-The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of 8f0269f, where crossings ended SIGNOFF PASS. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
+The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of a66e43f, where crossings ended SIGNOFF PASS with the whole circuit on the extracted macro. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
 
 The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V, where the shifters' rising and falling edges differ most. The gates bench runs the whole circuit beside a reference copy whose changeover halves have their own shifters and break 18 ns before they make. Gate order is the least margin, at vdda/2, of the C_F reset opening before the C_V input, the C_V input before vs moves, M3 closing with the electrode switch within its own shifter's skew, C_B returning to vss inside M3's closed time, and no gate moving in the T/2 after valid falls.
 
 | Row | Limit | sf, 3.6 V | sf, 3.0 V | fs, 3.6 V | fs, 3.0 V |
 |---|---|---|---|---|---|
 | level_shifter | 0 failures | 0 | | | |
-| gate_order | at least 0 ns | 245.60 ns | 245.95 ns | 246.20 ns | 244.88 ns |
+| gate_order | at least 0 ns | 244.16 ns | 244.61 ns | 245.34 ns | 243.69 ns |
 | feedback_gap | at most 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| overlap_vd | 0.2 mV | 0.039 mV | 0.015 mV | 0.041 mV | 0.013 mV |
+| overlap_vd | 0.2 mV | 0.065 mV | 0.018 mV | 0.068 mV | 0.017 mV |
+
+The reference copy is the extracted macro itself with the gates of each changeover half split onto nets of their own (dogbone_cv.gates), so both front ends carry the same wiring. A reference built from the blocks with estimated wiring between them read 2.59 mV of overlap at sf, -40 C, 3.0 V, nearly all of it the difference in wiring.
 
 Gate order is now about 245 ns everywhere, because M3 closes T/2 before the electrode switch opens. The feedback gap is the time in which the summing node has no conducting half of M3 or of an electrode switch's summing-node side, with a half taken as conducting above 1.3 V of overdrive. `make duty` (signoff/runs/duty.toml) ran once on 10f264b, with the lower-noise OTA, in 571 s of wall time beside other runs on the 8 cores, and ended SIGNOFF PASS: at 40 and 60% duty the transfer at slow gave 0.0282 and 0.0254 %FS and a full scale of 1.1029 and 1.1028 V, and the gates bench at sf, -40 C, 3.0 V gave a gate order of 196.7 and 195.5 ns, no feedback gap and 0.016 and 0.014 mV of overlap. The first gates run found a gate edge 249.59 ns after valid fell at fs, -40 C, 3.6 V, when valid still fell T/2 before the next conversion, so valid now falls a whole cycle before it (doc/failures/valid-quiet-margin.rst).
 
-The other crossings ran once through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-23, at commit 0b546cb, with the lower-noise OTA, the filtered bias and the make-before-break sequence: each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. It took 64 s of wall time (6.5 CPU minutes). Start-up took 2.27 to 2.87 us (the bias filter's time constant is in it), phase margin was at least 92.1 deg, V_S1's integrate loop at least 0.785 MHz, V_S2's at least 0.504 MHz, OTA 2's difference loop at least 0.623 MHz, OTA gain at least 81.1 dB, with no level-shifter failure and the core's nonlinearity at most 0.0031 %FS. The sweep ended SIGNOFF OPEN on one row: ibn1 is 7.08 uA at ff, 125 C, 3.0 V against the 3.5 to 6.5 uA band that the sweep kept from the Vgs/R core. The beta multiplier's current goes as 1/(mu R_S^2) and is meant to rise there, while the rows on what the current sets hold, so that row stands in signoff/pending with its figure.
+The other crossings ran once, before the blocks were drawn, through `make crossings_sweep` (signoff/runs/crossings_sweep.toml) on 2026-12-23, at commit 0b546cb, with the lower-noise OTA, the filtered bias and the make-before-break sequence: each block's shortest bench at ff, 125 C, 3.0 V and at sf and fs, -40 C and 125 C, vddl 1.14 V, vdda 3.6 V. It took 64 s of wall time (6.5 CPU minutes). Start-up took 2.27 to 2.87 us (the bias filter's time constant is in it), phase margin was at least 92.1 deg, V_S1's integrate loop at least 0.785 MHz, V_S2's at least 0.504 MHz, OTA 2's difference loop at least 0.623 MHz, OTA gain at least 81.1 dB, with no level-shifter failure and the core's nonlinearity at most 0.0031 %FS. The sweep ended SIGNOFF OPEN on one row: ibn1 is 7.08 uA at ff, 125 C, 3.0 V against the 3.5 to 6.5 uA band that the sweep kept from the Vgs/R core. The beta multiplier's current goes as 1/(mu R_S^2) and is meant to rise there, while the rows on what the current sets hold, so that row stands in signoff/pending with its figure.
 
 ### Mismatch
+
+The mismatch run below is from before the blocks were drawn, and it has not been run again on the extracted macro.
 
 `make mismatch` (signoff/runs/mismatch.toml) ran 30 fixed-seed samples once on 2026-12-23 at 10f264b, with the lower-noise OTA, the bias filter and the make-before-break sequence, at the corner where each block is weakest: ranges on the whole circuit with the extracted core, startup and lshift on their block schematics. Sample N runs with seed N. It took 1759 s of wall time beside other runs on the 8 cores and ended SIGNOFF PASS. The start-up is about twice the 2.03 us of the run before the bias filter landed; the note on the bias filter on the core's PMOS gate gives 4.17 us for the filter's own mismatch run.
 
@@ -130,7 +150,7 @@ The other crossings ran once through `make crossings_sweep` (signoff/runs/crossi
 
 ### Other runs
 
-Transfer with 16 pF on each electrode, before the sequence and bias change (d84071c) and after it, each on the whole circuit with the extracted core. The after figures come from `signoff sim signoff/dogbone.toml transfer --corner slow --at cpe=16e-12` and `signoff sim signoff/crossings.toml transfer --corner ff_rwcs_hot --at cpe=16e-12`.
+Transfer with 16 pF on each electrode, before the sequence and bias change (d84071c) and after it, each on the whole circuit with the extracted core, and on the extracted macro at aa340ca (the netlists of a66e43f). The after figures and the macro figures come from `signoff sim signoff/dogbone.toml transfer --corner slow --at cpe=16e-12` and `signoff sim signoff/crossings.toml transfer --corner ff_rwcs_hot --at cpe=16e-12`.
 
 | Case | Full scale, 8 pF | Full scale, 16 pF | Nonlinearity, 16 pF |
 |---|---|---|---|
@@ -138,12 +158,14 @@ Transfer with 16 pF on each electrode, before the sequence and bias change (d840
 | slow, after | 1.1028 V | 1.1021 V | 0.101 %FS |
 | ff, res and cap wcs, 125 C, 3.0 V, before | | 1.0954 V | 0.085 %FS |
 | ff, res and cap wcs, 125 C, 3.0 V, after | | 1.1033 V | 0.053 %FS |
+| slow, extracted macro | 1.1029 V | 1.1025 V | 0.088 %FS |
+| ff, res and cap wcs, 125 C, 3.0 V, extracted macro | | 1.1036 V | 0.043 %FS |
 
 Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 mV from 8 to 16 pF, and it moves by -0.7 mV now. The nonlinearity with 16 pF at slow rose from 0.040 to 0.101 %FS. V_S1 now has 5T to settle where it had 5.5T, and this is the settling case that the budget names (V_S1 at x = 0, least feedback factor), although no run has separated the two effects. The design holds at least 16 pF on each electrode.
 
-- V_D moves 0.003 mV in the last microsecond before it is read at tt, 0.13 mV at slow and 0.15 mV at fast (transfer, vd_hold_drift_mv). At slow the largest residual from the line, 0.04 %FS, is the read at 90% of d0, the conversion with the largest V_D step (datasheet, transfer plot).
-- The bias starts in 0.49 to 1.74 us from power-down release, in 0.48 to 0.73 us once a late vddl arrives, and in 0.34 to 1.63 us from a supply ramp with pd low, over tt, slow and fast (startup, start_pd_us, start_vddl_us and start_supply_us). In power down at fast, 125 C it draws 1.1 nA alone and 8.1 nA with both OTAs (bias_pd_na, idd_pd_na).
-- With vddl late, the bias and both OTAs draw 0.15 nA from vdda at tt and 14 nA at fast while vddl is absent (startup, idd_vddl_absent_ua).
+- V_D moves 0.004 mV in the last microsecond before it is read at tt, 0.11 mV at slow and 0.13 mV at fast (transfer, vd_hold_drift_mv, a66e43f), and 0.39 mV at ff, res and cap wcs, 125 C, 3.0 V with 16 pF on each electrode. At slow the largest residual from the line, 0.04 %FS, is the read at 90% of d0, the conversion with the largest V_D step (datasheet, transfer plot).
+- The bias starts in 2.26 to 3.35 us from power-down release into both OTAs' mirrors, and in 0.19 to 1.03 us from a supply ramp with pd low, over tt, slow and fast. The vddl-late case runs on the extracted macro held in its wake state, whose whole supply current settles 2.28 to 3.99 us after vddl arrives (startup, start_pd_us, start_supply_us and start_vddl_us, a66e43f). In power down at fast, 125 C the bias draws 1.3 nA alone and 8.9 nA with both OTAs (bias_pd_na, idd_pd_na).
+- With vddl late, the whole macro draws 0.15 nA from vdda at tt and 35 nA at fast while vddl is absent, because its lshift_pd holds it in power down (startup, idd_vddl_absent_ua).
 - No run log of the dogbone and crossings benches of the `make signoff` run holds a transient operating point. The whole-circuit decks start both summing nodes at 0 V, because at fast the solve fell back to a transient one once the OTA driver was widened (benches/include/frontend.inc).
 
 ### The model
@@ -180,10 +202,10 @@ Each is a patch that the sign-off faults check applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor drawn at a tenth of its length | phase_margin |
+| tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor at a tenth of its length, in the schematic | nothing since the loop bench simulates the drawn OTA: a listed miss in signoff/pending |
 | tests/faults/open_sum_stub.patch | the switch network's sum stub stops 0.85 um short of the summing-node run | LVS of signoff/integrator.toml |
 | tests/faults/pd_without_hold.patch | power-down takes all its lines on the first edge after the last hold, so C_B returns to vss on the edge that closes M3 | sequencer_bench (12 failures) |
-| tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line, so both units switch in the wide range | model_agreement |
+| tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line in the macro's schematic, so both units switch in the wide range | nothing since the benches simulate the drawn macro: a listed miss in signoff/pending |
 | tests/faults/cv_unit_in_cf.patch | one C_V unit's bottom plate wired to vd, so C_V has 5 units and C_F 5 | LVS of signoff/diffamp.toml |
 
 ## Blocks
@@ -219,9 +241,9 @@ make datasheet                                       # doc/datasheet.md and its 
 .ci/run                                              # pytest tests, then signoff run on each configuration
 ```
 
-`make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws the core into build/layout/integrator.gds and runs DRC and LVS on it. `make extract` extracts it and runs transfer and wakeup at tt on the whole circuit with the extracted core. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
+`make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws every block and the macro into build/layout, runs DRC and LVS on each block and on the macro, and checks the macro's LEF. `make abstract` writes build/layout/dogbone.lef alone, with Magic's `lef write -hide` from the macro's GDS (pins with their use and direction, and obstructions). `make extract` extracts the core and the macro and runs transfer and wakeup at tt on the extracted macro. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-Each other target of this page was typed once on its own fresh clone of d888604 with nothing built, after the venv step (11 to 16 s), beside other runs on the 8 cores. `make layout` took 7 s and ended SIGNOFF PARTIAL with DRC and LVS passed, as its --only asks. `make extract` took 487 s and printed 0.0022 %FS of nonlinearity and 19.38 us of wake-up at tt. `make flow` took 104 s and printed the slacks in the flow table. Typed on a fresh clone of 8f0269f with nothing built (after the venv step), `make datasheet` first ran `make signoff`, which ended SIGNOFF PASS for all three configurations (lock not applicable, as the clone has no shared lock beside it), then the model bench at three corners and the sweeps, and took 2094 s of wall time in all, beside `make model` on another clone for its first 6 min. It wrote the committed doc/datasheet.md and its plots.
+The layout targets were typed once each on a fresh clone of aa340ca with nothing built, beside a clean-clone CI run on the 8 cores. `make layout` (after the venv step) took 72 s, printed each cell's size and ended SIGNOFF PARTIAL for each of the six configurations with DRC and LVS passed (and the LEF for the macro), as its --only asks. `make abstract`, without the venv step, took 2.4 s and wrote build/layout/dogbone.lef. `make extract` (after the venv step) took 1277 s and printed, at tt on the extracted macro, a full scale of 1.0036 V, 0.0022 %FS of nonlinearity and 19.38 us of wake-up. The other targets of this page were typed on fresh clones of d888604 with nothing built, after the venv step (11 to 16 s), beside other runs on the 8 cores. `make flow` took 104 s and printed the slacks in the flow table. Typed on a fresh clone of 8f0269f with nothing built (after the venv step), `make datasheet` first ran `make signoff`, which ended SIGNOFF PASS for all three configurations (lock not applicable, as the clone has no shared lock beside it), then the model bench at three corners and the sweeps, and took 2094 s of wall time in all, beside `make model` on another clone for its first 6 min. It wrote the committed doc/datasheet.md and its plots.
 
 Both range cases of the main command were typed on fresh clones of d888604, with nothing built, after the venv step above (15 s), and ran side by side on the 8 cores:
 
@@ -232,26 +254,31 @@ Both range cases of the main command were typed on fresh clones of d888604, with
 
 ## Run times
 
-Each bench's time is the longest single run (one thread each ngspice run) in the folders of the last clean-clone `.ci/run` (2026-12-24, at 8f0269f), from its command file to its last output, and its total over its corners and samples. The runs share the 8 cores. The model and model_shift benches run up to three ngspice runs at once, so their CPU time is about twice their total.
+Each bench's time is the longest single run (one thread each ngspice run) in the folders of the clean-clone `.ci/run` of aa340ca (2026-12-24), from its command file to its last output, and its total over its corners and samples. The runs share the 8 cores. The model and model_shift benches run up to three ngspice runs at once, so their CPU time is about twice their total. That run simulated the same netlists as a66e43f, and differs from it only in the charge fit's deck.
 
 | Configuration | Bench | Longest run | Total |
 |---|---|---|---|
-| dogbone | transfer | 408 s (tt) | 20.3 min |
-| dogbone | ranges | 237 s | 11.7 min |
-| dogbone | wakeup | 168 s | 8.1 min |
-| dogbone | current | 213 s | 8.2 min |
-| dogbone | parasitic | 195 s | 9.6 min |
-| dogbone | model | 232 s (tt), up to three ngspice runs at once | 11.3 min |
-| dogbone | model_shift | 301 s (tt), up to three ngspice runs at once | 14.8 min |
-| dogbone | offset | 55 s a sample | 26.3 min (30 samples) |
-| dogbone | flow | 157 s (two OpenROAD threads) | 2.6 min |
-| dogbone | startup | 38 s | 1.8 min |
-| dogbone | loop, noise | 36 s | 2.6 min |
-| crossings | transfer | 509 s | 24.1 min |
-| crossings | gates | 535 s, two front ends | 34.5 min |
-| crossings | lshift, startup, loop, ota_gain | 42 s | 1.9 min |
-| integrator | core | 14 s | 0.7 min |
+| dogbone | transfer | 1001 s (tt) | 49.6 min |
+| dogbone | offset | 156 s a sample | 67.9 min (30 samples) |
+| dogbone | ranges | 577 s (slow) | 27.2 min |
+| dogbone | wakeup | 382 s (slow) | 18.7 min |
+| dogbone | current | 438 s (slow) | 18.8 min |
+| dogbone | parasitic | 468 s (tt) | 22.8 min |
+| dogbone | model | 485 s (tt), up to three ngspice runs at once | 23.7 min |
+| dogbone | model_shift | 623 s (tt), up to three ngspice runs at once | 30.7 min |
+| dogbone | startup | 235 s (tt), the vddl-late case on the macro | 11.2 min |
+| dogbone | loop, noise | 173 s (slow) | 9.6 min |
+| dogbone | flow | 129 s (two OpenROAD threads) | 2.2 min |
+| crossings | gates | 1343 s (sf, -40 C, 3.6 V), two macros | 86.2 min |
+| crossings | transfer | 1275 s (ss, res and cap bcs, -40 C) | 61.5 min |
+| crossings | startup | 265 s | 8.3 min |
+| crossings | lshift, loop, ota_gain | 84 s | 4.0 min |
+| macro | macro | 312 s (slow) | 15.5 min |
+| lshift | lshift | 52 s | 3.2 min |
+| integrator, ota, bias, diffamp | core, ota, bias, diffamp | 19 s | 2.2 min |
 
-The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 261 s. model_agreement reruns the model bench alone, because the electrode-shift check is the bench model_shift. That halved the faults check's 500 s in the run of ead2fa5.
+The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 587 s of that run.
 
-That clean-clone `.ci/run`, with an empty HOME and CI=true, took 1846 s of wall time and 203.6 min of CPU (user and sys), and ended SIGNOFF PASS for crossings, dogbone and integrator, with the faults check passing 3 of 3 and 1 of 1. It prints signoff/pending first. The CPU time is over the 180 min that the project aims at. Since the lower-noise OTA and the bias filter went in, the whole-circuit runs are longer than in the run-time table of 02ad4cf (160 min of CPU): the longest transfer run went from 356 to 408 s and the longest gates run from 365 to 535 s. The six-conversion shift check adds about 5 min. A machine with 2 cores needs about 102 min of the 120 that CI has. The run of ead2fa5, before the split, took 2102 s and 225 min of CPU. The last clean-clone run, of 35ac41c with a copy of the shared folder beside the clone, gave the same values.csv for all three configurations, ended SIGNOFF PASS for each, and took 1726 s and 192.0 min of CPU.
+The clean-clone `.ci/run` of a66e43f, with an empty HOME and CI=true, took 4205 s of wall time and 426.5 min of CPU (user and sys). It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF FAIL for dogbone on its faults check alone (cbb_from_cba and short_nulling_resistor no longer reach a simulated netlist), so .ci/run failed. Both cases are listed misses in signoff/pending since. It prints signoff/pending first. The run of aa340ca before it took 4943 s and 496.4 min of CPU and failed on the charge fit at fast (doc/failures/model-charges-timestep.rst).
+
+This is more than twice the 180 min of CPU that the project aims at, and a machine with 2 cores would need about four hours, against the 120 min that CI has. The last run before the blocks were drawn, of 35ac41c, took 1726 s and 192.0 min. Nearly all of the rise is in the whole-circuit benches, and ngspice spends about 80% of such a run in device evaluation (rusage of the macro bench at tt: 217 s of 263 s loading the matrix, 98,022 iterations). Magic extracts every finger of a drawn device as a device of its own, so the extracted macro has 392 MOS instances where the schematic blocks with the extracted core had about 245. OTA 2 alone went from 17 instances to 115, like OTA 1 in the core. The gates bench runs two whole macros, and the offset bench 30. Every row is kept. The way back that we see is a project netlist of each drawn cell with its parallel fingers merged into one instance of ng fingers, given to signoff as the cell's own extraction, which signoff then matches against the schematic and against Magic's capacitance. It is not built yet. A trial merge of the macro's extraction, written outside the project, took it from 392 MOS instances to 133, and the macro bench's deck at tt on it ran in 116 s of analysis against 263 s, with a full scale of 1.00366 V against 1.00359 V and 0.0009 %FS of nonlinearity on both. How the kit's mismatch treats a merged device is not checked yet.
