@@ -231,7 +231,7 @@ The plan's Layout section makes a matching or placement claim for each block. Th
    * - intsw: e1 and e2 paths mirror images about M3, equal coupling from every phase line
      - layout/intsw.py. In the extracted macro sel1 and sel1b couple 0.392 and 0.500 fF to e1 and sel2 and sel2b 0.397 and 0.507 fF to e2, the mirror image. rst couples 0.491 fF to e1 and 0.307 fF to e2, the imbalance of the note on the core's first layout (doc/failures/layout-first-cut.rst). pd couples 0.61 fF to e2 only and moves only at wake and power down.
    * - cbarray: C_Bu halves A B / B A inside a ring of dummies
-     - layout/cbarray.py, LVS in signoff/integrator.toml, the planted cbb_from_cba fault (LVS). The cba and cbb lines couple 0.070 to 0.085 fF to each electrode in the macro.
+     - layout/cbarray.py and LVS in signoff/integrator.toml. The planted cbb_from_cba slip patches the macro's schematic, which no bench simulates since the macro is drawn, so it is a listed miss in signoff/pending. The cba and cbb lines couple 0.070 to 0.085 fF to each electrode in the macro.
    * - diffamp: C_V, C_F and C_T in one common-centroid array (fvvf / vttv / fvvf) inside a ring of 18 dummies; sumd carries no phase line and is shielded by vss metal
      - layout/diffamp.py, LVS in signoff/diffamp.toml with the planted cv_unit_in_cf fault (LVS fails with C_V at 5 units and C_F at 5), diffamp_settling on the extraction. In the extracted macro sumd couples 0.027 fF to rstf, 0.057 fF to rstfb (the C_F reset switch's own gates), 0.029 fF to pd and nothing to smp, smpb, trim or trimb.
    * - bias: 1:K pair common-centroid with dummies, R_S in rppd between dummy segments
