@@ -40,7 +40,7 @@ The summing node therefore always has a conducting path to vs, through M3 or thr
 
 ## Results
 
-Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the flat extraction of the drawn macro (doc/dogbone_layout.png). The block benches simulate the extraction of the blocks they use. The figures come from the clean-clone `.ci/run` of a66e43f on 2026-12-24. In it bias, crossings, diffamp, integrator, lshift, macro and ota ended SIGNOFF PASS, and dogbone met every row but failed its faults check, because the planted cbb_from_cba slip patches the macro's schematic, which no bench simulates now. That case stands in signoff/pending as a listed miss since, and the faults check alone was run again on the same clone (below). The model rows below are from that run. Its dogbone report folder was emptied by that second run, so the other dogbone figures are quoted from the run of aa340ca, which simulated the same netlists (crossings, bias and diffamp gave the same values.csv in both). signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
+Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the flat extraction of the drawn macro (doc/dogbone_layout.png). The block benches simulate the extraction of the blocks they use. The figures come from the clean-clone `.ci/run` of a66e43f on 2026-12-24. In it bias, crossings, diffamp, integrator, lshift, macro and ota ended SIGNOFF PASS, and dogbone met every row but failed its faults check, because the planted cbb_from_cba slip patches the macro's schematic, which no bench simulates now. That case stands in signoff/pending as a listed miss since, and the faults check alone was started again on the same clone with that pending file; it had not finished after 28 minutes, when this session ended, so its verdict is not recorded. The model rows below are from that run. Its dogbone report folder was emptied by that second run, so the other dogbone figures are quoted from the run of aa340ca, which simulated the same netlists (crossings, bias and diffamp gave the same values.csv in both). signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
