@@ -918,7 +918,8 @@ def document(data, out):
             ("V_G, V_OR, V_OC", "2.0 V, 1.4 V, 1.4 V, each through 1 kOhm with 20 pF to ground"),
             ("Load on vd", "5 pF"),
             ("Sensor", "C0 = 4 pF, d0 = 1 um, parallel plate"),
-            ("Sensor parasitics", "8 pF on e1, e2 and ecom in the benches, up to 16 pF shown"),
+            ("Sensor parasitics", "8 pF on e1, e2 and ecom, and ecom up to 16 pF in parasitic_shift. "
+             "With 16 pF on each electrode the wakeup row fails at slow in the narrow range"),
         ]),
         "",
         "The upper end of the analog supply range is above the kit's gate rating. The IHP SG13G2 open source "
@@ -1035,6 +1036,9 @@ def document(data, out):
         "to ground (V_G = 2.0 V, V_OR = V_OC = 1.4 V), and a buffer must present no more source impedance "
         "than that. V_G sets the gain, and the gain is trimmed through V_G. V_OC trims the offset by half of "
         "V_OC - V_OR.",
+        "- OTA 1 goes lowest at V_S2 during C2's integration, and V_S2 scales with V_G. In the narrow range at "
+        "45% of d0 it comes close to the 0.8 V edge of OTA 1's swing at slow, so a lower V_G takes OTA 1 out of "
+        "that swing there. The ota1_low row reads only the reset windows of the wide range.",
         "- The figures hold for 5 pF on vd, the load of the benches.",
         "- V_D must be read while valid is high or within T/2 of its fall. The clock may stop only while busy is low.",
         "- The switches move on both clock edges, so every T/2 of the sequence is one clock half. The clock's duty "

@@ -67,12 +67,14 @@ These project rows of signoff/dogbone.toml guard the sequence, the settling loop
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | vd_after_valid | 0.2 mV | 0.001 mV | 0.000 mV | 0.027 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
-| ota1_high | at most 2.6 V | 2.080 V | 2.079 V | 2.093 V | transfer, OTA 1's output from each electrode switch opening to the next M3 opening |
+| ota1_high | at most 2.6 V | 2.080 V | 2.079 V | 2.093 V | transfer, OTA 1's output in the reset windows (each M3 closing to the next M3 opening) of the wide range |
 | ota1_low | at least 0.8 V | 1.329 V | 1.263 V | 1.396 V | transfer, as above |
 | integrate_bandwidth | at least 0.48 MHz | 0.814 MHz | 0.656 MHz | 1.003 MHz | loop, OTA 1 on C1 at x = 0 (V_S1's loop) |
 | integrate2_bandwidth | at least 0.24 MHz | 0.525 MHz | 0.424 MHz | 0.643 MHz | loop, OTA 1 on C2 at x = 0.9 (V_S2's loop) |
 | difference_bandwidth | at least 0.33 MHz | 0.646 MHz | 0.529 MHz | 0.784 MHz | loop, OTA 2 in the difference phase |
 | model_electrode_shift | 0.2 mV | 0.051 mV | 0.154 mV | 0.018 mV | model, model against transistors for the full-scale shift from 4 to 12 pF on each electrode, in the worse range |
+
+The ota1 rows leave out C2's integration, where OTA 1 sits at V_S2 and goes lowest. Over the whole of the transfer at slow after wake-up, ecom's least value is 1.226 V in the wide range (at 90% of d0) and 0.8175 V in the narrow range (at 45%, where C_B is doubled), both during C2's integration. That leaves OTA 1 about 17 mV above the 0.8 V edge of its swing in the narrow range. V_S2 scales with V_G, so a lower V_G takes OTA 1 out of that swing there. These minima were read from the raw files of `signoff sim signoff/dogbone.toml transfer --corner slow`, with and without `--at narrow=1`, at 4d76226.
 
 The noise row is a stretch row, and it is met at tt, slow and fast since the lower-noise OTA went into both amplifiers (doc/noise-attempts.md, last section). The bias block low-passes its output mirrors' gates, and the noise bench weights each source's frozen samples by their spacing, from its .noise spectrum. It prints the sum of independent samples beside that, 253.1, 219.4 and 314.7 uV at tt, slow and fast. At the narrow range's other end, x = 0.45, it gives 253.9, 219.0 and 309.4 uV, so the fast corner is 9.4 uV over 300 uV there, and that figure stands in signoff/pending, which CI prints. OTA 1's noise sets it. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
@@ -161,7 +163,9 @@ Transfer with 16 pF on each electrode, before the sequence and bias change (d840
 | slow, extracted macro | 1.1029 V | 1.1025 V | 0.088 %FS |
 | ff, res and cap wcs, 125 C, 3.0 V, extracted macro | | 1.1036 V | 0.043 %FS |
 
-Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 mV from 8 to 16 pF, and it moves by -0.7 mV now. The nonlinearity with 16 pF at slow rose from 0.040 to 0.101 %FS. V_S1 now has 5T to settle where it had 5.5T, and this is the settling case that the budget names (V_S1 at x = 0, least feedback factor), although no run has separated the two effects. The design holds at least 16 pF on each electrode.
+Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 mV from 8 to 16 pF, and it moves by -0.7 mV now. The nonlinearity with 16 pF at slow rose from 0.040 to 0.101 %FS. V_S1 now has 5T to settle where it had 5.5T, and this is the settling case that the budget names (V_S1 at x = 0, least feedback factor), although no run has separated the two effects.
+
+With 16 pF on each electrode the nonlinearity holds, but at slow a reading that follows another differs from the first reading after wake by more than the wakeup row's 0.2% of full scale, so that row fails there. In the narrow range at 45% of d0 the first reading is 2.50325 V and the next ones 2.50029 to 2.50032 V, 2.96 mV apart, so the wakeup bench gives 31.88 us against 30 us. In the wide range at 90% they are 1.1 mV apart and it gives 19.38 us (`signoff sim signoff/dogbone.toml wakeup --corner slow --at cpe=16e-12`, with and without `--at narrow=1`, at 4d76226). It is the step memory of the model section, since vs and e1 start each C1 reset from the previous conversion's V_S2. The electrical rows are met with 8 pF on each electrode.
 
 - V_D moves 0.004 mV in the last microsecond before it is read at tt, 0.11 mV at slow and 0.13 mV at fast (transfer, vd_hold_drift_mv, a66e43f), and 0.39 mV at ff, res and cap wcs, 125 C, 3.0 V with 16 pF on each electrode. At slow the largest residual from the line, 0.04 %FS, is the read at 90% of d0, the conversion with the largest V_D step (datasheet, transfer plot).
 - The bias starts in 2.26 to 3.35 us from power-down release into both OTAs' mirrors, and in 0.19 to 1.03 us from a supply ramp with pd low, over tt, slow and fast. The vddl-late case runs on the extracted macro held in its wake state, whose whole supply current settles 2.28 to 3.99 us after vddl arrives (startup, start_pd_us, start_supply_us and start_vddl_us, a66e43f). In power down at fast, 125 C the bias draws 1.3 nA alone and 8.9 nA with both OTAs (bias_pd_na, idd_pd_na).
