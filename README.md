@@ -40,7 +40,7 @@ The summing node therefore always has a conducting path to vs, through M3 or thr
 
 ## Results
 
-Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the flat extraction of the drawn macro (doc/dogbone_layout.png). The block benches simulate the extraction of the blocks they use. The figures come from the clean-clone `.ci/run` of a66e43f on 2026-12-24. In it bias, crossings, diffamp, integrator, lshift, macro and ota ended SIGNOFF PASS, and dogbone met every row but failed its faults check, because the planted cbb_from_cba slip patches the macro's schematic, which no bench simulates now. That case stands in signoff/pending as a listed miss since, and the faults check alone was started again on the same clone with that pending file; it had not finished after 28 minutes, when this session ended, so its verdict is not recorded. The model rows below are from that run. Its dogbone report folder was emptied by that second run, so the other dogbone figures are quoted from the run of aa340ca, which simulated the same netlists (crossings, bias and diffamp gave the same values.csv in both). signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
+Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the flat extraction of the drawn macro (doc/dogbone_layout.png). The block benches simulate the extraction of the blocks they use. The figures come from the clean-clone `.ci/run` of a5c6917 on 2026-12-24, and every row of dogbone and crossings printed the same value as in the runs of a66e43f and aa340ca on the same netlists. In it bias, crossings, diffamp, integrator, lshift, macro and ota ended SIGNOFF PASS, and dogbone SIGNOFF OPEN: it met every row, and its faults check caught one of its three planted slips. The other two, cbb_from_cba and short_nulling_resistor, patch schematics that no bench simulates now, and both stand in signoff/pending as listed misses. signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ signoff/crossings.toml keeps as rows the crossings of the specification's ranges
 | difference_bandwidth | at least 0.33 MHz | 0.806 MHz | 0.518 MHz | |
 | ota_gain | at least 80 dB | | | 81.3 dB |
 
-The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of a66e43f, where crossings ended SIGNOFF PASS with the whole circuit on the extracted macro. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
+The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of a5c6917, where crossings ended SIGNOFF PASS with the whole circuit on the extracted macro. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
 
 The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V, where the shifters' rising and falling edges differ most. The gates bench runs the whole circuit beside a reference copy whose changeover halves have their own shifters and break 18 ns before they make. Gate order is the least margin, at vdda/2, of the C_F reset opening before the C_V input, the C_V input before vs moves, M3 closing with the electrode switch within its own shifter's skew, C_B returning to vss inside M3's closed time, and no gate moving in the T/2 after valid falls.
 
@@ -186,7 +186,7 @@ These figures come from the clean-clone `.ci/run` of 8f0269f, and the run of ead
 
 Slewing is not modelled, because OTA 1's integrate step settles with one time constant from 0.2 us on at every corner. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the row's figures above, and the datasheet says so beside each model column. Its offset leaves out the mismatch of the two integrator paths, and the reset fits run in the wide range only.
 
-`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model and model_shift benches at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone of 8f0269f with nothing built (after the venv step), `make model RANGE=narrow CORNER=tt` took 356 s of wall time beside `make datasheet` on another clone, printed the two rows met (model_agreement 0.0144%, model_electrode_shift 0.048 mV), and for the narrow range it printed: full scale 1.00215 V, nonlinearity 0.0008 %FS, parasitic shift 0.0000 mV for ecom and 0.31 mV for each electrode, offset 2.49 mV mean and 3.38 mV 3 sigma, noise 253.4 uV. The model's noise takes the frozen samples as independent, so it sits near the noise bench's independent sum (253.8 uV at tt, x = 0) rather than its weighted figure.
+`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model and model_shift benches at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone of a5c6917 with nothing built (after the venv step, 37 s), `make model RANGE=narrow CORNER=tt` took 1580 s of wall time beside the clean-clone CI, printed the two rows met (model_agreement 0.0070%, model_electrode_shift 0.051 mV), and for the narrow range it printed: full scale 1.00232 V, nonlinearity 0.0008 %FS, parasitic shift 0.0000 mV for ecom and 0.31 mV for each electrode, offset 2.40 mV mean and 2.98 mV 3 sigma, noise 252.7 uV. The model's noise takes the frozen samples as independent, so it sits near the noise bench's independent sum (253.1 uV at tt, x = 0) rather than its weighted figure.
 
 ### Sequencer through the stock flow
 
@@ -247,9 +247,9 @@ make datasheet                                       # doc/datasheet.md and its 
 
 `make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws every block and the macro into build/layout, runs DRC and LVS on each block and on the macro, and checks the macro's LEF. `make abstract` writes build/layout/dogbone.lef alone, with Magic's `lef write -hide` from the macro's GDS (pins with their use and direction, and obstructions). `make extract` extracts the core and the macro and runs transfer and wakeup at tt on the extracted macro. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-The layout targets were typed once each on a fresh clone of aa340ca with nothing built, beside a clean-clone CI run on the 8 cores. `make layout` (after the venv step) took 72 s, printed each cell's size and ended SIGNOFF PARTIAL for each of the six configurations with DRC and LVS passed (and the LEF for the macro), as its --only asks. `make abstract`, without the venv step, took 2.4 s and wrote build/layout/dogbone.lef. `make extract` (after the venv step) took 1277 s and printed, at tt on the extracted macro, a full scale of 1.0036 V, 0.0022 %FS of nonlinearity and 19.38 us of wake-up. The other targets of this page were typed on fresh clones of d888604 with nothing built, after the venv step (11 to 16 s), beside other runs on the 8 cores. `make flow` took 104 s and printed the slacks in the flow table. Typed on a fresh clone of 8f0269f with nothing built (after the venv step), `make datasheet` first ran `make signoff`, which ended SIGNOFF PASS for all three configurations (lock not applicable, as the clone has no shared lock beside it), then the model bench at three corners and the sweeps, and took 2094 s of wall time in all, beside `make model` on another clone for its first 6 min. It wrote the committed doc/datasheet.md and its plots.
+Each target of this page but `make datasheet` was typed once, one after another, on a fresh clone of a5c6917 with nothing built, after the venv step (30 to 40 s), beside the clean-clone CI on the 8 cores. `make layout` took 136 s, printed each cell's size and ended SIGNOFF PARTIAL for each of the six configurations with DRC and LVS passed (and the LEF for the macro), as its --only asks. `make abstract`, without the venv step, took 3 s and wrote build/layout/dogbone.lef. `make flow` took 201 s and printed the slacks in the flow table. `make extract` took 2448 s and printed, at tt on the extracted macro, a full scale of 1.0036 V, 0.0022 %FS of nonlinearity and 19.38 us of wake-up. `make sim` and `make model` are given below and in the model section. `make datasheet` was typed in the CI's clone after its run, so it found the sign-off reports there and ran only the model bench at three corners and the sweeps. It took 556 s and wrote the committed doc/datasheet.md and its plots. On a clone with nothing built it first runs `make signoff`, which is most of a CI run.
 
-Both range cases of the main command were typed on fresh clones of d888604, with nothing built, after the venv step above (15 s), and ran side by side on the 8 cores:
+Both range cases of the main command were typed on fresh clones of d888604, with nothing built, after the venv step above (15 s), and ran side by side on the 8 cores. The wide case typed on a fresh clone of a5c6917 beside the clean-clone CI took 1727 s and printed 0.027 %FS, 19.38 us and 1.1029 V.
 
 | Command | nonlinearity | wake-up | full scale | Wall time |
 |---|---|---|---|---|
@@ -283,6 +283,6 @@ Each bench's time is the longest single run (one thread each ngspice run) in the
 
 The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 587 s of that run.
 
-The clean-clone `.ci/run` of a66e43f, with an empty HOME and CI=true, took 4205 s of wall time and 426.5 min of CPU (user and sys). It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF FAIL for dogbone on its faults check alone (cbb_from_cba and short_nulling_resistor no longer reach a simulated netlist), so .ci/run failed. Both cases are listed misses in signoff/pending since. It prints signoff/pending first. The run of aa340ca before it took 4943 s and 496.4 min of CPU and failed on the charge fit at fast (doc/failures/model-charges-timestep.rst).
+The clean-clone `.ci/run` of a5c6917, with an empty HOME and CI=true, passed in 9056 s of wall time and 872.2 min of CPU (user and sys). It ran beside the fresh-clone make targets below, which kept the 8 cores loaded for its first 110 minutes (load averages of 9.3 to 10.3, read once), so both figures stand above what it needs alone. It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF OPEN for dogbone, whose faults check took 1081 s and leaves cbb_from_cba and short_nulling_resistor as the listed misses of signoff/pending. It prints signoff/pending first. The run of a66e43f, on the same netlists with less beside it, took 4205 s and 426.5 min of CPU, and failed only on those two faults before they were listed. The run of aa340ca before it took 4943 s and 496.4 min of CPU and failed on the charge fit at fast (doc/failures/model-charges-timestep.rst).
 
-This is more than twice the 180 min of CPU that the project aims at, and a machine with 2 cores would need about four hours, against the 120 min that CI has. The last run before the blocks were drawn, of 35ac41c, took 1726 s and 192.0 min. Nearly all of the rise is in the whole-circuit benches, and ngspice spends about 80% of such a run in device evaluation (rusage of the macro bench at tt: 217 s of 263 s loading the matrix, 98,022 iterations). Magic extracts every finger of a drawn device as a device of its own, so the extracted macro has 392 MOS instances where the schematic blocks with the extracted core had about 245. OTA 2 alone went from 17 instances to 115, like OTA 1 in the core. The gates bench runs two whole macros, and the offset bench 30. Every row is kept. The way back that we see is a project netlist of each drawn cell with its parallel fingers merged into one instance of ng fingers, given to signoff as the cell's own extraction, which signoff then matches against the schematic and against Magic's capacitance. It is not built yet. A trial merge of the macro's extraction, written outside the project, took it from 392 MOS instances to 133, and the macro bench's deck at tt on it ran in 116 s of analysis against 263 s, with a full scale of 1.00366 V against 1.00359 V and 0.0009 %FS of nonlinearity on both. How the kit's mismatch treats a merged device is not checked yet.
+The run of a66e43f is more than twice the 180 min of CPU that the project aims at, and a machine with 2 cores would need about four hours, against the 120 min that CI has. The last run before the blocks were drawn, of 35ac41c, took 1726 s and 192.0 min. Nearly all of the rise is in the whole-circuit benches, and ngspice spends about 80% of such a run in device evaluation (rusage of the macro bench at tt: 217 s of 263 s loading the matrix, 98,022 iterations). Magic extracts every finger of a drawn device as a device of its own, so the extracted macro has 392 MOS instances where the schematic blocks with the extracted core had about 245. OTA 2 alone went from 17 instances to 115, like OTA 1 in the core. The gates bench runs two whole macros, and the offset bench 30. Every row is kept. The way back that we see is a project netlist of each drawn cell with its parallel fingers merged into one instance of ng fingers, given to signoff as the cell's own extraction, which signoff then matches against the schematic and against Magic's capacitance. It is not built yet. A trial merge of the macro's extraction, written outside the project, took it from 392 MOS instances to 133, and the macro bench's deck at tt on it ran in 116 s of analysis against 263 s, with a full scale of 1.00366 V against 1.00359 V and 0.0009 %FS of nonlinearity on both. How the kit's mismatch treats a merged device is not checked yet.

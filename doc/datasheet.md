@@ -8,37 +8,56 @@ Every figure below names the run that made it and what that run simulated:
 
 | Mark | What was simulated |
 |---|---|
+| extracted macro | the flat extraction of the drawn macro, every block and the wiring between them |
+| extracted core | the drawn integrator core (OTA 1, the switch network and the C_B array), extracted from its layout, with schematics of whatever else its bench includes |
+| extracted bias, ota | each drawn block that the mark names, extracted from its own layout, with schematics of whatever else the bench includes |
+| schematic | the schematics, with no cell extracted |
 | model | the Python model, fitted to block simulations at the same corner |
-| schematic | block schematics with junction areas and estimated wire loads |
-| extracted | the drawn integrator core alone, extracted from its layout |
-| extracted core, other blocks schematic | the whole circuit with the extracted integrator core and the other blocks as schematics |
 | RTL in Icarus | the sequencer's RTL in its self-checking testbench |
 | sequencer layout, stock flow | the sequencer placed and routed by the kit's stock OpenROAD flow, with its timing |
 
-signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, but both give the integrator cell a layout, so their whole-circuit benches simulate build/signoff/dogbone/netlists/integrator.spice, the extracted core. Their block benches (loop, noise, startup, lshift) use no integrator cell and are schematic.
+A model figure checked against transistors reads "model against" and the mark of those transistors. The kit's standard cells that a bench uses (sg13g2_buf_1 between the sequencer and the macro) are extracted as well, and a mark does not name them.
+
+signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, although both configurations give the macro and every block a layout. Their whole-circuit benches simulate build/signoff/dogbone/netlists/dogbone.spice, the flat extraction of the macro, and their block benches simulate the extractions of the blocks they use. Each mark is therefore read from the cells that signoff gave the bench's runs, as named in each run's cells.spice. The blocks' own configurations and the macro's label their figures layout, and their marks are read the same way.
 
 ## Pins
 
+The macro measures 656.92 um by 234.84 um, 154,271 um2 (0.1543 mm2), by the SIZE of its LEF (build/layout/dogbone.lef). Its pins are:
+
+| Pin | Kind | Side | Layer | Position (um) | Size (um) | Function |
+|---|---|---|---|---|---|---|
+| `vdda` | supply | top | Metal3 | 328.46 (whole edge) | 656.92 x 4 | analog supply, 3.0 to 3.6 V |
+| `vddl` | supply | bottom | Metal4 | 25.4 | 2 x 6.975 | logic supply, 1.14 to 1.32 V |
+| `vss` | supply | bottom | Metal3 | 328.46 (whole edge) | 656.92 x 4 | ground of both supplies |
+| `e1` | analog | left | Metal3 | 72.7 | 1 x 1 | sensor electrode of C1 |
+| `e2` | analog | left | Metal3 | 69.7 | 1 x 1 | sensor electrode of C2 |
+| `ecom` | analog output | left | Metal3 | 75.7 | 1 x 1 | sensor common electrode, driven by OTA 1 |
+| `vg` | analog input | right | Metal3 | 68.2 | 1 x 1 | V_G, charge and OTA 1 reference, 2.0 V |
+| `vor` | analog input | right | Metal3 | 87.2 | 1 x 1 | V_OR, output reference, 1.4 V |
+| `voc` | analog input | right | Metal3 | 89.2 | 1 x 1 | V_OC, offset trim, 1.4 V for no trim |
+| `vd` | analog output | right | Metal3 | 102.2 | 1 x 1 | V_D, the converter output |
+| `on_l` | input, vddl | bottom | Metal4 | 44.95 | 1 x 3 | power-up, from the sequencer's busy, and low holds the analog side in power down |
+| `rst_l` | input, vddl | bottom | Metal4 | 104.55 | 1 x 3 | M3, the integrator reset |
+| `sel1_l` | input, vddl | bottom | Metal4 | 111.95 | 1 x 3 | C1's electrode switch, e1 to the summing node |
+| `sel2_l` | input, vddl | bottom | Metal4 | 119.35 | 1 x 3 | C2's electrode switch, e2 to the summing node |
+| `cba_l` | input, vddl | bottom | Metal4 | 30.15 | 1 x 3 | bottom plate of C_B unit A, vss or vg |
+| `cbb_l` | input, vddl | bottom | Metal4 | 37.55 | 1 x 3 | bottom plate of C_B unit B, which moves in the narrow range only |
+| `rstf_l` | input, vddl | bottom | Metal4 | 126.75 | 1 x 3 | C_F reset of the difference amplifier |
+| `smp_l` | input, vddl | bottom | Metal4 | 134.15 | 1 x 3 | C_V input switch of the difference amplifier |
+| `trim_l` | input, vddl | bottom | Metal4 | 141.55 | 1 x 3 | C_T to V_OC in the difference phase, to V_OR otherwise |
+
+The position is the centre of the pin's rectangle along its edge, from the macro's lower left corner, and the size is width by height. Each 1.2 V phase pin passes through its own level shifter to 3.3 V inside the macro. on_l's shifter also puts the analog side in power down while vddl is absent.
+
+The sequencer (rtl/sequencer.sv) is not part of the drawn macro, and the flow rows below place and route it alone. Its outputs rst to trim drive the phase pins of the same name with _l added, and busy drives on_l. The sequencer's own pins are:
+
 | Pin | Kind | Function |
 |---|---|---|
-| `vdda` | supply | analog supply, 3.0 to 3.6 V |
-| `vddl` | supply | logic supply, 1.14 to 1.32 V |
-| `vss` | supply | ground of both supplies |
 | `clk` | input, vddl | 2 MHz clock, 40 to 60% duty |
 | `rst_n` | input, vddl | asynchronous reset, active low, aborts a conversion and forces power down at once |
 | `en` | input, vddl | enable, conversions repeat while it is high |
 | `range_sel` | input, vddl | 0 for the wide range, 1 for the narrow range, sampled at each conversion's start |
 | `valid` | output, vddl | high over the first three cycles of hold, and V_D is read at its fall |
 | `busy` | output, vddl | high from wake to power down, and the clock may stop only while it is low |
-| `e1` | analog | sensor electrode of C1 |
-| `e2` | analog | sensor electrode of C2 |
-| `ecom` | analog output | sensor common electrode, driven by OTA 1 |
-| `vg` | analog input | V_G, charge and OTA 1 reference, 2.0 V |
-| `vor` | analog input | V_OR, output reference, 1.4 V |
-| `voc` | analog input | V_OC, offset trim, 1.4 V for no trim |
-| `vd` | analog output | V_D, the converter output |
-
-Inside the macro the sequencer drives the analog top's 1.2 V phase inputs (cba_l, cbb_l, on_l, rst_l, rstf_l, sel1_l, sel2_l, smp_l, trim_l), and each passes through a level shifter to 3.3 V. on_l is the sequencer's busy.
 
 ## Operating conditions
 
@@ -51,7 +70,9 @@ Inside the macro the sequencer drives the analog top's 1.2 V phase inputs (cba_l
 | V_G, V_OR, V_OC | 2.0 V, 1.4 V, 1.4 V, each through 1 kOhm with 20 pF to ground |
 | Load on vd | 5 pF |
 | Sensor | C0 = 4 pF, d0 = 1 um, parallel plate |
-| Sensor parasitics | 8 pF on e1, e2 and ecom in the benches, up to 16 pF shown |
+| Sensor parasitics | 8 pF on e1, e2 and ecom, and ecom up to 16 pF in parasitic_shift. With 16 pF on each electrode the wakeup row fails at slow in the narrow range |
+
+The upper end of the analog supply range is above the kit's gate rating. The IHP SG13G2 open source Process Specification (Rev. 1.2) rates V_GS at most 3.3 V at 27 C, for L_G of at least 0.6 um on the HV-NMOS (section 2.4) and at least 0.5 um on the HV-PMOS (section 2.5). It gives no V_DS rating, only a drain-source breakdown BVDSS of at least 5.3 V for the HV-NMOS (W/L 10/0.45 um) and -5.3 V for the HV-PMOS (10/0.4 um), and it rates the thin-oxide devices' V_GS at most 1.65 V at 125 C (sections 2.1 and 2.2). Every hv device that can see the full supply from gate to source is drawn at those lengths or longer. Those include every switch, every level-shifter latch and the power-down devices, whose gates swing from rail to rail. With vdda at 3.6 V such a device sees up to 3.6 V from gate to source, 0.3 V (9%) above the rating, while its drain-source voltage stays under the 5.3 V breakdown. Sign-off does not check voltages across devices, and no bench measures them, so this stands as a caveat on the 3.0 to 3.6 V range.
 
 The sign-off corners are:
 
@@ -70,30 +91,30 @@ The sign-off corners are:
 
 ## Electrical characteristics
 
-From `signoff run signoff/dogbone.toml, report version 1.6c, verdict PASS`. These are the specification's limits, and a stretch row gates nothing.
+From `signoff run signoff/dogbone.toml, report version 1.6c, verdict OPEN`. These are the specification's limits, and a stretch row gates nothing.
 
 | Row | Description | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| `vd_after_valid` | Largest change of V_D in the T/2 after each valid fall, back-to-back and before power-down, V_OC = 1.5 V (0.02% FS) | at most 0.2 mV | 0.024 mV | fast | met | extracted core, other blocks schematic |
-| `ota1_high` | OTA 1's highest output from each M3 closing to the next M3 opening, inside the 0.8 to 2.6 V swing it is sized for | at most 2.6 V | 2.0936 V | fast | met | extracted core, other blocks schematic |
-| `ota1_low` | OTA 1's lowest output from each M3 closing to the next M3 opening, inside the 0.8 to 2.6 V swing it is sized for | at least 0.8 V | 1.2628 V | slow | met | extracted core, other blocks schematic |
-| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.65605 MHz | slow | met | schematic |
-| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.42413 MHz | slow | met | schematic |
-| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.52912 MHz | slow | met | schematic |
-| `model_electrode_shift` | Model's full-scale shift against the transistors' as both electrodes go from 4 to 12 pF, between the reset fits at 0, 8 and 16 pF, ecom at 8 pF; the worse of the wide and narrow ranges, 0.2 mV (0.02% FS) | at most 0.2 mV | 0.14337 mV | slow | met | model against extracted core, other blocks schematic |
-| `full_scale_typ` | Output span, wide range, 0 to 90% of d0, typical | 0.98 to 1.02 V | 1.0035 V | tt | met | extracted core, other blocks schematic |
-| `full_scale` | Output span, wide range, 0 to 90% of d0, untrimmed | 0.85 to 1.15 V | 1.1028 V | slow | met | extracted core, other blocks schematic |
-| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.027363 %FS | slow | met | extracted core, other blocks schematic |
-| `sensitivity_ratio` | Sensitivity of narrow over wide range, 0 to 45% of d0 | 1.98 to 2.02 | 1.997 | fast | met | extracted core, other blocks schematic |
-| `wakeup` | Enable to first output within 0.2% FS of its settled value | at most 30 us | 19.384 us | tt | met | extracted core, other blocks schematic |
-| `active_current` | Active analog supply current | at most 500 uA | 443.89 uA | tt | met | extracted core, other blocks schematic |
-| `sleep_current` | Power-down analog supply current, logic supply excluded | at most 500 nA | 41.547 nA | fast | met | extracted core, other blocks schematic |
-| `offset` | Zero-displacement output offset before trim, mean and 3 sigma | within ±15 mV | 5.8755 mV | tt, 3sigma of 30 samples | met | extracted core, other blocks schematic |
-| `parasitic_shift` | Output shift at 50% of d0 as the common electrode's parasitic steps from 0 to 16 pF | at most 10 mV | 0.067893 mV | fast | met | extracted core, other blocks schematic |
-| `noise` | Output noise, narrow range, estimate from .noise plus sampled kT/C | at most 300 uV | 293.39 uV | fast | met (stretch) | extracted core, other blocks schematic |
-| `model_agreement` | Model full-scale output against the transistors | at most 0.5 % | 0.055876 % | fast | met | model against extracted core, other blocks schematic |
-| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 92.801 deg | fast | met | schematic |
-| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.7731 us | slow | met | schematic |
+| `vd_after_valid` | Largest change of V_D in the T/2 after each valid fall, back-to-back and before power-down, V_OC = 1.5 V (0.02% FS) | at most 0.2 mV | 0.027 mV | fast | met | extracted macro |
+| `ota1_high` | OTA 1's highest output in the reset windows (each M3 closing to the next M3 opening) of the wide transfer run, against the 0.8 to 2.6 V swing it is sized for | at most 2.6 V | 2.0928 V | fast | met | extracted macro |
+| `ota1_low` | OTA 1's lowest output in the reset windows (each M3 closing to the next M3 opening) of the wide transfer run. OTA 1 goes lowest at V_S2 during C2's integration, close to 0.8 V at slow in the narrow range at 45% of d0, so a lower V_G takes it out of its swing | at least 0.8 V | 1.2627 V | slow | met | extracted macro |
+| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.65572 MHz | slow | met | extracted bias, ota |
+| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.42411 MHz | slow | met | extracted bias, ota |
+| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.5291 MHz | slow | met | extracted bias, ota |
+| `model_electrode_shift` | Model's full-scale shift against the transistors' as both electrodes go from 4 to 12 pF, between the reset fits at 0, 8 and 16 pF, ecom at 8 pF; the worse of the wide and narrow ranges, 0.2 mV (0.02% FS) | at most 0.2 mV | 0.15446 mV | slow | met | model against extracted macro |
+| `full_scale_typ` | Output span, wide range, 0 to 90% of d0, typical | 0.98 to 1.02 V | 1.0036 V | tt | met | extracted macro |
+| `full_scale` | Output span, wide range, 0 to 90% of d0, untrimmed | 0.85 to 1.15 V | 1.1029 V | slow | met | extracted macro |
+| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.027313 %FS | slow | met | extracted macro |
+| `sensitivity_ratio` | Sensitivity of narrow over wide range, 0 to 45% of d0 | 1.98 to 2.02 | 1.9969 | fast | met | extracted macro |
+| `wakeup` | Enable to first output within 0.2% FS of its settled value | at most 30 us | 19.383 us | tt | met | extracted macro |
+| `active_current` | Active analog supply current | at most 500 uA | 443.95 uA | tt | met | extracted macro |
+| `sleep_current` | Power-down analog supply current, logic supply excluded | at most 500 nA | 37.184 nA | fast | met | extracted macro |
+| `offset` | Zero-displacement output offset before trim, mean and 3 sigma | within ±15 mV | 5.8017 mV | tt, 3sigma of 30 samples | met | extracted macro |
+| `parasitic_shift` | Output shift at 50% of d0 as the common electrode's parasitic steps from 0 to 16 pF | at most 10 mV | 0.087799 mV | fast | met | extracted macro |
+| `noise` | Output noise, narrow range, estimate from .noise plus sampled kT/C | at most 300 uV | 292.35 uV | fast | met (stretch) | extracted macro |
+| `model_agreement` | Model full-scale output against the transistors | at most 0.5 % | 0.050764 % | fast | met | model against extracted macro |
+| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 92.816 deg | fast | met | extracted bias, ota |
+| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.9852 us | slow | met | extracted macro |
 | `sequencer_bench` | Self-checking sequencer bench and reset test, failures | at most 0 | 0 | tt | met | RTL in Icarus |
 | `flow_violations` | Sequencer routed by the stock flow, violations | at most 0 | 0 | tt | met | sequencer layout, stock flow |
 | `flow_setup_slack` | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 98.668 ns | tt | met | sequencer layout, stock flow |
@@ -101,15 +122,7 @@ From `signoff run signoff/dogbone.toml, report version 1.6c, verdict PASS`. Thes
 
 ![transfer](datasheet/transfer.png)
 
-The transfer above reads V_D at each valid fall from the transfer bench's raw files at tt, slow and fast (extracted core, other blocks schematic, signoff run signoff/dogbone.toml, report version 1.6c, verdict PASS). The lower panel is the residual from each corner's best-fit line in percent of that corner's full scale.
-
-### Integrator core alone
-
-From `signoff run signoff/integrator.toml, report version 1.6c, verdict PASS`. The core bench drives the phases from sources through 1 kOhm and reads V_S1 - V_S2.
-
-| Row | Description | Limit | Worst | Where | Status | Netlist |
-|---|---|---|---|---|---|---|
-| `core_nonlinearity` | Nonlinearity of V_S1 - V_S2 at 0, 45 and 90% of d0, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.0099375 %FS | slow | met | extracted |
+The transfer above reads V_D at each valid fall from the transfer bench's raw files at tt, slow and fast (extracted macro, signoff run signoff/dogbone.toml, report version 1.6c, verdict OPEN). The lower panel is the residual from each corner's best-fit line in percent of that corner's full scale.
 
 ### Crossings
 
@@ -117,18 +130,67 @@ From `signoff run signoff/crossings.toml, report version 1.6c, verdict PASS`, on
 
 | Row | Description | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.012046 %FS | ff_rwcs_hot | met | extracted core, other blocks schematic |
-| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 93.154 deg | ss_rbcs_cold | met | schematic |
-| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.2637 us | ff_rwcs_hot | met | schematic |
-| `reference_current` | OTA 1 bias current, within 30% of its 5 uA design value | 3.5 to 6.5 uA | 5.3224 uA | ff_rwcs_hot | met | schematic |
-| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.64368 MHz | ff_rwcs_hot | met | schematic |
-| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.41516 MHz | ff_rwcs_hot | met | schematic |
-| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.51816 MHz | ff_rwcs_hot | met | schematic |
-| `ota_gain` | Lowest open-loop gain of either OTA over 0.8 to 2.6 V out, currents from the bias block | at least 80 dB | 81.12 dB | ff_hot_lowv | met | schematic |
-| `level_shifter` | Level shifter edges, static current and 2x pull-down margin, failures | at most 0 | 0 | sf_cold | met | schematic |
-| `gate_order` | Least margin of the 3.3 V gate order at each phase change (M3 closed before the electrode switch opens, samples before vs moves, C_B inside M3's closed time, quiet after valid), whole circuit, at vdda/2 | at least 0 ns | 244.88 ns | fs_cold_lowv | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
-| `feedback_gap` | Time in which the summing node has no conducting half of M3 or of an electrode switch to vs, OTA 1 powered, whole circuit | at most 0 ns | 0 ns | sf_cold | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
-| `overlap_vd` | V_D moved by the changeover overlap, against a reference whose halves break first, x = 0 and 0.9 (0.02% FS) | at most 0.2 mV | 0.041 mV | fs_cold | met | extracted core, other blocks schematic, beside a reference copy with the changeover halves apart |
+| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.012134 %FS | ff_rwcs_hot | met | extracted macro |
+| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 93.164 deg | ss_rbcs_cold | met | extracted bias, ota |
+| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.2905 us | ff_rwcs_hot | met | extracted macro |
+| `reference_current` | OTA 1 bias current, within 30% of its 5 uA design value | 3.5 to 6.5 uA | 5.3224 uA | ff_rwcs_hot | met | extracted macro |
+| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.64331 MHz | ff_rwcs_hot | met | extracted bias, ota |
+| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.41516 MHz | ff_rwcs_hot | met | extracted bias, ota |
+| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.51813 MHz | ff_rwcs_hot | met | extracted bias, ota |
+| `ota_gain` | Lowest open-loop gain of either OTA over 0.8 to 2.6 V out, currents from the bias block | at least 80 dB | 81.269 dB | ff_hot_lowv | met | extracted bias, ota |
+| `level_shifter` | Level shifter edges, static current and 2x pull-down margin, failures | at most 0 | 0 | sf_cold | met | extracted lshift, lshift_pd |
+| `gate_order` | Least margin of the 3.3 V gate order at each phase change (M3 closed before the electrode switch opens, samples before vs moves, C_B inside M3's closed time, quiet after valid), whole circuit, at vdda/2 | at least 0 ns | 243.69 ns | fs_cold_lowv | met | extracted macro, beside a reference copy with the changeover halves apart |
+| `feedback_gap` | Time in which the summing node has no conducting half of M3 or of an electrode switch to vs, OTA 1 powered, whole circuit | at most 0 ns | 0 ns | sf_cold | met | extracted macro, beside a reference copy with the changeover halves apart |
+| `overlap_vd` | V_D moved by the changeover overlap, against a reference whose halves break first, x = 0 and 0.9 (0.02% FS) | at most 0.2 mV | 0.068 mV | fs_cold | met | extracted macro, beside a reference copy with the changeover halves apart |
+
+### Drawn macro
+
+From `signoff run signoff/macro.toml, report version 1.6c, verdict PASS`. The macro bench wakes the front end and converts at 0, 45 and 90% of d0 on the macro's extraction, and the same run checks its DRC, LVS and LEF.
+
+| Row | Description | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| `macro_full_scale` | Output span from 0 to 90% of d0, wide range, 8 pF on each sensor node, typical | 0.98 to 1.02 V | 1.0036 V | tt | met | extracted macro |
+| `macro_nonlinearity` | Nonlinearity of V_D at 0, 45 and 90% of d0, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.0031385 %FS | slow | met | extracted macro |
+
+### Integrator core alone
+
+From `signoff run signoff/integrator.toml, report version 1.6c, verdict PASS`. The core bench drives the phases from sources through 1 kOhm and reads V_S1 - V_S2.
+
+| Row | Description | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| `core_nonlinearity` | Nonlinearity of V_S1 - V_S2 at 0, 45 and 90% of d0, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.0099375 %FS | slow | met | extracted core |
+
+### OTA alone
+
+From `signoff run signoff/ota.toml, report version 1.6c, verdict PASS`. The loops' switches and capacitors and the bias are schematics around the drawn OTA.
+
+| Row | Description | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| `ota_phase_margin` | Least phase margin of OTA 1 in reset at x = 0 and integrating C2 at x = 0.9 with 16 pF on each electrode, and of OTA 2 in the difference loop, loops broken outside the cell | at least 60 deg | 92.816 deg | fast | met | extracted ota |
+
+### Bias reference alone
+
+From `signoff run signoff/bias.toml, report version 1.6c, verdict PASS`. Both OTA mirrors load the drawn bias reference.
+
+| Row | Description | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| `bias_startup` | Start-up from power-down release to 1% of the OTAs' settled supply current, both OTA mirrors as loads | at most 5 us | 3.6216 us | slow | met | extracted bias |
+
+### Level shifters alone
+
+From `signoff run signoff/lshift.toml, report version 1.6c, verdict PASS`. The shifter bench runs both drawn shifter cells, and also at sf and -40 C, where the latch's pull-down is weakest against its PMOS.
+
+| Row | Description | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| `lshift_failures` | Level shifter bench failures: delay, pull-down margin, static current, output levels and the vddl-absent pull | at most 0 | 0 | tt | met | extracted lshift, lshift_pd |
+
+### Difference amplifier alone
+
+From `signoff run signoff/diffamp.toml, report version 1.6c, verdict PASS`. OTA 2 is drawn inside the difference amplifier, and the bench includes the bias schematic.
+
+| Row | Description | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| `diffamp_settling` | V_D at the read instant against V_D after a long hold, for the full-scale step of V_S at x = 0.9 in the wide range | at most 0.3 mV | 0.051974 mV | fast | met | extracted diffamp |
 
 ## Model
 
@@ -136,32 +198,32 @@ Each row is one model sweep of 101 displacements, read from the file that `make 
 
 | Range | Corner | Full scale, model (V) | Nonlinearity, model (%FS) | Shift, 16 pF on ecom, model (mV) | Shift, 16 pF on each electrode, model (mV) | Offset mean, model (mV) | Offset 3 sigma, model (mV) | Noise, model (uV rms) | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| wide | tt (tt, 3.3 V, 27 C) | 1.0033 | 0.003 | 0.00 | -0.24 | 2.49 | 3.38 | 253 | model |
-| wide | slow (ss, 3 V, -40 C) | 1.1028 | 0.011 | 0.00 | -0.63 | 1.91 | 3.41 | 220 | model |
-| wide | fast (ff, 3.6 V, 125 C) | 0.9046 | 0.001 | 0.00 | -0.17 | 3.58 | 3.35 | 315 | model |
-| narrow | tt (tt, 3.3 V, 27 C) | 1.0022 | 0.001 | 0.00 | -0.31 | 2.49 | 3.38 | 253 | model |
-| narrow | slow (ss, 3 V, -40 C) | 1.1013 | 0.004 | 0.00 | -0.71 | 1.94 | 3.41 | 220 | model |
-| narrow | fast (ff, 3.6 V, 125 C) | 0.9034 | 0.000 | 0.00 | -0.25 | 3.58 | 3.35 | 315 | model |
+| wide | tt (tt, 3.3 V, 27 C) | 1.0035 | 0.003 | 0.00 | -0.24 | 2.40 | 2.98 | 253 | model |
+| wide | slow (ss, 3 V, -40 C) | 1.1030 | 0.011 | 0.00 | -0.64 | 1.83 | 3.00 | 219 | model |
+| wide | fast (ff, 3.6 V, 125 C) | 0.9048 | 0.001 | 0.00 | -0.18 | 3.48 | 2.94 | 314 | model |
+| narrow | tt (tt, 3.3 V, 27 C) | 1.0023 | 0.001 | 0.00 | -0.31 | 2.40 | 2.98 | 253 | model |
+| narrow | slow (ss, 3 V, -40 C) | 1.1015 | 0.004 | 0.00 | -0.71 | 1.86 | 3.00 | 219 | model |
+| narrow | fast (ff, 3.6 V, 125 C) | 0.9036 | 0.000 | 0.00 | -0.25 | 3.48 | 2.94 | 314 | model |
 
 | Noise term, model (uV rms) | wide tt | wide slow | wide fast | narrow tt | narrow slow | narrow fast |
 |---|---|---|---|---|---|---|
-| ota1_m3 | 181 | 157 | 210 | 181 | 157 | 210 |
-| ota2_rstf | 137 | 117 | 187 | 137 | 117 | 187 |
-| hold | 113 | 99 | 143 | 113 | 99 | 143 |
+| ota1_m3 | 181 | 157 | 209 | 181 | 157 | 209 |
+| ota2_rstf | 136 | 116 | 186 | 136 | 116 | 186 |
+| hold | 112 | 99 | 142 | 112 | 99 | 142 |
 
 ![parasitic](datasheet/parasitic.png)
 
-The lines are the model's parasitic sweep at 50% of d0, wide range, taken from 0 pF. The points at 0 and 16 pF on ecom are the reads before and after the step in the parasitic bench (extracted core, other blocks schematic, signoff run signoff/dogbone.toml, report version 1.6c, verdict PASS).
+The lines are the model's parasitic sweep at 50% of d0, wide range, taken from 0 pF. The points at 0 and 16 pF on ecom are the reads before and after the step in the parasitic bench (extracted macro, signoff run signoff/dogbone.toml, report version 1.6c, verdict OPEN).
 
 ### Where the model and the transistors differ
 
-Every column of the two tables above is the model's alone. Only two of its figures are checked against the transistors, both on the whole circuit with the extracted core: the full scale at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from 4 to 12 pF with ecom at 8 pF, in each range (row model_electrode_shift, the worse of the two). The parasitic bench measures ecom's shift on the transistors as well.
+Every column of the two tables above is the model's alone. Only two of its figures are checked against the transistors, with the marks of their rows in the electrical table: the full scale at 8 pF on each sensor node (row model_agreement) and the full-scale shift as both electrodes go from 4 to 12 pF with ecom at 8 pF, in each range (row model_electrode_shift, the worse of the two). The parasitic bench measures ecom's shift on the transistors as well.
 
 | Corner | Shift, 16 pF on ecom, transistors (mV) | Shift, 16 pF on ecom, model (mV) | Electrode shift, model against transistors (mV) | Full scale, model against transistors (%) |
 |---|---|---|---|---|
-| tt | 0.05 | 0.00 | 0.05 | 0.014 |
-| slow | 0.04 | 0.00 | 0.14 | 0.034 |
-| fast | 0.07 | 0.00 | 0.02 | 0.056 |
+| tt | 0.07 | 0.00 | 0.05 | 0.007 |
+| slow | 0.06 | 0.00 | 0.15 | 0.043 |
+| fast | 0.09 | 0.00 | 0.02 | 0.051 |
 
 - The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the shift in the second column. Use the transistors' figure.
 - The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted on the integrator at 0, 8 and 16 pF per electrode and read linearly between them, in the wide range only. The check at 4 and 12 pF lies between the fit points and covers the narrow range as well, but only as a full-scale shift, while the model sweeps the shift at 50% of d0.
@@ -186,12 +248,12 @@ V_D is valid while valid is high, for the first 3 cycles of hold, and for T/2 af
 
 ![wake-up](datasheet/wakeup.png)
 
-The wake-up waveform is from the wakeup bench at tt (extracted core, other blocks schematic, signoff run signoff/dogbone.toml, report version 1.6c, verdict PASS).
+The wake-up waveform is from the wakeup bench at tt (extracted macro, signoff run signoff/dogbone.toml, report version 1.6c, verdict OPEN).
 
 ## Left to the user
 
-- The analog supply range is 3.0 to 3.6 V. Every hv device that can see the full supply from gate to source is drawn at the length at which the kit's process specification rates VGS to 3.3 V, so the 3.6 V end of the range is above that rating.
 - V_G, V_OR and V_OC come from the user's buffers. The benches drive each through 1 kOhm with 20 pF to ground (V_G = 2.0 V, V_OR = V_OC = 1.4 V), and a buffer must present no more source impedance than that. V_G sets the gain, and the gain is trimmed through V_G. V_OC trims the offset by half of V_OC - V_OR.
+- OTA 1 goes lowest at V_S2 during C2's integration, and V_S2 scales with V_G. In the narrow range at 45% of d0 it comes close to the 0.8 V edge of OTA 1's swing at slow, so a lower V_G takes OTA 1 out of that swing there. The ota1_low row reads only the reset windows of the wide range.
 - The figures hold for 5 pF on vd, the load of the benches.
 - V_D must be read while valid is high or within T/2 of its fall. The clock may stop only while busy is low.
 - The switches move on both clock edges, so every T/2 of the sequence is one clock half. The clock's duty must stay within 40 to 60%.
@@ -199,6 +261,12 @@ The wake-up waveform is from the wakeup bench at tt (extracted core, other block
 
 ## Layout
 
-The integrator core (OTA 1, the switch network and the C_B array) is drawn, 0.0448 mm2 (extracted, signoff run signoff/integrator.toml, report version 1.6c, verdict PASS).
+| Macro | Integrator core |
+|---|---|
+| ![macro layout](dogbone_layout.png) | ![integrator core layout](integrator_layout.png) |
 
-![integrator core layout](integrator_layout.png)
+The macro's layout covers 154,271 um2 (0.1543 mm2) in `signoff run signoff/macro.toml, report version 1.6c, verdict PASS`, and the integrator core (OTA 1, the switch network and the C_B array) inside it covers 44,828 um2 (0.0448 mm2) in `signoff run signoff/integrator.toml, report version 1.6c, verdict PASS`.
+
+The integrator core sits over a routing channel in which every net has a Metal3 track of its own, with Metal4 risers to the blocks and the pins. The difference amplifier is placed to the right of the core, so vs crosses only the gap between them. The nine level shifters and the bias stand along the bottom edge on the vss strap. The sensor pins e1, e2 and ecom leave on the left edge, vg, vor, voc and vd on the right, and the 1.2 V phases and vddl on the bottom, on Metal4. vdda and vss are Metal3 straps 4 um wide along the top and bottom edges, with Metal4 straps at the side edges. The macro's active current (row active_current) is far under what such straps carry.
+
+The bias's Cf uses Metal5 and TopMetal1 over its whole cell, and the capacitor arrays use both as well, so nothing may be routed on Metal5 or TopMetal1 over the macro. Metal3 and Metal4 carry the macro's own routing. The LEF's obstructions cover GatPoly, Metal1, Metal2, Metal3, Metal4, Metal5 and TopMetal1.
