@@ -165,7 +165,7 @@ Transfer with 16 pF on each electrode, before the sequence and bias change (d840
 
 Before the change OTA 1 reset from a rail, so full scale at slow moved by -4.0 mV from 8 to 16 pF, and it moves by -0.7 mV now. The nonlinearity with 16 pF at slow rose from 0.040 to 0.101 %FS. V_S1 now has 5T to settle where it had 5.5T, and this is the settling case that the budget names (V_S1 at x = 0, least feedback factor), although no run has separated the two effects.
 
-With 16 pF on each electrode the nonlinearity holds, but at slow a reading that follows another differs from the first reading after wake by more than the wakeup row's 0.2% of full scale, so that row fails there. In the narrow range at 45% of d0 the first reading is 2.50325 V and the next ones 2.50029 to 2.50032 V, 2.96 mV apart, so the wakeup bench gives 31.88 us against 30 us. In the wide range at 90% they are 1.1 mV apart and it gives 19.38 us (`signoff sim signoff/dogbone.toml wakeup --corner slow --at cpe=16e-12`, with and without `--at narrow=1`, at 4d76226). It is the step memory of the model section, since vs and e1 start each C1 reset from the previous conversion's V_S2. The electrical rows are met with 8 pF on each electrode.
+With 16 pF on each electrode the nonlinearity holds, but at slow a reading that follows another differs from the first reading after wake by more than the wakeup row's 0.2% of full scale, so that row fails there. In the narrow range at 45% of d0 the first reading is 2.50325 V and the next ones 2.50029 to 2.50032 V, 2.96 mV apart, so the wakeup bench gives 31.88 us against 30 us. In the wide range at 90% they are 1.1 mV apart and it gives 19.38 us (`signoff sim signoff/dogbone.toml wakeup --corner slow --at cpe=16e-12`, with and without `--at narrow=1`, at 4d76226). It is the step memory of the model section, since vs and e1 start each C1 reset from the previous conversion's V_S2 (doc/failures/electrode-16pf-wakeup.rst). The electrical rows are met with 8 pF on each electrode.
 
 - V_D moves 0.004 mV in the last microsecond before it is read at tt, 0.11 mV at slow and 0.13 mV at fast (transfer, vd_hold_drift_mv, a66e43f), and 0.39 mV at ff, res and cap wcs, 125 C, 3.0 V with 16 pF on each electrode. At slow the largest residual from the line, 0.04 %FS, is the read at 90% of d0, the conversion with the largest V_D step (datasheet, transfer plot).
 - The bias starts in 2.26 to 3.35 us from power-down release into both OTAs' mirrors, and in 0.19 to 1.03 us from a supply ramp with pd low, over tt, slow and fast. The vddl-late case runs on the extracted macro held in its wake state, whose whole supply current settles 2.28 to 3.99 us after vddl arrives (startup, start_pd_us, start_supply_us and start_vddl_us, a66e43f). In power down at fast, 125 C the bias draws 1.3 nA alone and 8.9 nA with both OTAs (bias_pd_na, idd_pd_na).
@@ -283,6 +283,6 @@ Each bench's time is the longest single run (one thread each ngspice run) in the
 
 The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 587 s of that run.
 
-The clean-clone `.ci/run` of a5c6917, with an empty HOME and CI=true, passed in 9056 s of wall time and 872.2 min of CPU (user and sys). It ran beside the fresh-clone make targets below, which kept the 8 cores loaded for its first 110 minutes (load averages of 9.3 to 10.3, read once), so both figures stand above what it needs alone. It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF OPEN for dogbone, whose faults check took 1081 s and leaves cbb_from_cba and short_nulling_resistor as the listed misses of signoff/pending. It prints signoff/pending first. The run of a66e43f, on the same netlists with less beside it, took 4205 s and 426.5 min of CPU, and failed only on those two faults before they were listed. The run of aa340ca before it took 4943 s and 496.4 min of CPU and failed on the charge fit at fast (doc/failures/model-charges-timestep.rst).
+The clean-clone `.ci/run` of a5c6917, with an empty HOME and CI=true, passed in 9056 s of wall time and 872.2 min of CPU (user and sys). It ran beside the fresh-clone make targets of the Set-up section, which kept the 8 cores loaded for its first 110 minutes (load averages of 9.3 to 10.3, read once), so both figures stand above what it needs alone. It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF OPEN for dogbone, whose faults check took 1081 s and leaves cbb_from_cba and short_nulling_resistor as the listed misses of signoff/pending. It prints signoff/pending first. The run of a66e43f, on the same netlists with less beside it, took 4205 s and 426.5 min of CPU, and failed only on those two faults before they were listed. The run of aa340ca before it took 4943 s and 496.4 min of CPU and failed on the charge fit at fast (doc/failures/model-charges-timestep.rst).
 
 The run of a66e43f is more than twice the 180 min of CPU that the project aims at, and a machine with 2 cores would need about four hours, against the 120 min that CI has. The last run before the blocks were drawn, of 35ac41c, took 1726 s and 192.0 min. Nearly all of the rise is in the whole-circuit benches, and ngspice spends about 80% of such a run in device evaluation (rusage of the macro bench at tt: 217 s of 263 s loading the matrix, 98,022 iterations). Magic extracts every finger of a drawn device as a device of its own, so the extracted macro has 392 MOS instances where the schematic blocks with the extracted core had about 245. OTA 2 alone went from 17 instances to 115, like OTA 1 in the core. The gates bench runs two whole macros, and the offset bench 30. Every row is kept. The way back that we see is a project netlist of each drawn cell with its parallel fingers merged into one instance of ng fingers, given to signoff as the cell's own extraction, which signoff then matches against the schematic and against Magic's capacitance. It is not built yet. A trial merge of the macro's extraction, written outside the project, took it from 392 MOS instances to 133, and the macro bench's deck at tt on it ran in 116 s of analysis against 263 s, with a full scale of 1.00366 V against 1.00359 V and 0.0009 %FS of nonlinearity on both. How the kit's mismatch treats a merged device is not checked yet.
