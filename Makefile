@@ -7,6 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCK_GDS := $(foreach cell,integrator ota bias lshift lshift_pd diffamp,build/layout/$(cell).gds)
+NETLISTS := $(foreach cell,dogbone integrator ota bias lshift lshift_pd diffamp,build/merged/$(cell).spice)
 
 # The user's settings stay out of the tools' environment, because make exports command-line
 # variables and iverilog takes TEMP as its temporary folder.
@@ -49,7 +50,7 @@ define simulate
 	  || { echo "error: no nonlinearity or wake-up figure, see $(2)" >&2; exit 1; }
 endef
 
-sim: rtl $(BLOCK_GDS) build/layout/dogbone.gds
+sim: rtl $(NETLISTS)
 	@mkdir -p build
 	$(call simulate,--corner $(CORNER) $(at),build/sim.log)
 
@@ -59,7 +60,7 @@ sim: rtl $(BLOCK_GDS) build/layout/dogbone.gds
 model_tag = $(CORNER)$(if $(TEMP),_$(TEMP)C)$(if $(VDD),_$(VDD)V)
 model_fits = build/model/fits_$(model_tag)
 
-model: rtl $(BLOCK_GDS) build/layout/dogbone.gds
+model: rtl $(NETLISTS)
 	@mkdir -p build/model
 	signoff sim signoff/dogbone.toml model model_shift --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) \
 	  --out $(model_fits) | tee $(model_fits).log; true
@@ -75,7 +76,7 @@ MODEL_CORNERS := tt slow fast
 $(SIGNOFF_REPORTS):
 	$(MAKE) signoff
 
-models: rtl $(BLOCK_GDS) build/layout/dogbone.gds
+models: rtl $(NETLISTS)
 	@mkdir -p build/model
 	signoff sim signoff/dogbone.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/model/fits \
 	  | tee build/model/fits.log; true
@@ -119,25 +120,34 @@ layout: $(BLOCK_GDS) build/layout/dogbone.lef
 	signoff run signoff/diffamp.toml --only drc,lvs
 	signoff run signoff/macro.toml --only drc,lvs,lef
 
+# The project's own netlist of each drawn cell, which signoff/dogbone.toml and signoff/crossings.toml
+# simulate: Magic's extraction (through the block's own configuration, which keeps Magic's) with the
+# parallel fingers of each device merged into one instance of ng fingers.
+netlist_config = $(if $(filter dogbone,$(1)),macro,$(if $(filter lshift_pd,$(1)),lshift,$(1)))
+
+build/merged/%.spice: build/layout/%.gds dogbone_cv/merge.py
+	signoff extract signoff/$(call netlist_config,$*).toml $*
+	$(PYTHON) -m dogbone_cv.merge build/extracted/$*.spice $@
+
 # generated pictures, committed
 doc/integrator_layout.png doc/dogbone_layout.png: doc/%_layout.png: build/layout/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
-extract: rtl $(BLOCK_GDS) build/layout/dogbone.gds
+extract: rtl $(NETLISTS)
 	signoff extract signoff/integrator.toml integrator
 	signoff extract signoff/macro.toml dogbone
 	$(call simulate,--corner tt,build/extract.log)
 
 # RECORDED RUNS
 # outside CI, run once and recorded in the README
-crossings_sweep mismatch duty: rtl $(BLOCK_GDS) build/layout/dogbone.gds
+crossings_sweep mismatch duty: rtl $(NETLISTS)
 	signoff run signoff/runs/$@.toml | tee build/$@.log
 
 # TESTS AND SIGN-OFF
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(BLOCK_GDS) build/layout/dogbone.lef
+signoff: rtl $(NETLISTS) build/layout/dogbone.lef
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \

@@ -891,6 +891,12 @@ def document(data, out):
         "read from the cells that signoff gave the bench's runs, as named in each run's cells.spice. The blocks' "
         "own configurations and the macro's label their figures layout, and their marks are read the same way.",
         "",
+        "The dogbone and crossings configurations simulate the project's own netlist of each drawn cell, which "
+        "signoff matches against the schematic: Magic's extraction with its wiring capacitance as extracted and "
+        "the parallel fingers of each device merged into one instance of ng fingers, of the fingers' total width "
+        "and junction areas (make build/merged/CELL.spice). The blocks' own configurations and the macro's "
+        "simulate Magic's extraction as it is, a device for each finger.",
+        "",
         "## Pins",
         "",
         f"The macro measures {um(macro.width)} um by {um(macro.height)} um, {area_text(macro.area_um2)}, by the "
