@@ -40,24 +40,24 @@ The summing node therefore always has a conducting path to vs, through M3 or thr
 
 ## Results
 
-Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the flat extraction of the drawn macro (doc/dogbone_layout.png). The block benches simulate the extraction of the blocks they use. The figures come from the clean-clone `.ci/run` of a5c6917 on 2026-12-24, and every row of dogbone and crossings printed the same value as in the runs of a66e43f and aa340ca on the same netlists. In it bias, crossings, diffamp, integrator, lshift, macro and ota ended SIGNOFF PASS, and dogbone SIGNOFF OPEN: it met every row, and its faults check caught one of its three planted slips. The other two, cbb_from_cba and short_nulling_resistor, patch schematics that no bench simulates now, and both stand in signoff/pending as listed misses. signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
+Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the drawn macro (doc/dogbone_layout.png), and the block benches the blocks they use. The netlist of each drawn cell is the project's own: Magic's flat extraction, wiring capacitance and all, with the parallel fingers of each device merged into one instance of ng fingers (dogbone_cv.merge, `make build/merged/dogbone.spice`), which signoff matches against the schematic before it simulates it. The figures come from `signoff run` of signoff/dogbone.toml and signoff/crossings.toml at f0549f5 on 2026-12-24, the first runs on these netlists. dogbone ended SIGNOFF OPEN: it met every row, and its faults check caught one of its three planted slips. The other two, cbb_from_cba and short_nulling_resistor, patch schematics, and signoff then refuses the project's netlist as no extraction of the patched schematic, so their rows give no value, which the faults check counts as an error and not a catch; both stand in signoff/pending as listed misses. signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| full_scale_typ | 0.98 to 1.02 V | 1.0036 V | | | extracted macro | transfer |
-| full_scale | 0.85 to 1.15 V | 1.0036 V | 1.1029 V | 0.9052 V | extracted macro | transfer |
-| nonlinearity | 0.3 %FS | 0.0022 | 0.0273 | 0.0011 | extracted macro | transfer |
-| sensitivity_ratio | 1.98 to 2.02 | 1.9977 | 1.9986 | 1.9969 | extracted macro | ranges |
+| full_scale_typ | 0.98 to 1.02 V | 1.0037 V | | | extracted macro | transfer |
+| full_scale | 0.85 to 1.15 V | 1.0037 V | 1.1029 V | 0.9053 V | extracted macro | transfer |
+| nonlinearity | 0.3 %FS | 0.0022 | 0.0265 | 0.0011 | extracted macro | transfer |
+| sensitivity_ratio | 1.98 to 2.02 | 1.9976 | 1.9985 | 1.9968 | extracted macro | ranges |
 | wakeup | 30 us | 19.38 us | 19.38 us | 19.38 us | extracted macro | wakeup |
 | active_current | 500 uA | 443.9 uA | | | extracted macro | current |
-| sleep_current | 500 nA | | | 37.2 nA | extracted macro | current |
-| offset | 15 mV, mean and 3 sigma | 5.80 mV (mean 2.61 mV, 3 sigma 3.19 mV, 30 samples) | | | extracted macro | offset |
-| parasitic_shift | 10 mV | 0.069 mV | 0.057 mV | 0.088 mV | extracted macro | parasitic |
-| noise (stretch) | 300 uV | 238.1 uV | 205.4 uV | 292.3 uV | extracted macro, frozen phases | noise |
+| sleep_current | 500 nA | | | 35.3 nA | extracted macro | current |
+| offset | 15 mV, mean and 3 sigma | 6.06 mV (mean 2.61 mV, 3 sigma 3.45 mV, 30 samples) | | | extracted macro | offset |
+| parasitic_shift | 10 mV | 0.068 mV | 0.058 mV | 0.088 mV | extracted macro | parasitic |
+| noise (stretch) | 300 uV | 240.0 uV | 206.9 uV | 294.7 uV | extracted macro, frozen phases | noise |
 | phase_margin | 60 deg | 93.4 deg | 93.7 deg | 92.8 deg | extracted ota, intsw and cbarray schematics | loop |
 | bias_startup | 5 us | 2.82 us | 3.99 us | 2.28 us | extracted bias, ota and lshift_pd; the vddl-late case on the extracted macro | startup |
 | sequencer_bench | 0 failures | 0 | | | rtl/sequencer.sv in Icarus | sequencer |
-| model_agreement | 0.5% | 0.007% | 0.043% | 0.051% | model against extracted macro | model |
+| model_agreement | 0.5% | 0.010% | 0.041% | 0.053% | model against extracted macro | model |
 | flow_violations | 0 | 0 | | | sequencer, stock flow | flow |
 | flow_setup_slack | at least 0 ns | 98.668 ns (least of the slow and fast libraries at 40 and 60% duty) | | | sequencer, stock flow | flow |
 | flow_hold_slack | at least 0 ns | 0.147 ns (least of the slow and fast libraries at 40 and 60% duty) | | | sequencer, stock flow | flow |
@@ -66,17 +66,17 @@ These project rows of signoff/dogbone.toml guard the sequence, the settling loop
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| vd_after_valid | 0.2 mV | 0.001 mV | 0.000 mV | 0.027 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
-| ota1_high | at most 2.6 V | 2.080 V | 2.079 V | 2.093 V | transfer, OTA 1's output in the reset windows (each M3 closing to the next M3 opening) of the wide range |
+| vd_after_valid | 0.2 mV | 0.001 mV | 0.001 mV | 0.028 mV | current, V_OC = 1.5 V, largest change of V_D in the T/2 after each of three valid falls |
+| ota1_high | at most 2.6 V | 2.080 V | 2.078 V | 2.092 V | transfer, OTA 1's output in the reset windows (each M3 closing to the next M3 opening) of the wide range |
 | ota1_low | at least 0.8 V | 1.329 V | 1.263 V | 1.396 V | transfer, as above |
 | integrate_bandwidth | at least 0.48 MHz | 0.814 MHz | 0.656 MHz | 1.003 MHz | loop, OTA 1 on C1 at x = 0 (V_S1's loop) |
 | integrate2_bandwidth | at least 0.24 MHz | 0.525 MHz | 0.424 MHz | 0.643 MHz | loop, OTA 1 on C2 at x = 0.9 (V_S2's loop) |
 | difference_bandwidth | at least 0.33 MHz | 0.646 MHz | 0.529 MHz | 0.784 MHz | loop, OTA 2 in the difference phase |
-| model_electrode_shift | 0.2 mV | 0.051 mV | 0.154 mV | 0.018 mV | model, model against transistors for the full-scale shift from 4 to 12 pF on each electrode, in the worse range |
+| model_electrode_shift | 0.2 mV | 0.050 mV | 0.145 mV | 0.013 mV | model, model against transistors for the full-scale shift from 4 to 12 pF on each electrode, in the worse range |
 
-The ota1 rows leave out C2's integration, where OTA 1 sits at V_S2 and goes lowest. Over the whole of the transfer at slow after wake-up, ecom's least value is 1.226 V in the wide range (at 90% of d0) and 0.8175 V in the narrow range (at 45%, where C_B is doubled), both during C2's integration. That leaves OTA 1 about 17 mV above the 0.8 V edge of its swing in the narrow range. V_S2 scales with V_G, so a lower V_G takes OTA 1 out of that swing there. These minima were read from the raw files of `signoff sim signoff/dogbone.toml transfer --corner slow`, with and without `--at narrow=1`, at 4d76226.
+The ota1 rows leave out C2's integration, where OTA 1 sits at V_S2 and goes lowest. Over the whole of the transfer at slow after wake-up, ecom's least value is 1.226 V in the wide range (at 90% of d0) and 0.8175 V in the narrow range (at 45%, where C_B is doubled), both during C2's integration. That leaves OTA 1 about 17 mV above the 0.8 V edge of its swing in the narrow range. V_S2 scales with V_G, so a lower V_G takes OTA 1 out of that swing there. These minima were read from the raw files of `signoff sim signoff/dogbone.toml transfer --corner slow`, with and without `--at narrow=1`, at 4d76226, on Magic's extraction finger by finger. On the project's netlist at f0549f5 the wide range's reset windows give the same ota1_low to 0.1 mV (1.2627 V against 1.2627 V).
 
-The noise row is a stretch row, and it is met at tt, slow and fast since the lower-noise OTA went into both amplifiers (doc/noise-attempts.md, last section). The bias block low-passes its output mirrors' gates, and the noise bench weights each source's frozen samples by their spacing, from its .noise spectrum. It prints the sum of independent samples beside that, 253.1, 219.4 and 314.7 uV at tt, slow and fast. At the narrow range's other end, x = 0.45, it gives 253.9, 219.0 and 309.4 uV, so the fast corner is 9.4 uV over 300 uV there, and that figure stands in signoff/pending, which CI prints. OTA 1's noise sets it. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
+The noise row is a stretch row, and it is met at tt, slow and fast since the lower-noise OTA went into both amplifiers (doc/noise-attempts.md, last section). The bias block low-passes its output mirrors' gates, and the noise bench weights each source's frozen samples by their spacing, from its .noise spectrum. It prints the sum of independent samples beside that, 254.9, 220.8 and 316.9 uV at tt, slow and fast. At the narrow range's other end, x = 0.45, it gives 255.9, 220.5 and 311.9 uV, so the fast corner is 11.9 uV over 300 uV there, and that figure stands in signoff/pending, which CI prints. Magic's extraction finger by finger gave 0.6 to 1.0% less at each corner (309.4 uV at fast and x = 0.45, clean-clone CI of a5c6917). OTA 1's noise sets it. The datasheet, doc/datasheet.md, is generated from these runs and the model by `make datasheet`.
 
 ### The drawn core alone
 
@@ -92,7 +92,7 @@ The core is 292.92 um by 153.04 um (44,828 um2). The OTA's 20 pF Cc is four 5 pF
 
 ### The drawn blocks and the macro
 
-Each drawn block has its own configuration with zero DRC errors in the kit's KLayout deck, an LVS match and one row on its extraction. The macro's configuration, signoff/macro.toml, adds the LEF that Magic writes from the GDS (`make abstract`) to signoff's lef check and drives the macro through its 1.2 V phase pins from the sequencer, with the references through 1 kOhm and 20 pF, for three conversions at 0, 45 and 90% of d0.
+Each drawn block has its own configuration with zero DRC errors in the kit's KLayout deck, an LVS match and one row on its extraction. The macro's configuration, signoff/macro.toml, adds the LEF that Magic writes from the GDS (`make abstract`) to signoff's lef check and drives the macro through its 1.2 V phase pins from the sequencer, with the references through 1 kOhm and 20 pF, for three conversions at 0, 45 and 90% of d0. These configurations simulate Magic's extraction as it is, a device for each finger, and so check the project's merged netlists on the same layouts: the macro bench's full scale at tt, 1.0036 V, is the transfer bench's on the merged macro to 0.1 mV. Their figures below come from the clean-clone `.ci/run` of a5c6917, and their netlists have not changed since.
 
 | Configuration | Cell | Size | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
@@ -102,35 +102,35 @@ Each drawn block has its own configuration with zero DRC errors in the kit's KLa
 | diffamp | diffamp | 318.00 x 152.60 um | diffamp_settling, V_D at the read against V_D after a 20 us hold | 0.3 mV | 0.0014 mV | 0.0060 mV | 0.052 mV |
 | macro | dogbone | 656.92 x 234.84 um (0.1543 mm2) | macro_full_scale, macro_nonlinearity | 0.98 to 1.02 V, 0.3 %FS | 1.0036 V, 0.0009 %FS | 0.0031 %FS | 0.0007 %FS |
 
-The integrator core sits over a routing channel, with the difference amplifier to its right beside vs and the nine level shifters and the bias along the bottom edge on the vss strap. Every net of the channel has a Metal3 track of its own, with Metal4 risers to the blocks' pads, and a vss track runs between e1, e2 and ecom, because side by side they put 12 fF in parallel with C1 and cost 0.3% of full scale (doc/failures/macro-channel-coupling.rst). The sensor pins leave on the left edge, vg, vor, voc and vd on the right, and the 1.2 V phases and vddl on the bottom on Metal4. vdda and vss are Metal3 straps 4 um wide along the top and bottom edges, joined by Metal4 straps at the side edges. The capacitor arrays and the bias filter use Metal5 and TopMetal1, so nothing may be routed on those layers over the macro. Magic's extraction of the macro has 392 MOS instances, 633 wiring capacitors and 2588 fF of wiring, and its LVS matches 161 devices of the schematic. doc/design_review.rst names what covers each matching claim of the layout.
+The integrator core sits over a routing channel, with the difference amplifier to its right beside vs and the nine level shifters and the bias along the bottom edge on the vss strap. Every net of the channel has a Metal3 track of its own, with Metal4 risers to the blocks' pads, and a vss track runs between e1, e2 and ecom, because side by side they put 12 fF in parallel with C1 and cost 0.3% of full scale (doc/failures/macro-channel-coupling.rst). The sensor pins leave on the left edge, vg, vor, voc and vd on the right, and the 1.2 V phases and vddl on the bottom on Metal4. vdda and vss are Metal3 straps 4 um wide along the top and bottom edges, joined by Metal4 straps at the side edges. The capacitor arrays and the bias filter use Metal5 and TopMetal1, so nothing may be routed on those layers over the macro. Magic's extraction of the macro has 392 MOS instances, 633 wiring capacitors and 2588 fF of wiring, and its LVS matches 161 devices of the schematic. The project's netlist of the macro, which the dogbone and crossings configurations simulate, merges the 392 fingers into 133 MOS instances and keeps the wiring capacitors as Magic wrote them. doc/design_review.rst names what covers each matching claim of the layout.
 
 ![macro layout](doc/dogbone_layout.png)
 
 ### Crossings
 
-signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. It simulates the same netlists as signoff/dogbone.toml, and its figures come from the same `make signoff` run.
+signoff/crossings.toml keeps as rows the crossings of the specification's ranges where a block moved most. It simulates the same netlists as signoff/dogbone.toml, and its figures come from `signoff run signoff/crossings.toml` at f0549f5, which ended SIGNOFF PASS.
 
 | Row | Limit | ss, res and cap bcs, -40 C, 3.6 V | ff, res and cap wcs, 125 C, 3.0 V | ff, bcs, 125 C, 3.0 V |
 |---|---|---|---|---|
-| nonlinearity | 0.3 %FS | 0.0009 | 0.0121 | 0.0012 |
+| nonlinearity | 0.3 %FS | 0.0009 | 0.0124 | 0.0012 |
 | phase_margin | 60 deg | 93.2 deg | 93.5 deg | |
 | bias_startup | 5 us | 2.63 us | 3.29 us | |
 | reference_current | 3.5 to 6.5 uA | 5.27 uA | 5.32 uA | |
 | integrate_bandwidth | at least 0.48 MHz | 1.030 MHz | 0.643 MHz | |
 | integrate2_bandwidth | at least 0.24 MHz | 0.663 MHz | 0.415 MHz | |
 | difference_bandwidth | at least 0.33 MHz | 0.806 MHz | 0.518 MHz | |
-| ota_gain | at least 80 dB | | | 81.3 dB |
+| ota_gain | at least 80 dB | | | 81.1 dB |
 
-The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). These figures come from the clean-clone `.ci/run` of a5c6917, where crossings ended SIGNOFF PASS with the whole circuit on the extracted macro. The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
+The three bandwidth rows are the closed-loop poles of the loops that the sampled outputs settle in, with 16 pF on ecom and 8 pF on each electrode: OTA 1 on C1 at x = 0 (V_S1, sampled 5T after its step), OTA 1 on C2 at x = 0.9 (V_S2, read 13T after its step through OTA 2) and OTA 2 in the difference phase. Each row's reason gives its arithmetic, and signoff/dogbone.toml holds the same rows at tt, slow and fast. With 16 pF on each electrode, V_S1's loop falls under its 0.48 MHz at slow (0.437 MHz, printed only, before the sequence change), which is the rise of nonlinearity at slow with 16 pF in the table below (doc/failures/integrate-settling.rst). The OTA gain row is the lowest gain of either OTA over 0.8 to 2.6 V out with its currents from the bias block.
 
 The level shifters and the gate timing are held at sf and fs, -40 C, vddl 1.14 V, where the shifters' rising and falling edges differ most. The gates bench runs the whole circuit beside a reference copy whose changeover halves have their own shifters and break 18 ns before they make. Gate order is the least margin, at vdda/2, of the C_F reset opening before the C_V input, the C_V input before vs moves, M3 closing with the electrode switch within its own shifter's skew, C_B returning to vss inside M3's closed time, and no gate moving in the T/2 after valid falls.
 
 | Row | Limit | sf, 3.6 V | sf, 3.0 V | fs, 3.6 V | fs, 3.0 V |
 |---|---|---|---|---|---|
 | level_shifter | 0 failures | 0 | | | |
-| gate_order | at least 0 ns | 244.16 ns | 244.61 ns | 245.34 ns | 243.69 ns |
+| gate_order | at least 0 ns | 244.18 ns | 244.72 ns | 244.14 ns | 244.83 ns |
 | feedback_gap | at most 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| overlap_vd | 0.2 mV | 0.065 mV | 0.018 mV | 0.068 mV | 0.017 mV |
+| overlap_vd | 0.2 mV | 0.064 mV | 0.019 mV | 0.068 mV | 0.017 mV |
 
 The reference copy is the extracted macro itself with the gates of each changeover half split onto nets of their own (dogbone_cv.gates), so both front ends carry the same wiring. A reference built from the blocks with estimated wiring between them read 2.59 mV of overlap at sf, -40 C, 3.0 V, nearly all of it the difference in wiring.
 
@@ -285,4 +285,4 @@ The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement an
 
 The clean-clone `.ci/run` of a5c6917, with an empty HOME and CI=true, passed in 9056 s of wall time and 872.2 min of CPU (user and sys). It ran beside the fresh-clone make targets of the Set-up section, which kept the 8 cores loaded for its first 110 minutes (load averages of 9.3 to 10.3, read once), so both figures stand above what it needs alone. It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF OPEN for dogbone, whose faults check took 1081 s and leaves cbb_from_cba and short_nulling_resistor as the listed misses of signoff/pending. It prints signoff/pending first. The run of a66e43f, on the same netlists with less beside it, took 4205 s and 426.5 min of CPU, and failed only on those two faults before they were listed. The run of aa340ca before it took 4943 s and 496.4 min of CPU and failed on the charge fit at fast (doc/failures/model-charges-timestep.rst).
 
-The run of a66e43f is more than twice the 180 min of CPU that the project aims at, and a machine with 2 cores would need about four hours, against the 120 min that CI has. The last run before the blocks were drawn, of 35ac41c, took 1726 s and 192.0 min. Nearly all of the rise is in the whole-circuit benches, and ngspice spends about 80% of such a run in device evaluation (rusage of the macro bench at tt: 217 s of 263 s loading the matrix, 98,022 iterations). Magic extracts every finger of a drawn device as a device of its own, so the extracted macro has 392 MOS instances where the schematic blocks with the extracted core had about 245. OTA 2 alone went from 17 instances to 115, like OTA 1 in the core. The gates bench runs two whole macros, and the offset bench 30. Every row is kept. The way back that we see is a project netlist of each drawn cell with its parallel fingers merged into one instance of ng fingers, given to signoff as the cell's own extraction, which signoff then matches against the schematic and against Magic's capacitance. It is not built yet. A trial merge of the macro's extraction, written outside the project, took it from 392 MOS instances to 133, and the macro bench's deck at tt on it ran in 116 s of analysis against 263 s, with a full scale of 1.00366 V against 1.00359 V and 0.0009 %FS of nonlinearity on both. How the kit's mismatch treats a merged device is not checked yet.
+The run of a66e43f took 426.5 min of CPU, more than twice the 180 min that the project aims at, and the CI run of a5c6917 on a machine with 2 cores was stopped at its 120 minutes with two configurations left (doc/failures/ci-time.rst). Nearly all of it is in the whole-circuit benches, and ngspice spends most of such a run loading the matrix, that is evaluating devices (rusage of one offset sample at f0549f5: 72 s of 87 s, 42,439 iterations over 16,248 time points, 1247 equations). Magic extracts every finger of a drawn device as a device of its own, 392 MOS instances in the macro. Since f0549f5 the dogbone and crossings configurations simulate the project's netlist with the fingers merged, 133 instances in the macro. At f0549f5, with the two configurations run one after the other on the 8 cores, signoff/dogbone.toml took 1586 s and 199.8 min of CPU, faults check included, and signoff/crossings.toml 853 s and 90.9 min. On the same machine the transfer deck at tt on the merged macro ran in 530 s alone. The rest is the time points: the sequencer's clock edges and phase changes hold ngspice's step at a few ns and less for most of a conversion, and only about 11% of the steps reach the 10 ns maximum. Two settings were timed on the transfer deck and not taken: `.option xtrtol=7` (62,575 time points instead of 100,641, but about 437 s against 520 s) and KLU, which was slower. The whole CI is still above the 180 min aim. What is left to take is in the benches: the model and model_shift benches fit the same reset terms twice, and the gates bench runs two whole macros at four corners.
