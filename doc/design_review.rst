@@ -36,8 +36,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - noise bench at every corner in CI, on the real blocks and the extracted core. With the lower-noise OTA (Cc 20 pF, tail 14x), the bias filter and the samples weighted by their spacing it meets the row: 238.9, 205.9 and 293.4 uV at tt, slow and fast (note on output noise, last section). The model's noise terms take the charge trapped at each switch opening from the same frozen phases and weight it by C0, C1, C2 and G_D.
    * - The offset bench's 30 runs cost more CPU than the transfer bench, and a fault on a long bench reruns it at every corner.
      - medium
-     - Faults go on short benches, every deck saves only what it measures, and bench times are recorded.
-     - the planted faults are on the loop, model and sequencer benches and the core's LVS, and the README records the CI time.
+     - Faults go on short benches, every deck saves only what it measures, and bench times are recorded. The drawn cells are simulated with each device's fingers merged into one instance (doc/failures/ci-time.rst).
+     - the planted faults are on the loop, model and sequencer benches and the core's LVS, and the README records the CI time, still above its 180 CPU-minute aim.
 
 Review of the first circuit
 ---------------------------

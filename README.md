@@ -186,7 +186,7 @@ These figures come from the clean-clone `.ci/run` of 8f0269f, and the run of ead
 
 Slewing is not modelled, because OTA 1's integrate step settles with one time constant from 0.2 us on at every corner. The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the row's figures above, and the datasheet says so beside each model column. Its offset leaves out the mismatch of the two integrator paths, and the reset fits run in the wide range only.
 
-`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model and model_shift benches at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone of a5c6917 with nothing built (after the venv step, 37 s), `make model RANGE=narrow CORNER=tt` took 1580 s of wall time beside the clean-clone CI, printed the two rows met (model_agreement 0.0070%, model_electrode_shift 0.051 mV), and for the narrow range it printed: full scale 1.00232 V, nonlinearity 0.0008 %FS, parasitic shift 0.0000 mV for ecom and 0.31 mV for each electrode, offset 2.40 mV mean and 2.98 mV 3 sigma, noise 252.7 uV. The model's noise takes the frozen samples as independent, so it sits near the noise bench's independent sum (253.1 uV at tt, x = 0) rather than its weighted figure.
+`make model RANGE=narrow CORNER=tt` (any corner, with TEMP and VDD as for make sim) runs the model and model_shift benches at that corner and then sweeps 101 displacements, each parasitic from 0 to 16 pF, the offset draws and the noise terms. Typed on a fresh clone of ff12848 with nothing built (after the venv step, 36 s), `make model RANGE=narrow CORNER=tt` took 471 s of wall time beside the clean-clone CI, printed the two rows met (model_agreement 0.0100%, model_electrode_shift 0.050 mV), and for the narrow range it printed: full scale 1.00234 V, nonlinearity 0.0008 %FS, parasitic shift 0.0000 mV for ecom and 0.31 mV for each electrode, offset 2.38 mV mean and 3.02 mV 3 sigma, noise 254.5 uV. The model's noise takes the frozen samples as independent, so it sits near the noise bench's independent sum (254.9 uV at tt, x = 0) rather than its weighted figure.
 
 ### Sequencer through the stock flow
 
@@ -198,7 +198,7 @@ Slewing is not modelled, because OTA 1's integrate step settles with one time co
 | flow_setup_slack | at least 0 ns | 197.258 / 98.668 ns | 198.753 / 99.326 ns |
 | flow_hold_slack | at least 0 ns | 0.420 / 0.420 ns | 0.147 / 0.147 ns |
 
-These figures are what `make flow` printed on a fresh clone of d888604.
+These figures are what `make flow` printed on fresh clones of d888604 and of ff12848.
 
 ### Planted faults
 
@@ -247,14 +247,13 @@ make datasheet                                       # doc/datasheet.md and its 
 
 `make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws every block and the macro into build/layout, runs DRC and LVS on each block and on the macro, and checks the macro's LEF. `make abstract` writes build/layout/dogbone.lef alone, with Magic's `lef write -hide` from the macro's GDS (pins with their use and direction, and obstructions). `make extract` extracts the core and the macro and runs transfer and wakeup at tt on the extracted macro. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-Each target of this page but `make datasheet` was typed once, one after another, on a fresh clone of a5c6917 with nothing built, after the venv step (30 to 40 s), beside the clean-clone CI on the 8 cores. `make layout` took 136 s, printed each cell's size and ended SIGNOFF PARTIAL for each of the six configurations with DRC and LVS passed (and the LEF for the macro), as its --only asks. `make abstract`, without the venv step, took 3 s and wrote build/layout/dogbone.lef. `make flow` took 201 s and printed the slacks in the flow table. `make extract` took 2448 s and printed, at tt on the extracted macro, a full scale of 1.0036 V, 0.0022 %FS of nonlinearity and 19.38 us of wake-up. `make sim` and `make model` are given below and in the model section. `make datasheet` was typed in the CI's clone after its run, so it found the sign-off reports there and ran only the model bench at three corners and the sweeps. It took 556 s and wrote the committed doc/datasheet.md and its plots. On a clone with nothing built it first runs `make signoff`, which is most of a CI run.
+Each target of this page but `make datasheet` was typed once on its own fresh clone of ff12848 with nothing built, after the venv step (23 to 36 s), on six of the 8 cores while the clean-clone CI ran on the other two: make layout and make abstract first, then make sim, make model and make extract about three minutes apart, and make flow beside them. `make layout` took 90 s, printed each cell's size and ended SIGNOFF PARTIAL for each of the six configurations with DRC and LVS passed (and the LEF for the macro), as its --only asks. `make abstract` took 3 s and wrote build/layout/dogbone.lef. `make flow` took 193 s and printed the slacks in the flow table. `make extract` took 892 s and printed, at tt on the macro, a full scale of 1.0037 V, 0.0022 %FS of nonlinearity and 19.38 us of wake-up. `make sim` and `make model` are given below and in the model section. `make datasheet` was typed in the CI's clone after its run, so it found the sign-off reports there and ran only the model bench at three corners and the sweeps. On a clone with nothing built it first runs `make signoff`, which is most of a CI run.
 
-Both range cases of the main command were typed on fresh clones of d888604, with nothing built, after the venv step above (15 s), and ran side by side on the 8 cores. The wide case typed on a fresh clone of a5c6917 beside the clean-clone CI took 1727 s and printed 0.027 %FS, 19.38 us and 1.1029 V.
-
-| Command | nonlinearity | wake-up | full scale | Wall time |
-|---|---|---|---|---|
-| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | 0.027 %FS | 19.38 us | 1.1028 V | 536 s |
-| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=narrow` | 0.030 %FS | 19.38 us | 1.1016 V | 536 s |
+| Command | Clone | nonlinearity | wake-up | full scale | Wall time |
+|---|---|---|---|---|---|
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | ff12848, merged netlist of the macro | 0.026 %FS | 19.38 us | 1.1029 V | 897 s |
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=wide` | d888604, before the blocks were drawn | 0.027 %FS | 19.38 us | 1.1028 V | 536 s |
+| `make sim CORNER=slow TEMP=-40 VDD=3.0 RANGE=narrow` | d888604, before the blocks were drawn | 0.030 %FS | 19.38 us | 1.1016 V | 536 s |
 
 ## Run times
 
