@@ -40,7 +40,7 @@ The summing node therefore always has a conducting path to vs, through M3 or thr
 
 ## Results
 
-Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the drawn macro (doc/dogbone_layout.png), and the block benches the blocks they use. The netlist of each drawn cell is the project's own: Magic's flat extraction, wiring capacitance and all, with the parallel fingers of each device merged into one instance of ng fingers (dogbone_cv.merge, `make build/merged/dogbone.spice`), which signoff matches against the schematic before it simulates it. The figures come from `signoff run` of signoff/dogbone.toml and signoff/crossings.toml at f0549f5 on 2026-12-24, the first runs on these netlists. dogbone ended SIGNOFF OPEN: it met every row, and its faults check caught one of its three planted slips. The other two, cbb_from_cba and short_nulling_resistor, patch schematics, and signoff then refuses the project's netlist as no extraction of the patched schematic, so their rows give no value, which the faults check counts as an error and not a catch; both stand in signoff/pending as listed misses. signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
+Every analog block is drawn, and the macro with them, so every whole-circuit figure below simulates the drawn macro (doc/dogbone_layout.png), and the block benches the blocks they use. The netlist of each drawn cell is the project's own: Magic's flat extraction, wiring capacitance and all, with the parallel fingers of each device merged into one instance of ng fingers (dogbone_cv.merge, `make build/merged/dogbone.spice`), which signoff matches against the schematic before it simulates it. The figures come from `signoff run` of signoff/dogbone.toml and signoff/crossings.toml at f0549f5 on 2026-12-24, the first runs on these netlists, and the clean-clone `.ci/run` of ff12848 printed the same value for every row. dogbone ended SIGNOFF OPEN: it met every row, and its faults check caught one of its three planted slips. The other two, cbb_from_cba and short_nulling_resistor, patch schematics, and signoff then refuses the project's netlist as no extraction of the patched schematic, so their rows give no value, which the faults check counts as an error and not a catch; both stand in signoff/pending as listed misses. signoff labels every row of these configurations "on the schematic", also where the bench simulates an extraction, and signoff/pending keeps that as a 'tool:' row. The columns below say what each bench simulates.
 
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -206,10 +206,10 @@ Each is a patch that the sign-off faults check applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor at a tenth of its length, in the schematic | nothing since the loop bench simulates the drawn OTA: a listed miss in signoff/pending |
+| tests/faults/short_nulling_resistor.patch | the OTA's nulling resistor at a tenth of its length, in the schematic | no bench: signoff refuses the OTA's netlist as no extraction of the patched schematic, so phase_margin has no value, which the faults check counts as an error and not a catch; a listed miss in signoff/pending |
 | tests/faults/open_sum_stub.patch | the switch network's sum stub stops 0.85 um short of the summing-node run | LVS of signoff/integrator.toml |
 | tests/faults/pd_without_hold.patch | power-down takes all its lines on the first edge after the last hold, so C_B returns to vss on the edge that closes M3 | sequencer_bench (12 failures) |
-| tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line in the macro's schematic, so both units switch in the wide range | nothing since the benches simulate the drawn macro: a listed miss in signoff/pending |
+| tests/faults/cbb_from_cba.patch | unit B's level shifter left on unit A's phase after a copied line in the macro's schematic, so both units switch in the wide range | no bench: signoff refuses the macro's netlist as no extraction of the patched schematic, so model_agreement has no value, which the faults check counts as an error and not a catch; a listed miss in signoff/pending |
 | tests/faults/cv_unit_in_cf.patch | one C_V unit's bottom plate wired to vd, so C_V has 5 units and C_F 5 | LVS of signoff/diffamp.toml |
 
 ## Blocks
@@ -257,31 +257,30 @@ Each target of this page but `make datasheet` was typed once on its own fresh cl
 
 ## Run times
 
-Each bench's time is the longest single run (one thread each ngspice run) in the folders of the clean-clone `.ci/run` of aa340ca (2026-12-24), from its command file to its last output, and its total over its corners and samples. The runs share the 8 cores. The model and model_shift benches run up to three ngspice runs at once, so their CPU time is about twice their total. That run simulated the same netlists as a66e43f, and differs from it only in the charge fit's deck.
+Each bench's time is the longest single run (one thread each ngspice run) in the folders of the clean-clone `.ci/run` of ff12848 (2026-12-25), from its command file to its last output, and its total over its corners and samples. That run had six of the 8 cores (taskset), and signoff, which takes as many cores as it is given, ran up to six runs at once, while a second clean-clone run of the same commit had the other two. The two shared the machine's cache and memory, so each figure stands above what the bench needs alone. The model and model_shift benches run up to three ngspice runs at once, so their CPU time is about twice their total. The dogbone and crossings benches simulate the merged netlists, and the block configurations and the macro's Magic's extraction finger by finger.
 
 | Configuration | Bench | Longest run | Total |
 |---|---|---|---|
-| dogbone | transfer | 1001 s (tt) | 49.6 min |
-| dogbone | offset | 156 s a sample | 67.9 min (30 samples) |
-| dogbone | ranges | 577 s (slow) | 27.2 min |
-| dogbone | wakeup | 382 s (slow) | 18.7 min |
-| dogbone | current | 438 s (slow) | 18.8 min |
-| dogbone | parasitic | 468 s (tt) | 22.8 min |
-| dogbone | model | 485 s (tt), up to three ngspice runs at once | 23.7 min |
-| dogbone | model_shift | 623 s (tt), up to three ngspice runs at once | 30.7 min |
-| dogbone | startup | 235 s (tt), the vddl-late case on the macro | 11.2 min |
-| dogbone | loop, noise | 173 s (slow) | 9.6 min |
-| dogbone | flow | 129 s (two OpenROAD threads) | 2.2 min |
-| crossings | gates | 1343 s (sf, -40 C, 3.6 V), two macros | 86.2 min |
-| crossings | transfer | 1275 s (ss, res and cap bcs, -40 C) | 61.5 min |
-| crossings | startup | 265 s | 8.3 min |
-| crossings | lshift, loop, ota_gain | 84 s | 4.0 min |
-| macro | macro | 312 s (slow) | 15.5 min |
-| lshift | lshift | 52 s | 3.2 min |
-| integrator, ota, bias, diffamp | core, ota, bias, diffamp | 19 s | 2.2 min |
+| dogbone | offset | 112 s a sample | 45.2 min (30 samples) |
+| dogbone | transfer | 700 s (tt) | 34.1 min |
+| dogbone | model_shift | 557 s (slow), up to three ngspice runs at once | 27.2 min |
+| dogbone | ranges | 357 s (slow) | 17.5 min |
+| dogbone | wakeup | 308 s (slow) | 15.1 min |
+| dogbone | current | 380 s (slow) | 14.2 min |
+| dogbone | model | 253 s (slow), up to three ngspice runs at once | 11.7 min |
+| dogbone | parasitic | 238 s (slow) | 11.5 min |
+| dogbone | flow | 305 s (two OpenROAD threads) | 5.1 min |
+| dogbone | startup | 67 s (slow), the vddl-late case on the macro | 3.0 min |
+| dogbone | loop, noise | 37 s (slow) | 2.4 min |
+| crossings | gates | 706 s (sf, -40 C, 3.6 V), two macros | 44.3 min |
+| crossings | transfer | 665 s (ss, res and cap bcs, -40 C) | 31.8 min |
+| crossings | startup, lshift, loop, ota_gain | 96 s | 5.8 min |
+| macro | macro | 565 s (tt), finger by finger | 27.7 min |
+| lshift | lshift | 72 s | 4.7 min |
+| integrator, ota, bias, diffamp | core, ota, bias, diffamp | 33 s | 4.2 min |
 
-The faults check of signoff/dogbone.toml reruns phase_margin, model_agreement and the sequencer bench on patched copies, in 587 s of that run.
+The faults check of signoff/dogbone.toml took 6 s: two of its planted slips now stop at signoff's netlist match, and the sequencer bench is short.
 
-The clean-clone `.ci/run` of a5c6917, with an empty HOME and CI=true, passed in 9056 s of wall time and 872.2 min of CPU (user and sys). It ran beside the fresh-clone make targets of the Set-up section, which kept the 8 cores loaded for its first 110 minutes (load averages of 9.3 to 10.3, read once), so both figures stand above what it needs alone. It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF OPEN for dogbone, whose faults check took 1081 s and leaves cbb_from_cba and short_nulling_resistor as the listed misses of signoff/pending. It prints signoff/pending first. The run of a66e43f, on the same netlists with less beside it, took 4205 s and 426.5 min of CPU, and failed only on those two faults before they were listed. The run of aa340ca before it took 4943 s and 496.4 min of CPU and failed on the charge fit at fast (doc/failures/model-charges-timestep.rst).
+The clean-clone `.ci/run` of ff12848, with an empty HOME and CI=true, passed in 4104 s of wall time and 324.2 min of CPU (user and sys), on six of the 8 cores beside the other run. It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF OPEN for dogbone on the two listed fault misses. It printed the same value for every row of dogbone and crossings as the runs of f0549f5 in the Results section. The clean-clone run of a5c6917, beside the fresh-clone targets, took 9056 s and 872.2 min, and that of a66e43f, with less beside it, 4205 s and 426.5 min.
 
 The run of a66e43f took 426.5 min of CPU, more than twice the 180 min that the project aims at, and the CI run of a5c6917 on a machine with 2 cores was stopped at its 120 minutes with two configurations left (doc/failures/ci-time.rst). Nearly all of it is in the whole-circuit benches, and ngspice spends most of such a run loading the matrix, that is evaluating devices (rusage of one offset sample at f0549f5: 72 s of 87 s, 42,439 iterations over 16,248 time points, 1247 equations). Magic extracts every finger of a drawn device as a device of its own, 392 MOS instances in the macro. Since f0549f5 the dogbone and crossings configurations simulate the project's netlist with the fingers merged, 133 instances in the macro. At f0549f5, with the two configurations run one after the other on the 8 cores, signoff/dogbone.toml took 1586 s and 199.8 min of CPU, faults check included, and signoff/crossings.toml 853 s and 90.9 min. On the same machine the transfer deck at tt on the merged macro ran in 530 s alone. The rest is the time points: the sequencer's clock edges and phase changes hold ngspice's step at a few ns and less for most of a conversion, and only about 11% of the steps reach the 10 ns maximum. Two settings were timed on the transfer deck and not taken: `.option xtrtol=7` (62,575 time points instead of 100,641, but about 437 s against 520 s) and KLU, which was slower. The whole CI is still above the 180 min aim. What is left to take is in the benches: the model and model_shift benches fit the same reset terms twice, and the gates bench runs two whole macros at four corners.
