@@ -247,7 +247,7 @@ make datasheet                                       # doc/datasheet.md and its 
 
 `make sim` takes any corner (tt, slow, fast), any temperature and supply, and RANGE=wide or narrow; in the narrow range it converts over 0 to 45% of d0. The Makefile keeps CORNER, TEMP, VDD and RANGE out of the tools' environment, because iverilog takes TEMP as its temporary folder. signoff prints full_scale_typ, a row of tt alone, as missed at other corners, and the target fails only when a figure is missing. `make layout` draws every block and the macro into build/layout, runs DRC and LVS on each block and on the macro, and checks the macro's LEF. `make abstract` writes build/layout/dogbone.lef alone, with Magic's `lef write -hide` from the macro's GDS (pins with their use and direction, and obstructions). `make extract` extracts the core and the macro and runs transfer and wakeup at tt on the extracted macro. Two layout builds at once on one machine can fail inside the kit's PCell library (seen once as a missing rfnmos_code.py that was there), so run the layout targets one at a time.
 
-Each target of this page but `make datasheet` was typed once on its own fresh clone of ff12848 with nothing built, after the venv step (23 to 36 s), on six of the 8 cores while the clean-clone CI ran on the other two: make layout and make abstract first, then make sim, make model and make extract about three minutes apart, and make flow beside them. `make layout` took 90 s, printed each cell's size and ended SIGNOFF PARTIAL for each of the six configurations with DRC and LVS passed (and the LEF for the macro), as its --only asks. `make abstract` took 3 s and wrote build/layout/dogbone.lef. `make flow` took 193 s and printed the slacks in the flow table. `make extract` took 892 s and printed, at tt on the macro, a full scale of 1.0037 V, 0.0022 %FS of nonlinearity and 19.38 us of wake-up. `make sim` and `make model` are given below and in the model section. `make datasheet` was typed in the CI's clone after its run, so it found the sign-off reports there and ran only the model bench at three corners and the sweeps. On a clone with nothing built it first runs `make signoff`, which is most of a CI run.
+Each target of this page but `make datasheet` was typed once on its own fresh clone of ff12848 with nothing built, after the venv step (23 to 36 s), on six of the 8 cores while the clean-clone CI ran on the other two: make layout and make abstract first, then make sim, make model and make extract about three minutes apart, and make flow beside them. `make layout` took 90 s, printed each cell's size and ended SIGNOFF PARTIAL for each of the six configurations with DRC and LVS passed (and the LEF for the macro), as its --only asks. `make abstract` took 3 s and wrote build/layout/dogbone.lef. `make flow` took 193 s and printed the slacks in the flow table. `make extract` took 892 s and printed, at tt on the macro, a full scale of 1.0037 V, 0.0022 %FS of nonlinearity and 19.38 us of wake-up. `make sim` and `make model` are given below and in the model section. `make datasheet` was typed in the clone of the six-core CI run after that run, so it found the sign-off reports there and ran only the model bench at three corners and the sweeps. It took 285 s on the same six cores and wrote the committed doc/datasheet.md and its plots. On a clone with nothing built it first runs `make signoff`, which is most of a CI run.
 
 | Command | Clone | nonlinearity | wake-up | full scale | Wall time |
 |---|---|---|---|---|---|

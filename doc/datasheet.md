@@ -20,6 +20,8 @@ A model figure checked against transistors reads "model against" and the mark of
 
 signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, although both configurations give the macro and every block a layout. Their whole-circuit benches simulate build/signoff/dogbone/netlists/dogbone.spice, the flat extraction of the macro, and their block benches simulate the extractions of the blocks they use. Each mark is therefore read from the cells that signoff gave the bench's runs, as named in each run's cells.spice. The blocks' own configurations and the macro's label their figures layout, and their marks are read the same way.
 
+The dogbone and crossings configurations simulate the project's own netlist of each drawn cell, which signoff matches against the schematic: Magic's extraction with its wiring capacitance as extracted and the parallel fingers of each device merged into one instance of ng fingers, of the fingers' total width and junction areas (make build/merged/CELL.spice). The blocks' own configurations and the macro's simulate Magic's extraction as it is, a device for each finger.
+
 ## Pins
 
 The macro measures 656.92 um by 234.84 um, 154,271 um2 (0.1543 mm2), by the SIZE of its LEF (build/layout/dogbone.lef). Its pins are:
@@ -95,26 +97,26 @@ From `signoff run signoff/dogbone.toml, report version 1.6c, verdict OPEN`. Thes
 
 | Row | Description | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| `vd_after_valid` | Largest change of V_D in the T/2 after each valid fall, back-to-back and before power-down, V_OC = 1.5 V (0.02% FS) | at most 0.2 mV | 0.027 mV | fast | met | extracted macro |
-| `ota1_high` | OTA 1's highest output in the reset windows (each M3 closing to the next M3 opening) of the wide transfer run, against the 0.8 to 2.6 V swing it is sized for | at most 2.6 V | 2.0928 V | fast | met | extracted macro |
+| `vd_after_valid` | Largest change of V_D in the T/2 after each valid fall, back-to-back and before power-down, V_OC = 1.5 V (0.02% FS) | at most 0.2 mV | 0.028 mV | fast | met | extracted macro |
+| `ota1_high` | OTA 1's highest output in the reset windows (each M3 closing to the next M3 opening) of the wide transfer run, against the 0.8 to 2.6 V swing it is sized for | at most 2.6 V | 2.0922 V | fast | met | extracted macro |
 | `ota1_low` | OTA 1's lowest output in the reset windows (each M3 closing to the next M3 opening) of the wide transfer run. OTA 1 goes lowest at V_S2 during C2's integration, close to 0.8 V at slow in the narrow range at 45% of d0, so a lower V_G takes it out of its swing | at least 0.8 V | 1.2627 V | slow | met | extracted macro |
-| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.65572 MHz | slow | met | extracted bias, ota |
-| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.42411 MHz | slow | met | extracted bias, ota |
-| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.5291 MHz | slow | met | extracted bias, ota |
-| `model_electrode_shift` | Model's full-scale shift against the transistors' as both electrodes go from 4 to 12 pF, between the reset fits at 0, 8 and 16 pF, ecom at 8 pF; the worse of the wide and narrow ranges, 0.2 mV (0.02% FS) | at most 0.2 mV | 0.15446 mV | slow | met | model against extracted macro |
-| `full_scale_typ` | Output span, wide range, 0 to 90% of d0, typical | 0.98 to 1.02 V | 1.0036 V | tt | met | extracted macro |
+| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.65574 MHz | slow | met | extracted bias, ota |
+| `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.42412 MHz | slow | met | extracted bias, ota |
+| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.52911 MHz | slow | met | extracted bias, ota |
+| `model_electrode_shift` | Model's full-scale shift against the transistors' as both electrodes go from 4 to 12 pF, between the reset fits at 0, 8 and 16 pF, ecom at 8 pF; the worse of the wide and narrow ranges, 0.2 mV (0.02% FS) | at most 0.2 mV | 0.14516 mV | slow | met | model against extracted macro |
+| `full_scale_typ` | Output span, wide range, 0 to 90% of d0, typical | 0.98 to 1.02 V | 1.0037 V | tt | met | extracted macro |
 | `full_scale` | Output span, wide range, 0 to 90% of d0, untrimmed | 0.85 to 1.15 V | 1.1029 V | slow | met | extracted macro |
-| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.027313 %FS | slow | met | extracted macro |
-| `sensitivity_ratio` | Sensitivity of narrow over wide range, 0 to 45% of d0 | 1.98 to 2.02 | 1.9969 | fast | met | extracted macro |
-| `wakeup` | Enable to first output within 0.2% FS of its settled value | at most 30 us | 19.383 us | tt | met | extracted macro |
-| `active_current` | Active analog supply current | at most 500 uA | 443.95 uA | tt | met | extracted macro |
-| `sleep_current` | Power-down analog supply current, logic supply excluded | at most 500 nA | 37.184 nA | fast | met | extracted macro |
-| `offset` | Zero-displacement output offset before trim, mean and 3 sigma | within ±15 mV | 5.8017 mV | tt, 3sigma of 30 samples | met | extracted macro |
-| `parasitic_shift` | Output shift at 50% of d0 as the common electrode's parasitic steps from 0 to 16 pF | at most 10 mV | 0.087799 mV | fast | met | extracted macro |
-| `noise` | Output noise, narrow range, estimate from .noise plus sampled kT/C | at most 300 uV | 292.35 uV | fast | met (stretch) | extracted macro |
-| `model_agreement` | Model full-scale output against the transistors | at most 0.5 % | 0.050764 % | fast | met | model against extracted macro |
-| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 92.816 deg | fast | met | extracted bias, ota |
-| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.9852 us | slow | met | extracted macro |
+| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.026482 %FS | slow | met | extracted macro |
+| `sensitivity_ratio` | Sensitivity of narrow over wide range, 0 to 45% of d0 | 1.98 to 2.02 | 1.9968 | fast | met | extracted macro |
+| `wakeup` | Enable to first output within 0.2% FS of its settled value | at most 30 us | 19.384 us | tt | met | extracted macro |
+| `active_current` | Active analog supply current | at most 500 uA | 443.94 uA | tt | met | extracted macro |
+| `sleep_current` | Power-down analog supply current, logic supply excluded | at most 500 nA | 35.347 nA | fast | met | extracted macro |
+| `offset` | Zero-displacement output offset before trim, mean and 3 sigma | within ±15 mV | 6.0612 mV | tt, 3sigma of 30 samples | met | extracted macro |
+| `parasitic_shift` | Output shift at 50% of d0 as the common electrode's parasitic steps from 0 to 16 pF | at most 10 mV | 0.087548 mV | fast | met | extracted macro |
+| `noise` | Output noise, narrow range, estimate from .noise plus sampled kT/C | at most 300 uV | 294.69 uV | fast | met (stretch) | extracted macro |
+| `model_agreement` | Model full-scale output against the transistors | at most 0.5 % | 0.053144 % | fast | met | model against extracted macro |
+| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 92.815 deg | fast | met | extracted bias, ota |
+| `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.9851 us | slow | met | extracted macro |
 | `sequencer_bench` | Self-checking sequencer bench and reset test, failures | at most 0 | 0 | tt | met | RTL in Icarus |
 | `flow_violations` | Sequencer routed by the stock flow, violations | at most 0 | 0 | tt | met | sequencer layout, stock flow |
 | `flow_setup_slack` | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 98.668 ns | tt | met | sequencer layout, stock flow |
@@ -130,16 +132,16 @@ From `signoff run signoff/crossings.toml, report version 1.6c, verdict PASS`, on
 
 | Row | Description | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.012134 %FS | ff_rwcs_hot | met | extracted macro |
-| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 93.164 deg | ss_rbcs_cold | met | extracted bias, ota |
+| `nonlinearity` | Nonlinearity against a best-fit line, wide range, 8 pF on each sensor node | at most 0.3 %FS | 0.012372 %FS | ff_rwcs_hot | met | extracted macro |
+| `phase_margin` | Phase margin of each OTA in each of its feedback configurations | at least 60 deg | 93.163 deg | ss_rbcs_cold | met | extracted bias, ota |
 | `bias_startup` | Bias reference start-up, power-down release to 1% of final current | at most 5 us | 3.2905 us | ff_rwcs_hot | met | extracted macro |
 | `reference_current` | OTA 1 bias current, within 30% of its 5 uA design value | 3.5 to 6.5 uA | 5.3224 uA | ff_rwcs_hot | met | extracted macro |
-| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.64331 MHz | ff_rwcs_hot | met | extracted bias, ota |
+| `integrate_bandwidth` | Closed-loop pole of OTA 1 integrating on C1 at x = 0 (V_S1's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.48 MHz | 0.64333 MHz | ff_rwcs_hot | met | extracted bias, ota |
 | `integrate2_bandwidth` | Closed-loop pole of OTA 1 integrating on C2 at x = 0.9 (V_S2's loop), 16 pF on ecom, 8 pF on each electrode | at least 0.24 MHz | 0.41516 MHz | ff_rwcs_hot | met | extracted bias, ota |
-| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.51813 MHz | ff_rwcs_hot | met | extracted bias, ota |
-| `ota_gain` | Lowest open-loop gain of either OTA over 0.8 to 2.6 V out, currents from the bias block | at least 80 dB | 81.269 dB | ff_hot_lowv | met | extracted bias, ota |
+| `difference_bandwidth` | Closed-loop pole of OTA 2 in the difference phase, C_V and C_T on its summing node, 5 pF on V_D | at least 0.33 MHz | 0.51814 MHz | ff_rwcs_hot | met | extracted bias, ota |
+| `ota_gain` | Lowest open-loop gain of either OTA over 0.8 to 2.6 V out, currents from the bias block | at least 80 dB | 81.12 dB | ff_hot_lowv | met | extracted bias, ota |
 | `level_shifter` | Level shifter edges, static current and 2x pull-down margin, failures | at most 0 | 0 | sf_cold | met | extracted lshift, lshift_pd |
-| `gate_order` | Least margin of the 3.3 V gate order at each phase change (M3 closed before the electrode switch opens, samples before vs moves, C_B inside M3's closed time, quiet after valid), whole circuit, at vdda/2 | at least 0 ns | 243.69 ns | fs_cold_lowv | met | extracted macro, beside a reference copy with the changeover halves apart |
+| `gate_order` | Least margin of the 3.3 V gate order at each phase change (M3 closed before the electrode switch opens, samples before vs moves, C_B inside M3's closed time, quiet after valid), whole circuit, at vdda/2 | at least 0 ns | 244.14 ns | fs_cold | met | extracted macro, beside a reference copy with the changeover halves apart |
 | `feedback_gap` | Time in which the summing node has no conducting half of M3 or of an electrode switch to vs, OTA 1 powered, whole circuit | at most 0 ns | 0 ns | sf_cold | met | extracted macro, beside a reference copy with the changeover halves apart |
 | `overlap_vd` | V_D moved by the changeover overlap, against a reference whose halves break first, x = 0 and 0.9 (0.02% FS) | at most 0.2 mV | 0.068 mV | fs_cold | met | extracted macro, beside a reference copy with the changeover halves apart |
 
@@ -198,18 +200,18 @@ Each row is one model sweep of 101 displacements, read from the file that `make 
 
 | Range | Corner | Full scale, model (V) | Nonlinearity, model (%FS) | Shift, 16 pF on ecom, model (mV) | Shift, 16 pF on each electrode, model (mV) | Offset mean, model (mV) | Offset 3 sigma, model (mV) | Noise, model (uV rms) | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| wide | tt (tt, 3.3 V, 27 C) | 1.0035 | 0.003 | 0.00 | -0.24 | 2.40 | 2.98 | 253 | model |
-| wide | slow (ss, 3 V, -40 C) | 1.1030 | 0.011 | 0.00 | -0.64 | 1.83 | 3.00 | 219 | model |
-| wide | fast (ff, 3.6 V, 125 C) | 0.9048 | 0.001 | 0.00 | -0.18 | 3.48 | 2.94 | 314 | model |
-| narrow | tt (tt, 3.3 V, 27 C) | 1.0023 | 0.001 | 0.00 | -0.31 | 2.40 | 2.98 | 253 | model |
-| narrow | slow (ss, 3 V, -40 C) | 1.1015 | 0.004 | 0.00 | -0.71 | 1.86 | 3.00 | 219 | model |
-| narrow | fast (ff, 3.6 V, 125 C) | 0.9036 | 0.000 | 0.00 | -0.25 | 3.48 | 2.94 | 314 | model |
+| wide | tt (tt, 3.3 V, 27 C) | 1.0035 | 0.003 | 0.00 | -0.24 | 2.38 | 3.02 | 255 | model |
+| wide | slow (ss, 3 V, -40 C) | 1.1030 | 0.011 | 0.00 | -0.63 | 1.81 | 3.07 | 220 | model |
+| wide | fast (ff, 3.6 V, 125 C) | 0.9048 | 0.001 | 0.00 | -0.18 | 3.46 | 2.95 | 316 | model |
+| narrow | tt (tt, 3.3 V, 27 C) | 1.0023 | 0.001 | 0.00 | -0.31 | 2.38 | 3.02 | 255 | model |
+| narrow | slow (ss, 3 V, -40 C) | 1.1015 | 0.004 | 0.00 | -0.70 | 1.84 | 3.07 | 220 | model |
+| narrow | fast (ff, 3.6 V, 125 C) | 0.9036 | 0.000 | 0.00 | -0.25 | 3.46 | 2.95 | 316 | model |
 
 | Noise term, model (uV rms) | wide tt | wide slow | wide fast | narrow tt | narrow slow | narrow fast |
 |---|---|---|---|---|---|---|
-| ota1_m3 | 181 | 157 | 209 | 181 | 157 | 209 |
-| ota2_rstf | 136 | 116 | 186 | 136 | 116 | 186 |
-| hold | 112 | 99 | 142 | 112 | 99 | 142 |
+| ota1_m3 | 182 | 158 | 211 | 182 | 158 | 211 |
+| ota2_rstf | 137 | 117 | 187 | 137 | 117 | 187 |
+| hold | 114 | 100 | 143 | 114 | 100 | 143 |
 
 ![parasitic](datasheet/parasitic.png)
 
@@ -221,9 +223,9 @@ Every column of the two tables above is the model's alone. Only two of its figur
 
 | Corner | Shift, 16 pF on ecom, transistors (mV) | Shift, 16 pF on ecom, model (mV) | Electrode shift, model against transistors (mV) | Full scale, model against transistors (%) |
 |---|---|---|---|---|
-| tt | 0.07 | 0.00 | 0.05 | 0.007 |
-| slow | 0.06 | 0.00 | 0.15 | 0.043 |
-| fast | 0.09 | 0.00 | 0.02 | 0.051 |
+| tt | 0.07 | 0.00 | 0.05 | 0.010 |
+| slow | 0.06 | 0.00 | 0.15 | 0.041 |
+| fast | 0.09 | 0.00 | 0.01 | 0.053 |
 
 - The model holds ecom's parasitic as a load of OTA 1 alone, so it gives no shift for it, where the parasitic bench gives the shift in the second column. Use the transistors' figure.
 - The electrode shift comes from M3's charge, the reset residue and OTA 1's settling, each fitted on the integrator at 0, 8 and 16 pF per electrode and read linearly between them, in the wide range only. The check at 4 and 12 pF lies between the fit points and covers the narrow range as well, but only as a full-scale shift, while the model sweeps the shift at 50% of d0.
