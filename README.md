@@ -283,4 +283,6 @@ The faults check of signoff/dogbone.toml took 6 s: two of its planted slips now 
 
 The clean-clone `.ci/run` of ff12848, with an empty HOME and CI=true, passed in 4104 s of wall time and 324.2 min of CPU (user and sys), on six of the 8 cores beside the other run. It ended SIGNOFF PASS for bias, crossings, diffamp, integrator, lshift, macro and ota, and SIGNOFF OPEN for dogbone on the two listed fault misses. It printed the same value for every row of dogbone and crossings as the runs of f0549f5 in the Results section. The clean-clone run of a5c6917, beside the fresh-clone targets, took 9056 s and 872.2 min, and that of a66e43f, with less beside it, 4205 s and 426.5 min.
 
+The second clean-clone run of ff12848 was pinned to two of the cores (taskset), as on a CI machine with 2 cores, so signoff ran two runs at once. It passed with the same verdicts in 9823 s of wall time and 312.7 min of CPU, and it shared the machine with the six-core run for its first 96 minutes. That is more than the 120 minutes that CI has. The CI run of a5c6917 on the project's 2-core CI machine had finished six of the eight configurations when it was stopped at 7200 s. On this machine that work, on the finger-by-finger netlists, took about 410 of the 426.5 CPU minutes of a66e43f (all but the macro and ota configurations), over 200 minutes on two cores, so that machine ran it at least 1.7 times as fast as two cores here. At that ratio the run of ff12848 would take about 95 minutes there. This is an estimate from those two runs; no run on that machine has been read yet.
+
 The run of a66e43f took 426.5 min of CPU, more than twice the 180 min that the project aims at, and the CI run of a5c6917 on a machine with 2 cores was stopped at its 120 minutes with two configurations left (doc/failures/ci-time.rst). Nearly all of it is in the whole-circuit benches, and ngspice spends most of such a run loading the matrix, that is evaluating devices (rusage of one offset sample at f0549f5: 72 s of 87 s, 42,439 iterations over 16,248 time points, 1247 equations). Magic extracts every finger of a drawn device as a device of its own, 392 MOS instances in the macro. Since f0549f5 the dogbone and crossings configurations simulate the project's netlist with the fingers merged, 133 instances in the macro. At f0549f5, with the two configurations run one after the other on the 8 cores, signoff/dogbone.toml took 1586 s and 199.8 min of CPU, faults check included, and signoff/crossings.toml 853 s and 90.9 min. On the same machine the transfer deck at tt on the merged macro ran in 530 s alone. The rest is the time points: the sequencer's clock edges and phase changes hold ngspice's step at a few ns and less for most of a conversion, and only about 11% of the steps reach the 10 ns maximum. Two settings were timed on the transfer deck and not taken: `.option xtrtol=7` (62,575 time points instead of 100,641, but about 437 s against 520 s) and KLU, which was slower. The whole CI is still above the 180 min aim. What is left to take is in the benches: the model and model_shift benches fit the same reset terms twice, and the gates bench runs two whole macros at four corners.
