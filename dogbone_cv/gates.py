@@ -12,9 +12,9 @@ import sys
 from pathlib import Path
 
 from . import decks, post
+from .merge import MOS
 
 DECK = decks.ROOT / "benches" / "gates.sp"
-MOS = re.compile(r"sg13_(hv|lv)_(nmos|pmos)$", re.IGNORECASE)
 
 # CHANGEOVERS
 # For each line, the far terminal of each half in the extracted macro and whether that half is closed

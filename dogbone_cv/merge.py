@@ -95,11 +95,15 @@ def merge_lines(lines):
     return out
 
 
+def joined(text):
+    """The lines of a netlist with its continuation lines joined."""
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
 def merge(text):
     """The netlist with the fingers of each subcircuit merged; continuation lines are joined first."""
-    joined = re.sub(r"\n\+", " ", text).splitlines()
     out, body = [], None
-    for row in joined:
+    for row in joined(text):
         if re.match(r"(?i)^\.subckt\s", row):
             if body is not None:
                 raise MergeError("nested .subckt")
@@ -132,7 +136,7 @@ def main(argv):
     source, target = Path(argv[0]), Path(argv[1])
     text = source.read_text()
     lines = merge(text)
-    before = count(text.replace("\n+", " ").splitlines())
+    before = count(joined(text))
     after = count(lines)
     if before == 0:
         raise MergeError(f"{source} has no MOS device")
