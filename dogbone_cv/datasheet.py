@@ -886,8 +886,8 @@ def document(data, out):
         "",
         "signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, "
         "although both configurations give the macro and every block a layout. Their whole-circuit benches "
-        f"simulate {(dogbone.folder / 'netlists' / f'{MACRO}.spice').as_posix()}, the flat extraction of the "
-        "macro, and their block benches simulate the extractions of the blocks they use. Each mark is therefore "
+        f"simulate {(dogbone.folder / 'netlists' / f'{MACRO}.spice').as_posix()}, the project's netlist of the "
+        "macro, and their block benches simulate the netlists of the blocks they use. Each mark is therefore "
         "read from the cells that signoff gave the bench's runs, as named in each run's cells.spice. The blocks' "
         "own configurations and the macro's label their figures layout, and their marks are read the same way.",
         "",

@@ -18,7 +18,7 @@ Every figure below names the run that made it and what that run simulated:
 
 A model figure checked against transistors reads "model against" and the mark of those transistors. The kit's standard cells that a bench uses (sg13g2_buf_1 between the sequencer and the macro) are extracted as well, and a mark does not name them.
 
-signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, although both configurations give the macro and every block a layout. Their whole-circuit benches simulate build/signoff/dogbone/netlists/dogbone.spice, the flat extraction of the macro, and their block benches simulate the extractions of the blocks they use. Each mark is therefore read from the cells that signoff gave the bench's runs, as named in each run's cells.spice. The blocks' own configurations and the macro's label their figures layout, and their marks are read the same way.
+signoff's values.csv labels every figure of the dogbone and crossings configurations as schematic, although both configurations give the macro and every block a layout. Their whole-circuit benches simulate build/signoff/dogbone/netlists/dogbone.spice, the project's netlist of the macro, and their block benches simulate the netlists of the blocks they use. Each mark is therefore read from the cells that signoff gave the bench's runs, as named in each run's cells.spice. The blocks' own configurations and the macro's label their figures layout, and their marks are read the same way.
 
 The dogbone and crossings configurations simulate the project's own netlist of each drawn cell, which signoff matches against the schematic: Magic's extraction with its wiring capacitance as extracted and the parallel fingers of each device merged into one instance of ng fingers, of the fingers' total width and junction areas (make build/merged/CELL.spice). The blocks' own configurations and the macro's simulate Magic's extraction as it is, a device for each finger.
 
